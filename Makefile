@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEM ?= xschem
+TCLSH ?= tclsh
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+BLOCKS := bias replica osc cmarray comp buf
+NETLISTS := $(BLOCKS:%=build/dauclockref_%.spice)
+
+.PHONY: netlists clean FORCE
+.DELETE_ON_ERROR:
+
+netlists: $(NETLISTS)
+
+# NETLISTS
+# Netlists are always rewritten, so a copy left in build/ by hand is never
+# taken for xschem output. xschem seeds the names of its /tmp folders with
+# the time in seconds, and runs started together collide, so every run
+# gets a folder of its own.
+build/%.spice: xschem/%.sch xschem/%.sym tools/check_netlist.tcl FORCE
+	@mkdir -p build "$$HOME/.xschem"
+	scratch=$$(mktemp -d) && \
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl "set XSCHEM_TMP_DIR $$scratch; set top_is_subckt 1; set undo_type memory" \
+	    -o $(CURDIR)/build -N $(@F) $<; \
+	status=$$?; rm -rf "$$scratch"; exit $$status
+	$(TCLSH) tools/check_netlist.tcl $* $@
+
+FORCE:
+
+clean:
+	rm -f $(NETLISTS)

@@ -1,0 +1,157 @@
+dauclockref cycle jitter estimate
+VSUP VDD 0 {vdd}
+
+* MACRO, for the ramp and drain slopes
+XBIAS VDD 0 VDD NB BG dauclockref_bias
+XREPLICA VDD 0 VDD NB VBP VBP dauclockref_replica
+XOSC VDD 0 NB VBP START SA SB DA DB dauclockref_osc
+XARRAY SA SB VDD 0 VDD 0 0 0 0 0 dauclockref_cmarray
+XCOMP VDD 0 NB DA DB COUT dauclockref_comp
+VSTART START 0 pwl(0 {vdd} 10n {vdd} 12n 0 30n 0 32n {vdd})
+
+* HALF CIRCUIT AT THE FLIP, B side deciding
+XBIASF VDD 0 VDD NBF BGF dauclockref_bias
+XREPLICAF VDD 0 VDD NBF VBPF VBPF dauclockref_replica
+XOSCF VDD 0 NBF VBPF VDD SAF SBF DAF DBF dauclockref_osc
+XARRAYF SAF SBF VDD 0 VDD 0 0 0 0 0 dauclockref_cmarray
+XCOMPF VDD 0 NBF DAF DBF COUTF dauclockref_comp
+VRAMP SBF 0 dc {vdd/2} ac 1
+ICAP SAF 0 dc 200n
+CHOLDN NBF 0 1a
+CHOLDP VBPF 0 1a
+
+* TAIL CURRENT NOISE
+XBIAST VDD 0 VDD NBT BGT dauclockref_bias
+XOSCT VDD 0 NBT VDD 0 SAT SBT DAT DBT dauclockref_osc
+RSENSE SBT SBTS 10k noisy=0
+VSENSE SBTS 0 dc {vdd/2} ac 1
+
+* COMPARATOR AT ITS TRIP POINT
+XBIASC VDD 0 VDD NBC BGC dauclockref_bias
+XCOMPC VDD 0 NBC DAC DBC COUTC dauclockref_comp
+XBUFC VDD 0 COUTC VDD VDD CLKC ENLC dauclockref_buf
+VCM DBC 0 dc {vdd/2}
+VDIFF DAC DBC dc 0 ac 1
+
+.control
+optran 1 1 1 100n 10u 0
+option sparse
+
+* FLIP POINT
+* The pair regenerates once i2 = 2I/(w1 w2), with w the drain swing over
+* n*VT of each device. SB is moved in damped Newton steps on ln(i2), and
+* ICAP draws the floating capacitor current of the ramp from SA.
+repeat 8
+  op
+  let ia = @m.xoscf.xta.msky130_fd_pr__nfet_01v8[id]
+  let ib = @m.xoscf.xtb.msky130_fd_pr__nfet_01v8[id]
+  let i1 = @m.xoscf.xm1.msky130_fd_pr__nfet_01v8[id]
+  let g1 = @m.xoscf.xm1.msky130_fd_pr__nfet_01v8[gm]
+  let i2 = @m.xoscf.xm2.msky130_fd_pr__nfet_01v8[id]
+  let g2 = @m.xoscf.xm2.msky130_fd_pr__nfet_01v8[gm]
+  let gs2 = g2 + @m.xoscf.xm2.msky130_fd_pr__nfet_01v8[gmbs]
+  let swing = v(dbf) - v(daf)
+  let i2flip = (ia + ib)*(i1/g1)*(i2/g2)/swing^2
+  let step = ln(i2/i2flip)*i2/gs2
+  let step = step*0.1/max(0.1, abs(step))
+  let vflip = v(sbf) + step
+  let icap = ib - i2flip
+  let flip_w = sqrt((ia + ib)/i2flip)
+  alter vramp dc = $&vflip
+  alter icap dc = $&icap
+  set vflip = $&vflip
+  set i2flip = $&i2flip
+  set flip_w = $&flip_w
+end
+alter vsense dc = $vflip
+op
+let flip_error = abs(ln(@m.xoscf.xm2.msky130_fd_pr__nfet_01v8[id]/$i2flip))
+let itail = @m.xosct.xtb.msky130_fd_pr__nfet_01v8[id]
+set flip_error = $&flip_error
+set itail = $&itail
+
+* RAMP AND DRAIN SLOPES
+tran 0.2n 3.2u
+set tranplot = $curplot
+let dd = v(da) - v(db)
+let sb_slope = deriv(v(sb))
+let dd_slope = deriv(dd)
+meas tran t_cross1 when dd=0 rise=1 td=1.2u
+meas tran t_cross2 when dd=0 rise=2 td=1.2u
+meas tran t_ramp when v(sb)=$vflip fall=1 td=t_cross1
+meas tran ramp_slope find sb_slope when v(sb)=$vflip fall=1 td=t_cross1
+meas tran cross_level find v(da) when dd=0 rise=2 td=1.2u
+let period = t_cross2 - t_cross1
+let regen_time = t_cross2 - t_ramp
+set period = $&period
+set regen_time = $&regen_time
+set ramp_slope = $&ramp_slope
+set cross_level = $&cross_level
+
+* COMPARATOR TRIP
+alter vcm dc = $cross_level
+dc vdiff -0.1 0.1 0.2m
+let half = v(vdd)[0]/2
+meas dc comp_trip when v(coutc)=$&half
+set comp_trip = $&comp_trip
+
+* COMPARATOR NOISE, band-limited by its own poles
+alter vdiff dc = $comp_trip
+noise v(coutc) vdiff dec 50 1k 1g
+setplot previous
+let comp_gain = onoise_spectrum[0]/inoise_spectrum[0]
+let comp_var = mean(onoise_spectrum^2*frequency)*length(frequency)*ln(10)/50/comp_gain^2
+set comp_var = $&comp_var
+
+* OSCILLATOR NOISE
+* Noise is read at the deciding drain, so noise on the other drain counts
+* only through the pair. The decision averages it over the regeneration
+* time, a noise bandwidth of 1/(2 t_regen); below 1 kHz it is wander.
+let f_high = 1/(2*$regen_time)
+set f_high = $&f_high
+noise v(dbf) vramp dec 1000 1k $f_high
+setplot previous
+set noiseplot = $curplot
+let last = length(frequency) - 1
+set last = $&last
+
+* The ramp also couples into NBF and excites the replica loop, which cuts
+* a notch into the ramp gain near the loop's resonance. The gain is taken
+* with NBF and VBPF held, so the notch does not inflate the referred noise.
+let f_ac = $f_high*1.01
+set f_ac = $&f_ac
+alter choldn = 1
+alter choldp = 1
+ac dec 1000 1k $f_ac
+set acplot = $curplot
+let ramp_gain = mag(v(dbf))
+let ramp_gain = ramp_gain[0,$last]
+setplot $noiseplot
+let ramp_noise = onoise_spectrum/{$acplot}.ramp_gain
+let osc_var = mean(ramp_noise^2*frequency)*length(frequency)*ln(10)/1000
+set osc_var = $&osc_var
+
+* TAIL NOISE, integrated on the capacitor over a half period
+noise v(sbt,sbts) vsense dec 200 1k 100meg
+setplot previous
+let half_period = $period/2
+let kernel = (sin(pi*frequency*half_period)/(pi*frequency))^2
+let tail_current = onoise_spectrum/@rsense[resistance]
+let tail_var = mean(tail_current^2*kernel*frequency)*length(frequency)*ln(10)/200/$itail^2
+set tail_var = $&tail_var
+
+* ESTIMATE, two decisions per cycle
+setplot $tranplot
+meas tran cross_slope find dd_slope when dd=$comp_trip rise=2 td=1.2u
+if $flip_error < 0.05
+  let osc_ns = 1e9*sqrt(2*($osc_var/($ramp_slope)^2 + $tail_var))
+  let comp_ns = 1e9*sqrt(2*$comp_var)/cross_slope
+  let cycle_ns = sqrt(osc_ns^2 + comp_ns^2)
+  let flip_w = $flip_w
+  let f_high = $f_high
+  print flip_w f_high osc_ns comp_ns cycle_ns
+else
+  echo jitter: the flip point did not converge, no estimate
+end
+.endc
+.end

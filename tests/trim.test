@@ -1,0 +1,136 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] benches lib trim.tcl]
+
+# HELPERS
+
+# Linear table, 2.6 MHz at code 0 falling 20 kHz a code to 1.34 MHz at
+# code 63. Every value is an exact double, so ties are real ties.
+proc linear_freq {code} {
+    lappend ::calls $code
+    expr {2.6e6 - 20e3 * $code}
+}
+
+# Falling table with uneven steps.
+proc curved_freq {code} {
+    lappend ::calls $code
+    expr {2.6e6 / (1.0 + 0.015 * $code + 1e-4 * $code * $code)}
+}
+
+proc table_freq {table code} {
+    lappend ::calls $code
+    lindex $table $code
+}
+
+proc nearest_code {command target codes} {
+    set best 0
+    for {set code 0} {$code < $codes} {incr code} {
+        set error [expr {abs([{*}$command $code] - $target)}]
+        if {$code == 0 || $error < $bestError} {
+            set best $code
+            set bestError $error
+        }
+    }
+    return $best
+}
+
+proc search_summary {command target {bits 6}} {
+    set ::calls {}
+    set result [trim::search $command $target $bits]
+    list [dict get $result code] [dict get $result freq] [llength $::calls]
+}
+
+# SEARCH
+
+test search-1.1 {target on a code} -body {
+    search_summary linear_freq 2.0e6
+} -result {30 2000000.0 6}
+
+test search-1.2 {target above code 0} -body {
+    search_summary linear_freq 3.0e6
+} -result {0 2600000.0 7}
+
+test search-1.3 {target below code 63} -body {
+    search_summary linear_freq 1.0e6
+} -result {63 1340000.0 6}
+
+test search-1.4 {nearer neighbour is the code above the search result} -body {
+    search_summary linear_freq 2.006e6
+} -result {30 2000000.0 6}
+
+test search-1.5 {nearer neighbour is the search result itself} -body {
+    search_summary linear_freq 2.014e6
+} -result {29 2020000.0 6}
+
+test search-1.6 {tie between neighbours keeps the lower code} -body {
+    search_summary linear_freq 2.01e6
+} -result {29 2020000.0 6}
+
+test search-1.7 {measurements in order, first the MSB} -body {
+    dict get [trim::search linear_freq 2.0e6] measured
+} -result {{32 1960000.0} {16 2280000.0} {24 2120000.0} {28 2040000.0} {30 2000000.0} {31 1980000.0}}
+
+test search-1.8 {every target on an uneven table finds the nearest code} -body {
+    set misses {}
+    for {set target 1.2e6} {$target < 2.8e6} {set target [expr {$target + 7e3}]} {
+        set ::calls {}
+        set code [dict get [trim::search curved_freq $target] code]
+        set distinct [llength [lsort -unique $::calls]]
+        if {$distinct != [llength $::calls] || $distinct > 7} {
+            lappend misses "$target measured $::calls"
+        }
+        set best [nearest_code curved_freq $target 64]
+        if {$code != $best} {
+            lappend misses "$target gave $code, nearest $best"
+        }
+    }
+    set misses
+} -result {}
+
+test search-1.9 {three bits} -body {
+    search_summary {table_freq {9 8 7 6 5 4 3 2}} 4.4 3
+} -result {5 4 3}
+
+test search-1.10 {nearest by a hair, upper and lower} -body {
+    list [dict get [trim::search {table_freq {9 8 7 6 5 4 3 2}} 4.49 3] code] \
+        [dict get [trim::search {table_freq {9 8 7 6 5 4 3 2}} 4.51 3] code]
+} -result {5 4}
+
+test search-2.1 {failing measurement fails the search} -body {
+    trim::search {error "no oscillation"} 2e6
+} -returnCodes error -result {search: measuring code 32 failed: no oscillation}
+
+test search-2.2 {non-number from the measurement fails} -body {
+    trim::search {table_freq {abc}} 2e6 1
+} -returnCodes error -match glob -result {*code 1 gave "", not a positive frequency}
+
+test search-2.3 {text from the measurement fails} -body {
+    trim::search {table_freq {2e6 fast}} 2e6 1
+} -returnCodes error -match glob -result {*code 1 gave "fast", not a positive frequency}
+
+test search-2.4 {non-number target fails} -body {
+    trim::search linear_freq 2MHz
+} -returnCodes error -match glob -result {*target "2MHz"*}
+
+# ERROR_PCT
+
+test error_pct-1.1 {fast clock gives a positive error} -body {
+    trim::error_pct 2.02e6 2e6
+} -result 1.0
+
+test error_pct-1.2 {slow clock gives a negative error} -body {
+    trim::error_pct 1.98e6 2e6
+} -result -1.0
+
+test error_pct-2.1 {zero target fails} -body {
+    trim::error_pct 2e6 0
+} -returnCodes error -match glob -result {*target is zero}
+
+test error_pct-2.2 {non-number fails} -body {
+    trim::error_pct {} 2e6
+} -returnCodes error -match glob -result {*is not a number}
+
+cleanupTests

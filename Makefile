@@ -7,10 +7,22 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias replica osc cmarray comp buf
 NETLISTS := $(BLOCKS:%=build/dauclockref_%.spice)
 
-.PHONY: netlists clean FORCE
+.PHONY: netlists run test signoff clean FORCE
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
+
+# MAIN JOB
+# The whole macro at tt, code 32, enabled from cold: prints its frequency
+# and output swing.
+run: netlists
+	signoff sim signoff/dauclockref.toml clock --corner tt
+
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff: netlists
+	signoff run signoff/dauclockref.toml
 
 # NETLISTS
 # Netlists are always rewritten, so a copy left in build/ by hand is never

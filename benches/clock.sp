@@ -11,7 +11,7 @@ dauclockref clock bench
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vdd) v(xdut.da) v(xdut.db) v(xdut.xreplica.rd) v(xdut.xbias.nr) @m.xdut.xcore.xosc.xta.msky130_fd_pr__nfet_01v8[id]
-tran 2n 25u
+tran 2n 35u
 wrdata clock.txt v(clk) v(vdd) v(xdut.da) v(xdut.db) v(xdut.xreplica.rd) v(xdut.xbias.nr) @m.xdut.xcore.xosc.xta.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

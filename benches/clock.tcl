@@ -1,12 +1,12 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 # The macro is enabled at 0.2 us from cold, so the window opens once the
-# bias, VBP and the array have settled (14 us covers every corner).
+# bias, VBP and the array have settled (24 us covers every corner).
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
 set table [measure::read_table [file join $folder clock.txt]]
 set times [measure::column $table time]
-set result [bench::clock $table 14e-6 $vdd]
+set result [bench::clock $table 24e-6 $vdd]
 set from [dict get $result from]
 set to [dict get $result to]
 

@@ -1,7 +1,7 @@
 dauclockref cycle jitter estimate
 VSUP VDD 0 {vdd}
 
-* MACRO, for the ramp and drain slopes
+* MACRO, kicked by a short low pulse on BG
 XBIAS VDD 0 VDD NB BG dauclockref_bias
 XREPLICA VDD 0 VDD NB VBP VBP dauclockref_replica
 XOSC VDD 0 NB VBP START SA SB DA DB dauclockref_osc
@@ -20,9 +20,9 @@ ICAP SAF 0 dc 200n
 CHOLDN NBF 0 1a
 CHOLDP VBPF 0 1a
 
-* TAIL CURRENT NOISE
+* TAIL CURRENT NOISE, XM2 held off through DA
 XBIAST VDD 0 VDD NBT BGT dauclockref_bias
-XOSCT VDD 0 NBT VDD 0 SAT SBT DAT DBT dauclockref_osc
+XOSCT VDD 0 NBT VDD VDD SAT SBT 0 DBT dauclockref_osc
 RSENSE SBT SBTS 10k noisy=0
 VSENSE SBTS 0 dc {vdd/2} ac 1
 
@@ -34,13 +34,14 @@ VCM DBC 0 dc {vdd/2}
 VDIFF DAC DBC dc 0 ac 1
 
 .control
+* Newton first, so that every analysis starts from the true dc point
 optran 1 1 1 100n 10u 0
+* sparse solver, KLU spoils .noise
 option sparse
 
-* FLIP POINT
-* The pair regenerates once i2 = 2I/(w1 w2), with w the drain swing over
-* n*VT of each device. SB is moved in damped Newton steps on ln(i2), and
-* ICAP draws the floating capacitor current of the ramp from SA.
+* FLIP POINT, loop gain one at i2 = 2I/(w1 w2), w = swing/(n VT)
+* SB moves in damped Newton steps on ln(i2), and ICAP carries the current
+* of the floating capacitor during the ramp.
 repeat 8
   op
   let ia = @m.xoscf.xta.msky130_fd_pr__nfet_01v8[id]
@@ -70,7 +71,7 @@ let itail = @m.xosct.xtb.msky130_fd_pr__nfet_01v8[id]
 set flip_error = $&flip_error
 set itail = $&itail
 
-* RAMP AND DRAIN SLOPES
+* RAMP AND DRAIN SLOPES, ramp slope I/C where SB falls fastest
 tran 0.2n 3.2u
 set tranplot = $curplot
 let dd = v(da) - v(db)
@@ -78,13 +79,10 @@ let sb_slope = deriv(v(sb))
 let dd_slope = deriv(dd)
 meas tran t_cross1 when dd=0 rise=1 td=1.2u
 meas tran t_cross2 when dd=0 rise=2 td=1.2u
-meas tran t_ramp when v(sb)=$vflip fall=1 td=t_cross1
-meas tran ramp_slope find sb_slope when v(sb)=$vflip fall=1 td=t_cross1
+meas tran ramp_slope min sb_slope from=$&t_cross1 to=$&t_cross2
 meas tran cross_level find v(da) when dd=0 rise=2 td=1.2u
 let period = t_cross2 - t_cross1
-let regen_time = t_cross2 - t_ramp
 set period = $&period
-set regen_time = $&regen_time
 set ramp_slope = $&ramp_slope
 set cross_level = $&cross_level
 
@@ -103,11 +101,10 @@ let comp_gain = onoise_spectrum[0]/inoise_spectrum[0]
 let comp_var = mean(onoise_spectrum^2*frequency)*length(frequency)*ln(10)/50/comp_gain^2
 set comp_var = $&comp_var
 
-* OSCILLATOR NOISE
-* Noise is read at the deciding drain, so noise on the other drain counts
-* only through the pair. The decision averages it over the regeneration
-* time, a noise bandwidth of 1/(2 t_regen); below 1 kHz it is wander.
-let f_high = 1/(2*$regen_time)
+* OSCILLATOR NOISE at the deciding drain, 1 kHz to 5 f_osc
+* The pair regenerates over a good part of a half period, so faster noise
+* averages out.
+let f_high = 5/$period
 set f_high = $&f_high
 noise v(dbf) vramp dec 1000 1k $f_high
 setplot previous
@@ -115,9 +112,8 @@ set noiseplot = $curplot
 let last = length(frequency) - 1
 set last = $&last
 
-* The ramp also couples into NBF and excites the replica loop, which cuts
-* a notch into the ramp gain near the loop's resonance. The gain is taken
-* with NBF and VBPF held, so the notch does not inflate the referred noise.
+* Ramp gain with NBF and VBPF held, so that a replica loop resonance
+* excited through NBF cannot notch it and inflate the referred noise.
 let f_ac = $f_high*1.01
 set f_ac = $&f_ac
 alter choldn = 1

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed by reading and arithmetic before any design work, and
+a second reading added four cases (C1 to C4). This table keeps each finding
+with the fix taken and the bench or run that covers it. Rows, benches and
+figures are those of ``signoff/dauclockref.toml``. Anything not yet built is
+on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Period equation off by about 4x: with grounded Cs the state flips long
+       before the ramp covers the drain swing.
+     - blocks
+     - Period taken as C times a ramp span of about 2 n VT (w - 2 ln w) over
+       I, plus t_sw. Sizes were then set by simulation, and the model will fit
+       slope and intercept from periods at two codes.
+     - function_typical; model bench (pending)
+   * - R2
+     - Loads cannot hold a swing of a few n VT.
+     - blocks
+     - The replica servoes the load's drop at I_B to I_B times R_sw, 17 units
+       of the Rm resistor, so w = ln(32) 17/10, about 5.9 by design (6.9
+       measured at tt, clock bench).
+     - function_swing, replica_stability, clock.w
+   * - R3
+     - t_sw acts as fixed capacitance and compresses the range.
+     - blocks
+     - Range judged on frequency at both ends. Still open: the drain fall
+       takes about 47 ns at tt (clock.tsw_ns), far above 5% of the code-0
+       half period, and C0 was cut to keep the span.
+     - range_span, range_high, range_low, step_size
+   * - R4
+     - Model within 1% can still pick the wrong code at ff.
+     - blocks
+     - Not built yet: the model bench must print its error at the best code.
+     - search_result (pending)
+   * - R5
+     - Equal switch residues make the MSB carry the largest step.
+     - margin
+     - Switch width scales with the bit weight (0.84 um a unit), so the off
+       residue scales too. The sweep prints both carries.
+     - step_size, monotonic, sweep.step_15_16_pct, sweep.step_31_32_pct
+   * - R6
+     - Comparator input stack does not fit at ss_cold.
+     - blocks
+     - NMOS followers from the drains ahead of an NMOS pair; the first stage
+       has a tail of I_B.
+     - function_swing at ss_cold; duty_cycle
+   * - R7
+     - Drift budget full, and bias mismatch drift not run.
+     - blocks
+     - K = 32 as 32 separate units, unit NMOS of 90 um2, mirror PMOS of
+       80 um2. The mixed-type Rm is not built yet.
+     - trimmed_drift, trimmed_drift_mismatch
+   * - R8
+     - Jitter estimate divided by the drain slope.
+     - margin
+     - Jitter referred to the source ramp, plus the comparator's noise over
+       its input slope, labelled as an estimate.
+     - cycle_jitter (stretch)
+   * - R9
+     - Off-switch leakage at ff_hot missing from step and drift.
+     - margin
+     - Switches sit between each plate and its source, so an off plate is
+       isolated and a leaking switch moves no charge from the timing node.
+       Leakage in the model is not built yet.
+     - step_size at ff_hot; model_agreement (pending)
+   * - R10
+     - Search counts before the clock is valid and has no fail flag.
+     - blocks
+     - Not built yet; the rule is kept in the pending list.
+     - logic_bench, logic_checks (pending)
+   * - R11
+     - The multivibrator sits at its balanced point in ngspice.
+     - blocks
+     - A start switch holds SA at VDD until the bias is good, with a matched
+       dummy on SB. The trim, sweep and enable benches start at the operating
+       point with SA set low for the first step only. Windows skip the first
+       period and are sized from the slowest period.
+     - startup_clock; every transient bench
+   * - R12
+     - A failed operating point silently becomes a transient one.
+     - margin
+     - ``optran 1 1 1 0 10u 0`` (the form that turns the transient operating
+       point off), and every measuring bench compares the tail current over
+       its first and last period and fails beyond 0.5%.
+     - every transient bench
+   * - R13
+     - EN gates CLK asynchronously; CLK passes the unsettled start.
+     - margin
+     - ENL = EN + ENL.CLK in the buffer, CLK gated by BG and ENL. READY is
+       not built yet.
+     - startup_runts, startup_clk_low, enable_runts, enable_clk_low
+   * - C1
+     - Grounded Cs makes the on side carry 2 I on average, against a load set
+       for I.
+     - blocks
+     - Fixed. The timing capacitance floats between SA and SB, so the on side
+       carries exactly 2 I through the half period, and the replica runs its
+       load at I_B = 2 I. Floating plates between series capacitors failed
+       (see the failures note), so the switches sit on both plates instead.
+     - function_typical, trimmed rows
+   * - C2
+     - A part just outside the range fuses a code with a 1.25% error and no
+       fail flag.
+     - blocks
+     - Not built yet. The search must raise fail when the winning count
+       differs from 1,024 by more than 9, with logic bench cases just outside
+       both ends of the range.
+     - logic_bench (pending)
+   * - C3
+     - After a dip to 0.4 V for 1 ms with EN high, the hold capacitor gives
+       no kick and the bias may not restart.
+     - blocks
+     - Handled by the start-up branch, which senses the bias current: a weak
+       pull-up on ST against a mirror sink keeps the kick on until I_B flows,
+       whatever the capacitor holds.
+     - restart_after_dip
+   * - C4
+     - EN falling while CLK is high stops the comparator and leaves CLK high.
+     - blocks
+     - Fixed. The bias, replica and start switch take ENL, which follows EN
+       only once CLK is low, so the high phase finishes before anything
+       stops.
+     - enable_runts, enable_clk_low

@@ -1,0 +1,113 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix that was made. Figures are from schematic simulations at the corner
+named.
+
+Trim array lost its range after an enable
+-----------------------------------------
+
+The first array put each unit as two MIMs in series with an NMOS switch
+between their bottom plates. At tt, f(0)/f(63) came out at 1.30 against 1.70
+for ideal capacitors. The middle plates had no DC path, so the enable pulled
+them up with the sources to about 1 V, where the NMOS switches had only
+0.8 V of gate drive and about 0.75 V of threshold. A PMOS middle switch fared
+no better: at a DC start its plates sat at VDD, the first source swing pushed
+them above VDD, and the off units turned on, so f no longer moved with the
+code.
+
+Fix: each bit now has a transmission gate on both plates, between SA and its
+plate and between SB and its plate, with the unit MIMs floating between the
+two plates. No plate floats while its bit is on, and an off plate is coupled
+to the sources only through the switch's own capacitance.
+
+Narrow bit-0 switches made the carries uneven
+---------------------------------------------
+
+With 0.42 um per unit of switch width, the step from code 15 to 16 at ss_cold
+was 3.3% and from 31 to 32 2.3%, against a mean step of 1.1%. The narrow
+devices of the low bits had a higher threshold than the wide ones of the high
+bits, and at ss_cold the sources sit near 0.8 V, where both halves of a
+transmission gate are close to threshold.
+
+Fix: 0.84 um of width per unit in every bit. The 15 to 16 carry at ss_cold is
+now 1.56%, still over the 1.5% step limit, and stays on the pending list.
+
+EN latch went metastable on a CLK edge
+--------------------------------------
+
+The first buffer held EN in a transmission-gate latch that was transparent
+while CLK was low. At ff_hot, code 63, ENL fell to 0.95 V on a CLK rising edge
+and stayed there for several microseconds, which stopped the bias. The latch
+closes on the same edge that ENL gates, and its weak output inverter lost to
+the coupling from the NAND3 and the clock edge.
+
+Fix: ENL = EN + ENL.CLK, an OAI gate with an inverter. EN high forces ENL high
+whatever CLK does, so nothing races while the macro runs, and EN low takes
+effect only once CLK is low. The ENL inverter is 2/1 um.
+
+Trapezoidal ringing on CLK
+--------------------------
+
+With ngspice's default trapezoidal integration, CLK and the latch nodes rang
+by about 20 mV from one time step to the next at ff_hot. All simulations now
+use Gear integration (method=gear in the configuration's options).
+
+Bias good came before the bias current
+--------------------------------------
+
+The start-up node ST was held at VSS while EN was low. On enable, BG =
+NOR(ST, ENB) went high at once, about 2 us before any bias current flowed,
+and released the start switch early.
+
+Fix: ST is held at VDD while EN is low (XPST), and the kick device is gated by
+EN (XKEN), so BG stays low until the mirror sink has pulled ST down.
+
+Supply current of 17 uA while disabled
+--------------------------------------
+
+The start switch held SA at VSS while EN was low. M1, with its gate on the
+diode-loaded DB, then conducted from the diode load of DA through the start
+switch, so the disabled macro drew 17.4 uA at tt (enable bench).
+
+Fix: the start switch is a PMOS that holds SA at VDD, which turns M1 off. The
+comparator inputs are swapped at the top level, so that the held state gives
+CLK low and the first edge after the start is a rising edge that ends a long
+low phase. The disabled current is now 3.5 nA at tt.
+
+A faster replica amplifier rippled VBP
+--------------------------------------
+
+Raising the replica OTA tail to about 0.27 uA, to slew VBP faster after an
+enable, left 85 mV of ripple at the oscillation frequency on VBP. The drains
+couple into VBP through the load gates, the faster loop answered, and f fell
+by 6%. The tail is back at about 0.05 uA. VBP then needs about 8 us to settle
+after an enable, which the start-up budget covers.
+
+Kit model bin refused at ss
+---------------------------
+
+The start-up pull-up was first four PMOS of W = 0.42 um, L = 20 um. At ss the
+kit's bin for that size has a negative Pclm, and ngspice stops. The pull-up is
+now W = 0.6 um.
+
+Every operating point was a transient one
+-----------------------------------------
+
+With `optran 0 0 0 100n 10u 0` ngspice skips the Newton iteration, gmin and
+source stepping, and goes straight to a 10 us transient for every operating
+point. Each took about 5 s, and the floating nodes of the array ended in
+whatever state the pseudo-transient left them. ngspice's optran.c shows that
+a step size of 0 switches the transient operating point off, so the
+configuration uses `optran 1 1 1 0 10u 0`: ordinary iteration with gmin and
+source stepping, and a failed operating point stops the run.
+
+Frequency depended on the time step
+-----------------------------------
+
+At code 32, tt, the measured frequency was 1.8301 MHz with a 0.5 ns step
+limit, 1.8303 MHz at 1 ns, 1.8311 MHz at 2 ns, 1.851 MHz at 10 ns and
+2.076 MHz at 50 ns. Tighter reltol or trtol did not help. Every bench that
+measures frequency therefore limits the step to 2 ns (0.05% high). The restart
+bench, which only compares periods to 5%, uses 10 ns.

@@ -1,0 +1,72 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] benches lib bench.tcl]
+
+# HELPERS
+
+# A 2 MHz clock of 30% duty with 1 ns edges, a tail current that moves by
+# drift percent across the record, and a supply current of 5 uA.
+proc clock_table {drift} {
+    set times {}
+    set clk {}
+    set tail {}
+    set supply {}
+    set stop 10e-6
+    for {set index 0} {$index <= 20000} {incr index} {
+        set time [expr {$index * 0.5e-9}]
+        set phase [expr {fmod($time, 500e-9)}]
+        if {$phase < 1e-9} {
+            set level [expr {1.8 * $phase / 1e-9}]
+        } elseif {$phase < 150e-9} {
+            set level 1.8
+        } elseif {$phase < 151e-9} {
+            set level [expr {1.8 * (151e-9 - $phase) / 1e-9}]
+        } else {
+            set level 0.0
+        }
+        lappend times $time
+        lappend clk $level
+        lappend tail [expr {270e-9 * (1 + $drift / 100.0 * $time / $stop)}]
+        lappend supply -5e-6
+    }
+    return [dict create names [list time v(clk) $bench::tail i(vsup)] time $times \
+        v(clk) $clk $bench::tail $tail i(vsup) $supply]
+}
+
+# SLICE
+
+test slice-window {a window keeps the samples from its start to its end} -body {
+    lassign [bench::slice {0 1 2 3 4 5} {10 11 12 13 14 15} 1.5 3.5] times values
+    list $times $values
+} -result {{1 2 3} {11 12 13}}
+
+test slice-open {without an end the window runs to the end} -body {
+    lindex [bench::slice {0 1 2 3} {10 11 12 13} 2] 1
+} -result {12 13}
+
+# CLOCK
+
+test clock-known {frequency, duty and current of a known clock} -body {
+    set result [bench::clock [clock_table 0.0] 1e-6 1.8]
+    list [format %.4f [expr {[dict get $result freq] / 1e6}]] \
+        [format %.3f [dict get $result duty]] \
+        [format %.2f [expr {[dict get $result current] * 1e6}]] \
+        [format %.3f [dict get $result tail_drift_pct]]
+} -result {2.0000 0.300 5.00 0.000}
+
+test clock-tail-moves {a tail current that moves 1% fails the run} -body {
+    bench::clock [clock_table 1.0] 1e-6 1.8
+} -returnCodes error -match glob -result {bench: tail current moved*}
+
+test clock-tail-falls {a falling tail current fails as well} -body {
+    bench::clock [clock_table -1.0] 1e-6 1.8
+} -returnCodes error -match glob -result {bench: tail current moved*}
+
+test clock-too-late {a window with too few periods fails} -body {
+    bench::clock [clock_table 0.0] 9e-6 1.8
+} -returnCodes error -match glob -result {*whole periods*}
+
+cleanupTests

@@ -66,17 +66,22 @@ proc spice::start {deck} {
     return $handle
 }
 
-proc spice::do {handle commands} {
+# The pipe of a running session, or an error for an unknown handle.
+proc spice::pipe {handle} {
     variable channel
+    if {![info exists channel($handle)]} {
+        error "spice: no session \"$handle\""
+    }
+    return $channel($handle)
+}
+
+proc spice::do {handle commands} {
     variable log
     variable logPath
     variable marks
     variable voiding
 
-    if {![info exists channel($handle)]} {
-        error "spice: no session \"$handle\""
-    }
-    set pipe $channel($handle)
+    set pipe [pipe $handle]
     set mark spice_sync_[incr marks($handle)]
 
     # SEND
@@ -147,10 +152,7 @@ proc spice::stop {handle} {
     variable logPath
     variable marks
 
-    if {![info exists channel($handle)]} {
-        error "spice: no session \"$handle\""
-    }
-    set pipe $channel($handle)
+    set pipe [pipe $handle]
     puts $log($handle) "> quit"
     catch {puts $pipe quit}
     while {[gets $pipe line] >= 0} {

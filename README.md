@@ -50,7 +50,42 @@ macro runs at every corner. Several rows are not met yet (see Status).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `.ci/run` on a clean clone
+(`signoff run signoff/dauclockref.toml`, 2026-12-24, 855 s wall on 8 cores),
+simulated on the schematic netlists with estimated wire loads; no layout is
+drawn or extracted yet. Rows marked missed are on `signoff/pending`. The
+corners are tt (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V) and ff_hot
+(ff devices, 85 C, 1.98 V); trimmed rows find the code at 27 C and 1.8 V.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.858 MHz | tt | met, schematic |
+| function_swing | at least 90% | 102.1% (worst) | ss_cold | met, schematic |
+| trimmed_frequency | ±1% | +0.04% (code 24), +0.24% (code 5), -0.005% (code 61) | tt, ss_cold, ff_hot | met, schematic |
+| trimmed_frequency_mismatch | ±1% | +0.48% worst of 20 samples | tt | met, schematic |
+| trimmed_drift | ±5% | +12.5% | ss_cold, -40 C, 1.62 V | missed, schematic |
+| trimmed_drift_mismatch | ±5% | +12.0% worst sample | tt, -40 C | missed, schematic |
+| range_high, f(0) | at least 2.5 MHz | 2.624 MHz (ss_cold 2.419, ff_hot 3.063) | tt | met, schematic |
+| range_low, f(63) | at most 1.5 MHz | 1.459 MHz (ss_cold 1.233, ff_hot 1.873) | tt | met, schematic |
+| range_span | at least 25% | 24.1% (tt 28.5%, ss_cold 32.5%) | ff_hot | missed, schematic |
+| step_size | at most 1.5% | 1.69% (tt 1.38%, ff_hot 1.14%) | ss_cold | missed, schematic |
+| monotonic | 0 reversals | 0 | every corner | met, schematic |
+| supply_current | at most 12 uA | 4.80 uA | tt, code 24 | met, schematic |
+| startup_bias | at most 50 us | 19.2 us | ss_cold | met, schematic |
+| startup_clock | at most 50 us | 17.4 us | ss_cold | met, schematic |
+| duty_cycle | 45 to 55% | 45.7% | ss_cold, -40 C, 1.62 V | met, schematic |
+| duty_cycle_mismatch | 45 to 55% | 47.2% | tt | met, schematic |
+| replica_stability | at least 45 deg | 67.2 deg | ff_hot | met, schematic |
+| cycle_jitter (stretch, estimate) | at most 5 ns | 2.73 ns | ss_cold | met, schematic |
+| restart_after_dip (project) | at most 50 us | 14.9 us | ss_cold | met, schematic |
+| enable_runts, enable_clk_low (project) | 0 | 0, 0 | every corner | met, schematic |
+| startup_runts, startup_clk_low (project) | 0 | 0, 0 | every corner | met, schematic |
+
+The clock bench of the same run prints w = 6.88 and an estimated t_sw (the
+90 to 10% fall of the drain) of 47 ns at tt. A 5 us transient of the whole
+macro takes about 3 s in one ngspice thread (`make run`: 21 s for 35 us,
+including netlisting). The model, trim logic and flow rows are not built
+yet; the sign-off verdict is SIGNOFF OPEN, which is not signed off.
 
 ## Commands
 

@@ -100,7 +100,7 @@ through `signoff`, the sign-off command that this project needs
 the verdict, and only SIGNOFF PASS is signed off. `bash .ci/run` is what CI
 runs: netlists, the tests, the whole sign-off, and the pending list.
 
-The tools come with the machine: ngspice, xschem, netgen, signoff and the
+The tools come with the machine: ngspice, xschem, signoff and the
 sky130A kit under $PDK_ROOT. `.ci/run` installs tcl and make from Debian's
 packages where they are missing.
 

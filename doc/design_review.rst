@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed by reading and arithmetic before any design work, and
 a second reading added four cases (C1 to C4). This table keeps each finding
-with the fix taken and the bench or run that covers it. Rows, benches and
-figures are those of ``signoff/dauclockref.toml``. Anything not yet built is
-on ``signoff/pending``.
+with the fix taken and the bench or run that covers it. Rows and benches are
+those of ``signoff/dauclockref.toml``. Figures are from the schematic, in the
+clean-clone CI run of 2026-12-24, unless a row names a single-bench run.
+Anything not yet built is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

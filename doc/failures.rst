@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building the first cut, with its cause and
-the fix that was made. Figures are from schematic simulations at the corner
-named.
+the fix that was made. Figures are from schematic simulations of the bench
+and corner named, run while the block was being built.
 
 Trim array lost its range after an enable
 -----------------------------------------
@@ -102,6 +102,16 @@ whatever state the pseudo-transient left them. ngspice's optran.c shows that
 a step size of 0 switches the transient operating point off, so the
 configuration uses `optran 1 1 1 0 10u 0`: ordinary iteration with gmin and
 source stepping, and a failed operating point stops the run.
+
+Clock bench judged an unsettled start
+-------------------------------------
+
+In the first whole sign-off run the clock bench failed at ss_cold. Its window
+opened at 14 us and the transient ended at 25 us, but the bias there settles
+only after about 19 us (startup_bias), so the tail current still moved by
+more than 0.5% across the window and the bench refused the result.
+
+Fix: the clock bench runs to 35 us and opens its window at 24 us.
 
 Frequency depended on the time step
 -----------------------------------

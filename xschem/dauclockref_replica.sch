@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {replica half circuit: the oscillator load at the on-side current I_B} 0 -440 0 0 0.4 0.4 {}
-T {R_sw reference: 17 units of the Rm unit, so w = ln(32)*17/10, about 5.9} 0 -90 0 0 0.4 0.4 {}
-T {followers shift both inputs down to where an NMOS pair has tail headroom} 0 260 0 0 0.4 0.4 {}
+T {R_sw reference: 14 units of the Rm unit, so w = ln(32)*14/8, about 6.1} 0 -90 0 0 0.4 0.4 {}
+T {followers shift both inputs down to where an NMOS pair has tail headroom; followers, pair, mirror and sinks are 100 um2 each, since their offset is constant against a PTAT swing} 0 260 0 0 0.4 0.4 {}
 T {OTA: VR above RD pulls VBA down, which strengthens the load} 1400 -440 0 0 0.4 0.4 {}
-T {dominant pole on the amplifier output} 1400 -90 0 0 0.4 0.4 {}
+T {dominant pole on the amplifier output, about 1.8 pF: the 100 um2 pair loads the followers with a pole near 250 kHz} 1400 -90 0 0 0.4 0.4 {}
 T {loads off while EN is low} 1400 260 0 0 0.4 0.4 {}
 T {wire load estimate} 1400 610 0 0 0.4 0.4 {}
 N 40 -310 60 -310 {lab=VBP}
@@ -20,14 +20,14 @@ N 420 -360 420 -340 {lab=VDD}
 N 420 -280 420 -260 {lab=RD}
 N 420 -310 510 -310 {lab=VDD}
 N 680 -310 700 -310 {lab=NB}
-N 740 -360 740 -340 {lab=RD}
+N 740 -360 740 -340 {lab=KR}
 N 740 -280 740 -260 {lab=VSS}
 N 740 -310 830 -310 {lab=VSS}
-N 80 -10 80 10 {lab=SW[1..16],VR}
-N 80 70 80 90 {lab=VDD,SW[1..16]}
+N 80 -10 80 10 {lab=SW[1..13],VR}
+N 80 70 80 90 {lab=VDD,SW[1..13]}
 N 40 40 60 40 {lab=VSS}
 N 360 40 380 40 {lab=NB}
-N 420 -10 420 10 {lab=VR}
+N 420 -10 420 10 {lab=KV}
 N 420 70 420 90 {lab=VSS}
 N 420 40 510 40 {lab=VSS}
 N 40 390 60 390 {lab=RD}
@@ -110,17 +110,17 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -310 0 0 {name=l9 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 740 -360 0 1 {name=l10 sig_type=std_logic lab=RD}
+C {devices/lab_pin.sym} 740 -360 0 1 {name=l10 sig_type=std_logic lab=KR}
 C {devices/lab_pin.sym} 740 -260 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 -310 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 80 40 0 0 {name=SW[1..17]
+C {sky130_fd_pr/res_high_po.sym} 80 40 0 0 {name=SW[1..14]
 W=0.35
 L=20.9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 80 -10 0 1 {name=l13 sig_type=std_logic lab=SW[1..16],VR}
-C {devices/lab_pin.sym} 80 90 0 1 {name=l14 sig_type=std_logic lab=VDD,SW[1..16]}
+C {devices/lab_pin.sym} 80 -10 0 1 {name=l13 sig_type=std_logic lab=SW[1..13],VR}
+C {devices/lab_pin.sym} 80 90 0 1 {name=l14 sig_type=std_logic lab=VDD,SW[1..13]}
 C {devices/lab_pin.sym} 40 40 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=VS
 W=30
@@ -130,12 +130,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 360 40 0 0 {name=l16 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l17 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 420 -10 0 1 {name=l17 sig_type=std_logic lab=KV}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 510 40 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 390 0 0 {name=F1
-W=4
-L=1
+W=10
+L=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 100 340 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 440 0 1 {name=l22 sig_type=std_logic lab=FR}
 C {devices/lab_pin.sym} 190 390 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=F2
-W=4
-L=1
+W=10
+L=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} 420 340 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l26 sig_type=std_logic lab=FV}
 C {devices/lab_pin.sym} 510 390 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 390 0 0 {name=F1S
-W=3
-L=3
+W=10
+L=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 740 340 0 1 {name=l29 sig_type=std_logic lab=FR}
 C {devices/lab_pin.sym} 740 440 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 390 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 390 0 0 {name=F2S
-W=3
-L=3
+W=10
+L=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 1060 340 0 1 {name=l33 sig_type=std_logic lab=FV}
 C {devices/lab_pin.sym} 1060 440 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1150 390 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -310 0 0 {name=A1
-W=4
-L=1
+W=10
+L=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -189,8 +189,8 @@ C {devices/lab_pin.sym} 1500 -360 0 1 {name=l37 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 1500 -260 0 1 {name=l38 sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 1590 -310 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -310 0 0 {name=A2
-W=4
-L=1
+W=10
+L=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -200,8 +200,8 @@ C {devices/lab_pin.sym} 1820 -360 0 1 {name=l41 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 1820 -260 0 1 {name=l42 sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 1910 -310 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 -310 0 0 {name=AT
-W=3
-L=3
+W=10
+L=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -211,8 +211,8 @@ C {devices/lab_pin.sym} 2140 -360 0 1 {name=l45 sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 2140 -260 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2230 -310 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -310 0 0 {name=A3
-W=2
-L=2
+W=10
+L=10
 nf=1
 mult=1
 model=pfet_01v8
@@ -222,8 +222,8 @@ C {devices/lab_pin.sym} 2460 -360 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2460 -260 0 1 {name=l50 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 2550 -310 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 -310 0 0 {name=A4
-W=2
-L=2
+W=10
+L=10
 nf=1
 mult=1
 model=pfet_01v8
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 2720 -310 0 0 {name=l52 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 2780 -360 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2780 -260 0 1 {name=l54 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 2870 -310 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -10 0 1 {name=l56 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 1480 90 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 390 0 0 {name=OFF
@@ -251,3 +251,31 @@ m=1
 value=10f}
 C {devices/lab_pin.sym} 1480 690 0 1 {name=l62 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 1480 790 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -310 0 0 {name=RC
+W=8
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -310 0 1 {name=l64 sig_type=std_logic lab=NC}
+N 3040 -310 3060 -310 {lab=NC}
+C {devices/lab_pin.sym} 3100 -340 0 1 {name=l65 sig_type=std_logic lab=RD}
+C {devices/lab_pin.sym} 3100 -280 0 1 {name=l66 sig_type=std_logic lab=KR}
+C {devices/lab_pin.sym} 3190 -310 0 1 {name=l67 sig_type=std_logic lab=VSS}
+N 3100 -310 3190 -310 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -310 0 0 {name=VC
+W=8
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -310 0 1 {name=l68 sig_type=std_logic lab=NC}
+N 3360 -310 3380 -310 {lab=NC}
+C {devices/lab_pin.sym} 3420 -340 0 1 {name=l69 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 3420 -280 0 1 {name=l70 sig_type=std_logic lab=KV}
+C {devices/lab_pin.sym} 3510 -310 0 1 {name=l71 sig_type=std_logic lab=VSS}
+N 3420 -310 3510 -310 {lab=VSS}
+T {cascodes on both sinks, so R_sw and the load carry I_B at any supply} 3080 -440 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -200 -160 0 0 {name=p7 lab=NC}

@@ -133,3 +133,80 @@ Anything not yet built is on ``signoff/pending``.
        only once CLK is low, so the high phase finishes before anything
        stops.
      - enable_runts, enable_clk_low
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, its waveforms at tt and one
+clean-clone CI run. Figures below are from the schematic, in the clean-clone
+CI run that this section names, unless a row names a single-bench run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The pair (W = 4, L = 1) sat in moderate inversion, so the ramp per
+       unit fell 11% from 27 to -40 C, and 72 to 82 ns of intercept beyond
+       C0 scaled with nothing.
+     - blocks
+     - Fixed. The pair is W = 6, L = 0.15 (W/L = 40), and the comparator is
+       to load each drain with under 3 fF. The sweep prints the slope per
+       unit and the intercept beyond the array in ns, in units and as a
+       share of the code-0 half period.
+     - sweep.slope_ns, sweep.intercept_*; trimmed_drift; range_span
+   * - D2
+     - The un-cascoded sinks copied I_B with up to 20% error that followed
+       the supply, 4% of frequency at ss, -40 C.
+     - blocks
+     - Fixed in part. The tails, the replica sinks and the K side of the
+       beta multiplier are cascoded from a new bias line NC. The PMOS
+       mirror of the beta multiplier is not, because a cascode there
+       starved it of Vds (see Design failures).
+     - trimmed_drift at 1.62 and 1.98 V
+   * - D3
+     - Offsets of 4 um2 replica devices against PTAT drops gave a sigma of
+       1.31% at -40 C after trim.
+     - blocks
+     - Fixed in sizing. Replica followers, amplifier pair, PMOS mirror and
+       their sinks are 100 um2 each (W = L = 10), the bias mirror 160 um2,
+       and the compensation MIM grew to 30 um for the slower follower pole.
+     - trimmed_drift_mismatch
+   * - D4
+     - C0 plates and unit cells moved apart across cap corners, and
+       switches of different widths fell into different model bins.
+     - blocks
+     - Fixed. C0 is 66 unit cells and bit k is 2^k cells, each cell with
+       its own switch finger, the fingers of a bit drawn as one device and
+       binned per finger (wnflag=1). f(0)/f(63) is 1.79 at tt in a
+       single-bench run.
+     - range_span, step_size, monotonic
+   * - D5
+     - Every bottom plate sat on the SB side.
+     - margin
+     - Fixed in the schematic. Each bit of two or more cells, and C0, has
+       half its cells turned over. The layout is not drawn yet.
+     - duty_cycle (schematic); core extracted (pending)
+   * - D6
+     - Duty passed by 0.75% at ss, -40 C, 1.62 V, and mismatch was not run
+       cold.
+     - margin
+     - Open. The equal-path comparator and the cold duty mismatch row are
+       not built yet.
+     - duty_cycle; pending
+   * - D7
+     - Bias good released CLK in the middle of a high phase on a slow ramp.
+     - blocks
+     - Open. The gate that starts CLK on a whole high phase and the 1 ms
+       ramp case are not built yet.
+     - pending
+   * - D8
+     - function_swing counted overshoot.
+     - margin
+     - Open. The settled-level swing is not built yet.
+     - pending

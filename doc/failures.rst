@@ -121,3 +121,45 @@ limit, 1.8303 MHz at 1 ns, 1.8311 MHz at 2 ns, 1.851 MHz at 10 ns and
 2.076 MHz at 50 ns. Tighter reltol or trtol did not help. Every bench that
 measures frequency therefore limits the step to 2 ns (0.05% high). The restart
 bench, which only compares periods to 5%, uses 10 ns.
+
+A cell per switch made the macro six times slower
+-------------------------------------------------
+
+The first unit-cell array gave every unit capacitor its own four switch
+transistors, C0 included, which is 528 switches. A 22 us clock-bench transient
+at tt then took 81 s against about 13 s before, so a whole sign-off run would
+have taken about an hour. Tying C0 straight to SA and SB (49 s) was still too
+slow, and it ran 13% slower than the switched C0, so C0 no longer tracked the
+bits.
+
+Fix: every cell keeps one switch finger of its own, but the fingers of a bit
+(and of C0) are one multi-finger device, and the cells of a bit share their
+two plates. `wnflag=1` in the simulator options bins a finger by its own
+width, so a 32-finger switch draws exactly 32 times a one-finger switch (a
+single operating point gave the same current to five places). The 22 us run
+takes 21 s.
+
+I_B moved with the supply through the bias mirror
+-------------------------------------------------
+
+With the tails and replica sinks cascoded, the trimmed frequency still moved
+by -1.9% from 1.62 to 1.98 V at tt, 27 C. An operating point showed I_B rising
+2.8% over the same range, which w = I_B R_sw/(n VT) turns into -0.85 times as
+much frequency. The K units' drains sit at VDD minus the PMOS diode's
+1.2 V, so their Vds followed the supply while the unit diode's did not.
+
+Fix: an NMOS cascode (XKC, gate NC) holds the K units' common drain near
+0.3 V. I_B then moved 1.3%. A second cascode on the output PMOS, with its
+gate on PB, cut that to 0.05% but left the output PMOS at 0.15 V of Vds, and
+the frequency rose 8% from 27 to -40 C, so it was taken out again.
+
+Large replica devices made its loop ring
+----------------------------------------
+
+With the replica followers and amplifier pair at 100 um2 each, the followers
+see a pole near 250 kHz, and the broken-loop run gave 15 degrees of phase
+margin at ff_hot with the 10 um MIM on VBA.
+
+Fix: the compensation MIM is 30 by 30 um (about 1.8 pF). Phase margin is 63,
+67 and 70 degrees at ff_hot, tt and ss_cold (stability bench, schematic,
+`signoff sim` at each corner).

@@ -4,9 +4,10 @@
 
 # UNIT CELL
 set unit 1.85            ;# um, MIM side, about 8 fF
-set switchW 0.42         ;# um, both devices of each plate's transmission gate
-set switchL 0.15
-set fixed 66             ;# units of C0, always on
+set switchW 0.42         ;# um, both devices of each plate's transmission gate, low Vt
+                         ;# since SA sits near 0.8 V at ss, -40 C, 1.62 V
+set switchL 0.35
+set fixed 54             ;# units of C0, always on
 set bits 6
 
 set label 0
@@ -22,8 +23,8 @@ proc pin {px py net} {
     out "C {devices/lab_pin.sym} $px $py 0 1 {name=l$label sig_type=std_logic lab=$net}"
 }
 
-proc mos {kind name px py w l fingers d g s b} {
-    out "C {sky130_fd_pr/${kind}_01v8.sym} $px $py 0 0 {name=$name\nW=$w\nL=$l\nnf=$fingers\nmult=1\nmodel=${kind}_01v8\nspiceprefix=X}"
+proc mos {kind name px py w l fingers d g s b {flavour ""}} {
+    out "C {sky130_fd_pr/${kind}_01v8$flavour.sym} $px $py 0 0 {name=$name\nW=$w\nL=$l\nnf=$fingers\nmult=1\nmodel=${kind}_01v8$flavour\nspiceprefix=X}"
     pin [expr {$px - 40}] $py $g
     pin [expr {$px + 20}] [expr {$py - 30}] [expr {$kind eq "nfet" ? $d : $s}]
     pin [expr {$px + 20}] [expr {$py + 30}] [expr {$kind eq "nfet" ? $s : $d}]
@@ -45,10 +46,10 @@ proc mim {name px py top bottom} {
 proc row {py tag count on off} {
     global switchW switchL
     set width [expr {$count * $switchW}]
-    mos nfet NA$tag 0 $py $width $switchL $count SA $on A$tag VSS
-    mos pfet PA$tag 320 $py $width $switchL $count SA $off A$tag VDD
-    mos nfet NB$tag 640 $py $width $switchL $count SB $on B$tag VSS
-    mos pfet PB$tag 960 $py $width $switchL $count SB $off B$tag VDD
+    mos nfet NA$tag 0 $py $width $switchL $count SA $on A$tag VSS _lvt
+    mos pfet PA$tag 320 $py $width $switchL $count SA $off A$tag VDD _lvt
+    mos nfet NB$tag 640 $py $width $switchL $count SB $on B$tag VSS _lvt
+    mos pfet PB$tag 960 $py $width $switchL $count SB $off B$tag VDD _lvt
     if {$count == 1} {
         mim C${tag}U\[0..0\] 1280 $py A$tag B$tag
         return
@@ -79,7 +80,7 @@ mos nfet IN\[0..5\] -360 240 0.42 0.15 1 CB\[0..5\] CODE\[0:5\] VSS VSS
 # Every capacitor is the same unit with its own switches. C0 is a row of
 # them switched on for good, so that C0 and the bits track over the cap
 # corners and the switches' own capacitance.
-out "T {unit cells: $unit um MIM with a minimum transmission gate on each plate; C0 is $fixed cells held on, bit k is 2^k cells} 0 -480 0 0 0.4 0.4 {}"
+out "T {unit cells: $unit um MIM with a low-Vt transmission gate on each plate; C0 is $fixed cells held on, bit k is 2^k cells} 0 -480 0 0 0.4 0.4 {}"
 row -360 F $fixed VDD VSS
 for {set bit 0} {$bit < $bits} {incr bit} {
     row [expr {-120 + 240 * $bit}] $bit [expr {1 << $bit}] CODE\[$bit\] CB$bit

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {replica half circuit: the oscillator load at the on-side current I_B} 0 -440 0 0 0.4 0.4 {}
-T {R_sw reference: 14 units of the Rm unit, so w = ln(32)*14/8, about 6.1} 0 -90 0 0 0.4 0.4 {}
+T {R_sw reference: 18 units of the Rm unit, so w = ln(32)*18/10, about 6.2} 0 -90 0 0 0.4 0.4 {}
 T {followers shift both inputs down to where an NMOS pair has tail headroom; followers, pair, mirror and sinks are 100 um2 each, since their offset is constant against a PTAT swing} 0 260 0 0 0.4 0.4 {}
 T {OTA: VR above RD pulls VBA down, which strengthens the load} 1400 -440 0 0 0.4 0.4 {}
 T {dominant pole on the amplifier output, about 1.8 pF: the 100 um2 pair loads the followers with a pole near 250 kHz} 1400 -90 0 0 0.4 0.4 {}
@@ -23,8 +23,8 @@ N 680 -310 700 -310 {lab=NB}
 N 740 -360 740 -340 {lab=KR}
 N 740 -280 740 -260 {lab=VSS}
 N 740 -310 830 -310 {lab=VSS}
-N 80 -10 80 10 {lab=SW[1..13],VR}
-N 80 70 80 90 {lab=VDD,SW[1..13]}
+N 80 -10 80 10 {lab=SW[1..17],VR}
+N 80 70 80 90 {lab=VDD,SW[1..17]}
 N 40 40 60 40 {lab=VSS}
 N 360 40 380 40 {lab=NB}
 N 420 -10 420 10 {lab=KV}
@@ -113,14 +113,14 @@ C {devices/lab_pin.sym} 680 -310 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 740 -360 0 1 {name=l10 sig_type=std_logic lab=KR}
 C {devices/lab_pin.sym} 740 -260 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 -310 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 80 40 0 0 {name=SW[1..14]
+C {sky130_fd_pr/res_high_po.sym} 80 40 0 0 {name=SW[1..18]
 W=0.35
 L=20.9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 80 -10 0 1 {name=l13 sig_type=std_logic lab=SW[1..13],VR}
-C {devices/lab_pin.sym} 80 90 0 1 {name=l14 sig_type=std_logic lab=VDD,SW[1..13]}
+C {devices/lab_pin.sym} 80 -10 0 1 {name=l13 sig_type=std_logic lab=SW[1..17],VR}
+C {devices/lab_pin.sym} 80 90 0 1 {name=l14 sig_type=std_logic lab=VDD,SW[1..17]}
 C {devices/lab_pin.sym} 40 40 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=VS
 W=30

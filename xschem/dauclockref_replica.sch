@@ -6,9 +6,9 @@ S {}
 E {}
 T {replica half circuit: the oscillator load at the on-side current I_B} 0 -440 0 0 0.4 0.4 {}
 T {R_sw reference: 18 units of the Rm unit, so w = ln(32)*18/10, about 6.2} 0 -90 0 0 0.4 0.4 {}
-T {followers shift both inputs down to where an NMOS pair has tail headroom; followers, pair, mirror and sinks are 100 um2 each, since their offset is constant against a PTAT swing} 0 260 0 0 0.4 0.4 {}
+T {followers shift both inputs down to where an NMOS pair has tail headroom} 0 260 0 0 0.4 0.4 {}
 T {OTA: VR above RD pulls VBA down, which strengthens the load} 1400 -440 0 0 0.4 0.4 {}
-T {dominant pole on the amplifier output, about 1.8 pF: the 100 um2 pair loads the followers with a pole near 250 kHz} 1400 -90 0 0 0.4 0.4 {}
+T {dominant pole on the amplifier output} 1400 -90 0 0 0.4 0.4 {}
 T {loads off while EN is low} 1400 260 0 0 0.4 0.4 {}
 T {wire load estimate} 1400 610 0 0 0.4 0.4 {}
 N 40 -310 60 -310 {lab=VBP}
@@ -134,8 +134,8 @@ C {devices/lab_pin.sym} 420 -10 0 1 {name=l17 sig_type=std_logic lab=KV}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 510 40 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 390 0 0 {name=F1
-W=10
-L=10
+W=4
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 100 340 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 440 0 1 {name=l22 sig_type=std_logic lab=FR}
 C {devices/lab_pin.sym} 190 390 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=F2
-W=10
-L=10
+W=4
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} 420 340 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l26 sig_type=std_logic lab=FV}
 C {devices/lab_pin.sym} 510 390 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 390 0 0 {name=F1S
-W=10
-L=10
+W=3
+L=3
 nf=1
 mult=1
 model=nfet_01v8
@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 740 340 0 1 {name=l29 sig_type=std_logic lab=FR}
 C {devices/lab_pin.sym} 740 440 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 390 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 390 0 0 {name=F2S
-W=10
-L=10
+W=3
+L=3
 nf=1
 mult=1
 model=nfet_01v8
@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 1060 340 0 1 {name=l33 sig_type=std_logic lab=FV}
 C {devices/lab_pin.sym} 1060 440 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1150 390 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -310 0 0 {name=A1
-W=10
-L=10
+W=4
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -189,8 +189,8 @@ C {devices/lab_pin.sym} 1500 -360 0 1 {name=l37 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 1500 -260 0 1 {name=l38 sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 1590 -310 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -310 0 0 {name=A2
-W=10
-L=10
+W=4
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -200,8 +200,8 @@ C {devices/lab_pin.sym} 1820 -360 0 1 {name=l41 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 1820 -260 0 1 {name=l42 sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 1910 -310 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 -310 0 0 {name=AT
-W=10
-L=10
+W=3
+L=3
 nf=1
 mult=1
 model=nfet_01v8
@@ -211,8 +211,8 @@ C {devices/lab_pin.sym} 2140 -360 0 1 {name=l45 sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 2140 -260 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2230 -310 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -310 0 0 {name=A3
-W=10
-L=10
+W=2
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -222,8 +222,8 @@ C {devices/lab_pin.sym} 2460 -360 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2460 -260 0 1 {name=l50 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 2550 -310 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 -310 0 0 {name=A4
-W=10
-L=10
+W=2
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 2720 -310 0 0 {name=l52 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 2780 -360 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2780 -260 0 1 {name=l54 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 2870 -310 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -10 0 1 {name=l56 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 1480 90 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 390 0 0 {name=OFF

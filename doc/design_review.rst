@@ -173,10 +173,11 @@ CI run that this section names, unless a row names a single-bench run.
      - Offsets of 4 um2 replica devices against PTAT drops gave a sigma of
        1.31% at -40 C after trim.
      - blocks
-     - Fixed in sizing. Replica followers, amplifier pair, PMOS mirror and
-       their sinks are 100 um2 each (W = L = 10), the bias mirror 160 um2,
-       and the compensation MIM grew to 30 um for the slower follower pole.
-     - trimmed_drift_mismatch
+     - Open. The bias mirror is 160 um2 and the replica sinks are cascoded,
+       but 100 um2 replica followers and amplifier pair made the loop ring
+       or, compensated, start slowly (see Design failures), so the
+       amplifier keeps its first-cut sizes for now.
+     - trimmed_drift_mismatch (pending)
    * - D4
      - C0 plates and unit cells moved apart across cap corners, and
        switches of different widths fell into different model bins.

@@ -153,13 +153,21 @@ Fix: an NMOS cascode (XKC, gate NC) holds the K units' common drain near
 gate on PB, cut that to 0.05% but left the output PMOS at 0.15 V of Vds, and
 the frequency rose 8% from 27 to -40 C, so it was taken out again.
 
-Large replica devices made its loop ring
-----------------------------------------
+Large replica devices made its loop ring, then start slowly
+------------------------------------------------------------
 
-With the replica followers and amplifier pair at 100 um2 each, the followers
-see a pole near 250 kHz, and the broken-loop run gave 15 degrees of phase
-margin at ff_hot with the 10 um MIM on VBA.
+With the replica followers, amplifier pair, mirror and sinks at 100 um2 each
+(W = L = 10), the followers see a pole near 250 kHz, and the broken-loop run
+gave 15 degrees of phase margin at ff_hot with the 10 um MIM on VBA. A 30 um
+MIM (about 1.8 pF) brought it to 63 degrees, but the amplifier's 50 nA tail
+then slewed VBA for about 20 us after each enable. The clock ran fast while
+VBP settled, and the startup bench counted 76 pulses at ff_hot shorter than
+80% of the median. Sinks at 0.4 I_B shortened the slew to a few us but cut
+the phase margin to 34 degrees at ff_hot, and still left 8 to 16 short pulses.
 
-Fix: the compensation MIM is 30 by 30 um (about 1.8 pF). Phase margin is 63,
-67 and 70 degrees at ff_hot, tt and ss_cold (stability bench, schematic,
-`signoff sim` at each corner).
+Fix, for now: the amplifier, followers and compensation are back at their
+first-cut sizes, with the cascoded sinks kept. Phase margin is 70, 74 and 78
+degrees at ff_hot, tt and ss_cold, and the startup bench counts no short
+pulse at any corner (`signoff sim`, stability and startup benches,
+schematic). The larger replica devices that the mismatch budget wants need a
+faster follower stage first, and stay open.

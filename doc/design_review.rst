@@ -138,8 +138,11 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed from its netlists, its waveforms at tt and one
-clean-clone CI run. Figures below are from the schematic, in the clean-clone
-CI run that this section names, unless a row names a single-bench run.
+clean-clone CI run. A second design pass took on D1 to D5 but did not land,
+because its clean-clone run missed duty_cycle_mismatch (see Design
+failures), so every row below is still open on the landed design. Figures
+are from the schematic in that pass's clean-clone run, which the session's
+time stopped after the trim, clock, startup and stability benches.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +158,8 @@ CI run that this section names, unless a row names a single-bench run.
        unit fell 11% from 27 to -40 C, and 72 to 82 ns of intercept beyond
        C0 scaled with nothing.
      - blocks
-     - Fixed. The pair is W = 6, L = 0.15 (W/L = 40), and the comparator is
-       to load each drain with under 3 fF. The sweep prints the slope per
+     - Open. The pass ran the pair at W = 6, L = 0.15 (W/L = 40) with
+       comparator followers of W = 1, L = 0.5, which cost duty in mismatch. The sweep prints the slope per
        unit and the intercept beyond the array in ns, in units and as a
        share of the code-0 half period.
      - sweep.slope_ns, sweep.intercept_*; trimmed_drift; range_span
@@ -164,8 +167,10 @@ CI run that this section names, unless a row names a single-bench run.
      - The un-cascoded sinks copied I_B with up to 20% error that followed
        the supply, 4% of frequency at ss, -40 C.
      - blocks
-     - Fixed in part. The tails, the replica sinks and the K side of the
-       beta multiplier are cascoded from a new bias line NC. The PMOS
+     - Open. In the pass the tails, the replica sinks and the K side of the
+       beta multiplier were cascoded from a new bias line NC, and the
+       trimmed frequency moved 0.38% (tt) and 0.78% (ss_cold) between 1.62
+       and 1.98 V at 27 C. The PMOS
        mirror of the beta multiplier is not, because a cascode there
        starved it of Vds (see Design failures).
      - trimmed_drift at 1.62 and 1.98 V
@@ -173,8 +178,8 @@ CI run that this section names, unless a row names a single-bench run.
      - Offsets of 4 um2 replica devices against PTAT drops gave a sigma of
        1.31% at -40 C after trim.
      - blocks
-     - Open. The bias mirror is 160 um2 and the replica sinks are cascoded,
-       but 100 um2 replica followers and amplifier pair made the loop ring
+     - Open. In the pass the bias mirror was 160 um2 and the replica sinks
+       cascoded, but 100 um2 replica followers and amplifier pair made the loop ring
        or, compensated, start slowly (see Design failures), so the
        amplifier keeps its first-cut sizes for now.
      - trimmed_drift_mismatch (pending)
@@ -182,16 +187,16 @@ CI run that this section names, unless a row names a single-bench run.
      - C0 plates and unit cells moved apart across cap corners, and
        switches of different widths fell into different model bins.
      - blocks
-     - Fixed. C0 is 66 unit cells and bit k is 2^k cells, each cell with
-       its own switch finger, the fingers of a bit drawn as one device and
-       binned per finger (wnflag=1). f(0)/f(63) is 1.79 at tt in a
-       single-bench run.
+     - Open. In the pass C0 was 54 unit cells and bit k 2^k cells, each
+       cell with its own low-Vt switch finger, the fingers of a bit one
+       device binned per finger (wnflag=1). Trim codes were 25, 5 and 53
+       at tt, ss_cold and ff_hot.
      - range_span, step_size, monotonic
    * - D5
      - Every bottom plate sat on the SB side.
      - margin
-     - Fixed in the schematic. Each bit of two or more cells, and C0, has
-       half its cells turned over. The layout is not drawn yet.
+     - Open. In the pass each bit of two or more cells, and C0, had half
+       its cells turned over. The layout is not drawn yet.
      - duty_cycle (schematic); core extracted (pending)
    * - D6
      - Duty passed by 0.75% at ss, -40 C, 1.62 V, and mismatch was not run

@@ -122,6 +122,26 @@ limit, 1.8303 MHz at 1 ns, 1.8311 MHz at 2 ns, 1.851 MHz at 10 ns and
 measures frequency therefore limits the step to 2 ns (0.05% high). The restart
 bench, which only compares periods to 5%, uses 10 ns.
 
+Second design pass, not landed
+------------------------------
+
+The notes below come from a second pass on the first cut (weak-inversion
+pair, cascoded sinks, unit-cell array). Its clean-clone run missed a row that
+the first cut meets, so the landed design is still the first cut, and the
+fixes named below are not in it. The pass is kept on the branch
+corners-attempt.
+
+Duty in mismatch fell to 43.5%
+------------------------------
+
+In that pass the 20 mismatch samples at tt, 27 C gave duty from 43.45 to
+50.33% (trim bench, schematic), against 47.2% worst for the first cut. The
+pass had cut the comparator followers to W = 1, L = 0.5 to lighten the
+drains, and their offset moves the crossing on the drain edges. The trimmed
+error in the same samples stayed within -0.50 to +0.47%. Fix, to come: the
+comparator with equal halves setting and resetting a latch, with followers
+sized for offset as well as load.
+
 A cell per switch made the macro six times slower
 -------------------------------------------------
 
@@ -132,7 +152,7 @@ have taken about an hour. Tying C0 straight to SA and SB (49 s) was still too
 slow, and it ran 13% slower than the switched C0, so C0 no longer tracked the
 bits.
 
-Fix: every cell keeps one switch finger of its own, but the fingers of a bit
+Fix, in that pass: every cell keeps one switch finger of its own, but the fingers of a bit
 (and of C0) are one multi-finger device, and the cells of a bit share their
 two plates. `wnflag=1` in the simulator options bins a finger by its own
 width, so a 32-finger switch draws exactly 32 times a one-finger switch (a
@@ -148,7 +168,7 @@ by -1.9% from 1.62 to 1.98 V at tt, 27 C. An operating point showed I_B rising
 much frequency. The K units' drains sit at VDD minus the PMOS diode's
 1.2 V, so their Vds followed the supply while the unit diode's did not.
 
-Fix: an NMOS cascode (XKC, gate NC) holds the K units' common drain near
+Fix, in that pass: an NMOS cascode (XKC, gate NC) holds the K units' common drain near
 0.3 V. I_B then moved 1.3%. A second cascode on the output PMOS, with its
 gate on PB, cut that to 0.05% but left the output PMOS at 0.15 V of Vds, and
 the frequency rose 8% from 27 to -40 C, so it was taken out again.
@@ -165,7 +185,7 @@ VBP settled, and the startup bench counted 76 pulses at ff_hot shorter than
 80% of the median. Sinks at 0.4 I_B shortened the slew to a few us but cut
 the phase margin to 34 degrees at ff_hot, and still left 8 to 16 short pulses.
 
-Fix, for now: the amplifier, followers and compensation are back at their
+Fix, in that pass: the amplifier, followers and compensation went back at their
 first-cut sizes, with the cascoded sinks kept. Phase margin is 70, 74 and 78
 degrees at ff_hot, tt and ss_cold, and the startup bench counts no short
 pulse at any corner (`signoff sim`, stability and startup benches,

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {followers from the drains, W = 1, L = 0.5 so that each drain sees under 3 fF; sinks sized for a 10 ns falling edge} 0 -440 0 0 0.4 0.4 {}
+T {followers from the drains, sinks sized for a 10 ns falling edge} 0 -440 0 0 0.4 0.4 {}
 T {NMOS pair with diode loads} 0 -90 0 0 0.4 0.4 {}
 T {push-pull output, 1:2 mirrors both ways so rise and fall currents match} 1720 -440 0 0 0.4 0.4 {}
 T {wire load estimate} 1720 -90 0 0 0.4 0.4 {}
@@ -69,8 +69,8 @@ C {devices/ipin.sym} -200 -280 0 0 {name=p4 lab=DA}
 C {devices/ipin.sym} -200 -240 0 0 {name=p5 lab=DB}
 C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=COUT}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -310 0 0 {name=F1
-W=1
-L=0.5
+W=4
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 100 -360 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l3 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 190 -310 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -310 0 0 {name=F2
-W=1
-L=0.5
+W=4
+L=1
 nf=1
 mult=1
 model=nfet_01v8

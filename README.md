@@ -18,7 +18,7 @@ macro runs at every corner. Several rows are not met yet (see Status).
                  +----------------------- ENL (EN, taken at CLK low) -------+
                  |                                                          |
                  v                                                          |
-  EN ------> +--------+ NB,NC +---------+  VBP  +--------------------+  DA,DB  +------+ COUT +-----+
+  EN ------> +--------+  NB   +---------+  VBP  +--------------------+  DA,DB  +------+ COUT +-----+
              |  bias  |------>| replica |------>| core               |-------->| comp |----->| buf |--> CLK
              | K = 32 |------------------------>| osc + cmarray      |         +------+      +-----+
              +--------+  BG (start switch)      +--------------------+                        ^
@@ -30,10 +30,10 @@ macro runs at every corner. Several rows are not met yet (see Status).
 
 | block | file | contents |
 |---|---|---|
-| dauclockref_bias | xschem/dauclockref_bias.sch | beta multiplier, K = 32 as separate units under one cascode, Rm of 10 res_high_po units, cascode bias NC, sensing start-up with a MIM hold capacitor, EN shutdown, bias-good flag |
-| dauclockref_replica | xschem/dauclockref_replica.sch | replica load at I_B, R_sw of 18 Rm units, cascoded sinks, 100 um2 followers and OTA driving VBP |
-| dauclockref_osc | xschem/dauclockref_osc.sch | cross-coupled pair (W/L = 40, weak inversion), symmetrical loads, cascoded tails of I_B/2, start switch on SA with its dummy on SB |
-| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | every capacitor one 8 fF unit cell with a low-Vt switch finger on each plate: C0 of 54 cells held on, bit k of 2^k cells, halves turned over (typed out by tools/cmarray_sch.tcl) |
+| dauclockref_bias | xschem/dauclockref_bias.sch | beta multiplier, K = 32 as separate units, Rm of 10 res_high_po units, sensing start-up with a MIM hold capacitor, EN shutdown, bias-good flag |
+| dauclockref_replica | xschem/dauclockref_replica.sch | replica load at I_B, R_sw of 17 Rm units, followers and OTA driving VBP |
+| dauclockref_osc | xschem/dauclockref_osc.sch | cross-coupled pair, symmetrical loads, tails of I_B/2, start switch on SA with its dummy on SB |
+| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 as antiparallel plates, six bits of 8 fF floating units switched by a transmission gate on each plate |
 | dauclockref_comp | xschem/dauclockref_comp.sch | NMOS followers, NMOS pair, push-pull output |
 | dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, CLK gate, EN hold (ENL = EN + ENL·CLK) |
 | dauclockref_core | spice/dauclockref_core.spice | osc and cmarray |

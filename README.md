@@ -109,4 +109,5 @@ packages where they are missing.
 Rows not met and parts not built yet are listed, with their best figures and
 reasons, in `signoff/pending`, which CI prints. The review of the plan and
 the cases found since are in `doc/design_review.rst`, and the design failures
-met so far in `doc/failures.rst`.
+met so far in `doc/failures.rst`, including a second design pass on the
+corners that did not land because it lost duty in mismatch.

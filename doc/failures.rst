@@ -146,17 +146,17 @@ A cell per switch made the macro six times slower
 -------------------------------------------------
 
 The first unit-cell array gave every unit capacitor its own four switch
-transistors, C0 included, which is 528 switches. A 22 us clock-bench transient
+transistors, C0 included, which is 516 switches. A 22 us clock-bench transient
 at tt then took 81 s against about 13 s before, so a whole sign-off run would
 have taken about an hour. Tying C0 straight to SA and SB (49 s) was still too
-slow, and it ran 13% slower than the switched C0, so C0 no longer tracked the
-bits.
+slow, and its frequency came out 13% lower than with the switched C0, so C0
+no longer tracked the bits.
 
 Fix, in that pass: every cell keeps one switch finger of its own, but the fingers of a bit
 (and of C0) are one multi-finger device, and the cells of a bit share their
 two plates. `wnflag=1` in the simulator options bins a finger by its own
-width, so a 32-finger switch draws exactly 32 times a one-finger switch (a
-single operating point gave the same current to five places). The 22 us run
+width, so a 32-finger switch draws exactly 32 times a one-finger switch (one nfet
+operating point at Vgs = 0.6 V gave the same current to five places). The 22 us run
 takes 21 s.
 
 I_B moved with the supply through the bias mirror
@@ -170,8 +170,9 @@ much frequency. The K units' drains sit at VDD minus the PMOS diode's
 
 Fix, in that pass: an NMOS cascode (XKC, gate NC) holds the K units' common drain near
 0.3 V. I_B then moved 1.3%. A second cascode on the output PMOS, with its
-gate on PB, cut that to 0.05% but left the output PMOS at 0.15 V of Vds, and
-the frequency rose 8% from 27 to -40 C, so it was taken out again.
+gate on PB, cut that to 0.05% but left the output PMOS at 0.15 V of Vds. That version, with a wider
+PMOS mirror, rose 8% from 27 to -40 C at tt against 4.6% without the second
+cascode (single clock-bench runs), so it was taken out again.
 
 Large replica devices made its loop ring, then start slowly
 ------------------------------------------------------------
@@ -185,7 +186,7 @@ VBP settled, and the startup bench counted 76 pulses at ff_hot shorter than
 80% of the median. Sinks at 0.4 I_B shortened the slew to a few us but cut
 the phase margin to 34 degrees at ff_hot, and still left 8 to 16 short pulses.
 
-Fix, in that pass: the amplifier, followers and compensation went back at their
+Fix, in that pass: the amplifier, followers and compensation went back to their
 first-cut sizes, with the cascoded sinks kept. Phase margin is 70, 74 and 78
 degrees at ff_hot, tt and ss_cold, and the startup bench counts no short
 pulse at any corner (`signoff sim`, stability and startup benches,

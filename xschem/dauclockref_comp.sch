@@ -4,10 +4,40 @@ K {}
 V {}
 S {}
 E {}
-T {followers from the drains, sinks sized for a 10 ns falling edge} 0 -440 0 0 0.4 0.4 {}
-T {NMOS pair with diode loads} 0 -90 0 0 0.4 0.4 {}
-T {push-pull output, 1:2 mirrors both ways so rise and fall currents match} 1720 -440 0 0 0.4 0.4 {}
-T {wire load estimate} 1720 -90 0 0 0.4 0.4 {}
+
+T {FOLLOWERS} 0 -440 0 0 0.4 0.4 {}
+T {small gate, under 2 fF on the drain} 40 -230 0 0 0.2 0.2 {}
+T {small gate, under 2 fF on the drain} 360 -230 0 0 0.2 0.2 {}
+T {I_B/2 from the bias mirror} 680 -230 0 0 0.2 0.2 {}
+T {I_B/2 from the bias mirror} 1000 -230 0 0 0.2 0.2 {}
+T {SET HALF, O1 falls when DA rises above DB} 0 110 0 0 0.4 0.4 {}
+T {4 um2 for offset} 40 320 0 0 0.2 0.2 {}
+T {4 um2 for offset} 360 320 0 0 0.2 0.2 {}
+T {I_B} 680 320 0 0 0.2 0.2 {}
+T {mirror diode} 1000 320 0 0 0.2 0.2 {}
+T {mirror output} 1320 320 0 0 0.2 0.2 {}
+T {weak, so S rises late on a falling O1} 1640 320 0 0 0.2 0.2 {}
+T {strong, so S falls early on a rising O1} 1960 320 0 0 0.2 0.2 {}
+T {RESET HALF, O2 falls when DB rises above DA} 0 660 0 0 0.4 0.4 {}
+T {4 um2 for offset} 40 870 0 0 0.2 0.2 {}
+T {4 um2 for offset} 360 870 0 0 0.2 0.2 {}
+T {I_B} 680 870 0 0 0.2 0.2 {}
+T {mirror diode} 1000 870 0 0 0.2 0.2 {}
+T {mirror output} 1320 870 0 0 0.2 0.2 {}
+T {weak, so R rises late on a falling O2} 1640 870 0 0 0.2 0.2 {}
+T {strong, so R falls early on a rising O2} 1960 870 0 0 0.2 0.2 {}
+T {LATCH, NOR pair set by S and reset by R} 0 1210 0 0 0.4 0.4 {}
+T {minimum} 40 1420 0 0 0.2 0.2 {}
+T {minimum} 360 1420 0 0 0.2 0.2 {}
+T {twice the NMOS for the series pair} 680 1420 0 0 0.2 0.2 {}
+T {twice the NMOS for the series pair} 1000 1420 0 0 0.2 0.2 {}
+T {minimum} 1320 1420 0 0 0.2 0.2 {}
+T {minimum} 1640 1420 0 0 0.2 0.2 {}
+T {twice the NMOS for the series pair} 1960 1420 0 0 0.2 0.2 {}
+T {twice the NMOS for the series pair} 2280 1420 0 0 0.2 0.2 {}
+T {drives the buffer input} 40 1870 0 0 0.2 0.2 {}
+T {drives the buffer input} 360 1870 0 0 0.2 0.2 {}
+T {wire load estimate} 680 1870 0 0 0.2 0.2 {}
 N 40 -310 60 -310 {lab=DA}
 N 100 -360 100 -340 {lab=VDD}
 N 100 -280 100 -260 {lab=FA}
@@ -24,53 +54,113 @@ N 1000 -310 1020 -310 {lab=NB}
 N 1060 -360 1060 -340 {lab=FB}
 N 1060 -280 1060 -260 {lab=VSS}
 N 1060 -310 1150 -310 {lab=VSS}
-N 40 40 60 40 {lab=FA}
-N 100 -10 100 10 {lab=P1}
-N 100 70 100 90 {lab=TC}
-N 100 40 190 40 {lab=VSS}
-N 360 40 380 40 {lab=FB}
-N 420 -10 420 10 {lab=P2}
-N 420 70 420 90 {lab=TC}
-N 420 40 510 40 {lab=VSS}
-N 680 40 700 40 {lab=NB}
-N 740 -10 740 10 {lab=TC}
-N 740 70 740 90 {lab=VSS}
-N 740 40 830 40 {lab=VSS}
-N 1000 40 1020 40 {lab=P1}
-N 1060 -10 1060 10 {lab=VDD}
-N 1060 70 1060 90 {lab=P1}
-N 1060 40 1150 40 {lab=VDD}
-N 1320 40 1340 40 {lab=P2}
-N 1380 -10 1380 10 {lab=VDD}
-N 1380 70 1380 90 {lab=P2}
-N 1380 40 1470 40 {lab=VDD}
-N 1760 -310 1780 -310 {lab=P1}
-N 1820 -360 1820 -340 {lab=VDD}
-N 1820 -280 1820 -260 {lab=COUT}
-N 1820 -310 1910 -310 {lab=VDD}
-N 2080 -310 2100 -310 {lab=P2}
-N 2140 -360 2140 -340 {lab=VDD}
-N 2140 -280 2140 -260 {lab=N1}
-N 2140 -310 2230 -310 {lab=VDD}
-N 2400 -310 2420 -310 {lab=N1}
-N 2460 -360 2460 -340 {lab=N1}
-N 2460 -280 2460 -260 {lab=VSS}
-N 2460 -310 2550 -310 {lab=VSS}
-N 2720 -310 2740 -310 {lab=N1}
-N 2780 -360 2780 -340 {lab=COUT}
-N 2780 -280 2780 -260 {lab=VSS}
-N 2780 -310 2870 -310 {lab=VSS}
-N 1800 -10 1800 10 {lab=COUT}
-N 1800 70 1800 90 {lab=VSS}
+N 40 240 60 240 {lab=FB}
+N 100 190 100 210 {lab=X1}
+N 100 270 100 290 {lab=T1}
+N 100 240 190 240 {lab=VSS}
+N 360 240 380 240 {lab=FA}
+N 420 190 420 210 {lab=O1}
+N 420 270 420 290 {lab=T1}
+N 420 240 510 240 {lab=VSS}
+N 680 240 700 240 {lab=NB}
+N 740 190 740 210 {lab=T1}
+N 740 270 740 290 {lab=VSS}
+N 740 240 830 240 {lab=VSS}
+N 1000 240 1020 240 {lab=X1}
+N 1060 190 1060 210 {lab=VDD}
+N 1060 270 1060 290 {lab=X1}
+N 1060 240 1150 240 {lab=VDD}
+N 1320 240 1340 240 {lab=X1}
+N 1380 190 1380 210 {lab=VDD}
+N 1380 270 1380 290 {lab=O1}
+N 1380 240 1470 240 {lab=VDD}
+N 1640 240 1660 240 {lab=O1}
+N 1700 190 1700 210 {lab=VDD}
+N 1700 270 1700 290 {lab=S}
+N 1700 240 1790 240 {lab=VDD}
+N 1960 240 1980 240 {lab=O1}
+N 2020 190 2020 210 {lab=S}
+N 2020 270 2020 290 {lab=VSS}
+N 2020 240 2110 240 {lab=VSS}
+N 40 790 60 790 {lab=FA}
+N 100 740 100 760 {lab=X2}
+N 100 820 100 840 {lab=T2}
+N 100 790 190 790 {lab=VSS}
+N 360 790 380 790 {lab=FB}
+N 420 740 420 760 {lab=O2}
+N 420 820 420 840 {lab=T2}
+N 420 790 510 790 {lab=VSS}
+N 680 790 700 790 {lab=NB}
+N 740 740 740 760 {lab=T2}
+N 740 820 740 840 {lab=VSS}
+N 740 790 830 790 {lab=VSS}
+N 1000 790 1020 790 {lab=X2}
+N 1060 740 1060 760 {lab=VDD}
+N 1060 820 1060 840 {lab=X2}
+N 1060 790 1150 790 {lab=VDD}
+N 1320 790 1340 790 {lab=X2}
+N 1380 740 1380 760 {lab=VDD}
+N 1380 820 1380 840 {lab=O2}
+N 1380 790 1470 790 {lab=VDD}
+N 1640 790 1660 790 {lab=O2}
+N 1700 740 1700 760 {lab=VDD}
+N 1700 820 1700 840 {lab=R}
+N 1700 790 1790 790 {lab=VDD}
+N 1960 790 1980 790 {lab=O2}
+N 2020 740 2020 760 {lab=R}
+N 2020 820 2020 840 {lab=VSS}
+N 2020 790 2110 790 {lab=VSS}
+N 40 1340 60 1340 {lab=S}
+N 100 1290 100 1310 {lab=QB}
+N 100 1370 100 1390 {lab=VSS}
+N 100 1340 190 1340 {lab=VSS}
+N 360 1340 380 1340 {lab=Q}
+N 420 1290 420 1310 {lab=QB}
+N 420 1370 420 1390 {lab=VSS}
+N 420 1340 510 1340 {lab=VSS}
+N 680 1340 700 1340 {lab=S}
+N 740 1290 740 1310 {lab=VDD}
+N 740 1370 740 1390 {lab=QP}
+N 740 1340 830 1340 {lab=VDD}
+N 1000 1340 1020 1340 {lab=Q}
+N 1060 1290 1060 1310 {lab=QP}
+N 1060 1370 1060 1390 {lab=QB}
+N 1060 1340 1150 1340 {lab=VDD}
+N 1320 1340 1340 1340 {lab=R}
+N 1380 1290 1380 1310 {lab=Q}
+N 1380 1370 1380 1390 {lab=VSS}
+N 1380 1340 1470 1340 {lab=VSS}
+N 1640 1340 1660 1340 {lab=QB}
+N 1700 1290 1700 1310 {lab=Q}
+N 1700 1370 1700 1390 {lab=VSS}
+N 1700 1340 1790 1340 {lab=VSS}
+N 1960 1340 1980 1340 {lab=R}
+N 2020 1290 2020 1310 {lab=VDD}
+N 2020 1370 2020 1390 {lab=RP}
+N 2020 1340 2110 1340 {lab=VDD}
+N 2280 1340 2300 1340 {lab=QB}
+N 2340 1290 2340 1310 {lab=RP}
+N 2340 1370 2340 1390 {lab=Q}
+N 2340 1340 2430 1340 {lab=VDD}
+N 40 1790 60 1790 {lab=QB}
+N 100 1740 100 1760 {lab=VDD}
+N 100 1820 100 1840 {lab=COUT}
+N 100 1790 190 1790 {lab=VDD}
+N 360 1790 380 1790 {lab=QB}
+N 420 1740 420 1760 {lab=COUT}
+N 420 1820 420 1840 {lab=VSS}
+N 420 1790 510 1790 {lab=VSS}
+N 720 1740 720 1760 {lab=COUT}
+N 720 1820 720 1840 {lab=VSS}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=NB}
 C {devices/ipin.sym} -200 -280 0 0 {name=p4 lab=DA}
 C {devices/ipin.sym} -200 -240 0 0 {name=p5 lab=DB}
 C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=COUT}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -310 0 0 {name=F1
-W=4
-L=1
+C {sky130_fd_pr/nfet_01v8.sym} 80 -310 0 0 {name=FA
+W=1
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -79,9 +169,9 @@ C {devices/lab_pin.sym} 40 -310 0 0 {name=l1 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 100 -360 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l3 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 190 -310 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -310 0 0 {name=F2
-W=4
-L=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 -310 0 0 {name=FB
+W=1
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -90,7 +180,7 @@ C {devices/lab_pin.sym} 360 -310 0 0 {name=l5 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 420 -360 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -260 0 1 {name=l7 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 510 -310 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -310 0 0 {name=F1S
+C {sky130_fd_pr/nfet_01v8.sym} 720 -310 0 0 {name=SA
 W=15
 L=3
 nf=1
@@ -101,7 +191,7 @@ C {devices/lab_pin.sym} 680 -310 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 740 -360 0 1 {name=l10 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 740 -260 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 -310 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -310 0 0 {name=F2S
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -310 0 0 {name=SB
 W=15
 L=3
 nf=1
@@ -112,107 +202,272 @@ C {devices/lab_pin.sym} 1000 -310 0 0 {name=l13 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1060 -360 0 1 {name=l14 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1060 -260 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1150 -310 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 80 40 0 0 {name=C1
-W=4
+C {sky130_fd_pr/nfet_01v8.sym} 80 240 0 0 {name=P1
+W=2
 L=1
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 40 0 0 {name=l17 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 100 -10 0 1 {name=l18 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 100 90 0 1 {name=l19 sig_type=std_logic lab=TC}
-C {devices/lab_pin.sym} 190 40 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=C2
-W=4
+C {devices/lab_pin.sym} 40 240 0 0 {name=l17 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 100 190 0 1 {name=l18 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 100 290 0 1 {name=l19 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 190 240 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=N1
+W=2
 L=1
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 40 0 0 {name=l21 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l22 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l23 sig_type=std_logic lab=TC}
-C {devices/lab_pin.sym} 510 40 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 40 0 0 {name=CT
+C {devices/lab_pin.sym} 360 240 0 0 {name=l21 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 420 190 0 1 {name=l22 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l23 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 510 240 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=T1
 W=30
 L=3
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 680 40 0 0 {name=l25 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 740 -10 0 1 {name=l26 sig_type=std_logic lab=TC}
-C {devices/lab_pin.sym} 740 90 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 830 40 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 40 0 0 {name=C3
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1000 40 0 0 {name=l29 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 1060 -10 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 90 0 1 {name=l31 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 1150 40 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 40 0 0 {name=C4
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1320 40 0 0 {name=l33 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 1380 -10 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 90 0 1 {name=l35 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 1470 40 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -310 0 0 {name=C5
-W=4
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1760 -310 0 0 {name=l37 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 1820 -360 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 -260 0 1 {name=l39 sig_type=std_logic lab=COUT}
-C {devices/lab_pin.sym} 1910 -310 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 -310 0 0 {name=C6
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -310 0 0 {name=l41 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 2140 -360 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2140 -260 0 1 {name=l43 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 2230 -310 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 -310 0 0 {name=C7
+C {devices/lab_pin.sym} 680 240 0 0 {name=l25 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l26 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 240 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=D1
 W=1
 L=1
 nf=1
 mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 240 0 0 {name=l29 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l31 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1150 240 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 240 0 0 {name=M1
+W=1
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 240 0 0 {name=l33 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1380 190 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 290 0 1 {name=l35 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 1470 240 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 240 0 0 {name=I1P
+W=0.42
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 240 0 0 {name=l37 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 1700 190 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 290 0 1 {name=l39 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 1790 240 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 240 0 0 {name=I1N
+W=1
+L=0.5
+nf=1
+mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -310 0 0 {name=l45 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 2460 -360 0 1 {name=l46 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 2460 -260 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2550 -310 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 -310 0 0 {name=C8
+C {devices/lab_pin.sym} 1960 240 0 0 {name=l41 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 2020 190 0 1 {name=l42 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 2020 290 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2110 240 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 790 0 0 {name=P2
 W=2
 L=1
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -310 0 0 {name=l49 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 2780 -360 0 1 {name=l50 sig_type=std_logic lab=COUT}
-C {devices/lab_pin.sym} 2780 -260 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2870 -310 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 40 0 0 {name=CWCO
+C {devices/lab_pin.sym} 40 790 0 0 {name=l45 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 100 740 0 1 {name=l46 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 100 840 0 1 {name=l47 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 190 790 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 790 0 0 {name=N2
+W=2
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 790 0 0 {name=l49 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 420 740 0 1 {name=l50 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 420 840 0 1 {name=l51 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 510 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 790 0 0 {name=T2
+W=30
+L=3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 790 0 0 {name=l53 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 740 740 0 1 {name=l54 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 740 840 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 790 0 0 {name=D2
+W=1
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 790 0 0 {name=l57 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1060 740 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 840 0 1 {name=l59 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1150 790 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 790 0 0 {name=M2
+W=1
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 790 0 0 {name=l61 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1380 740 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 840 0 1 {name=l63 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 1470 790 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 790 0 0 {name=I2P
+W=0.42
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 790 0 0 {name=l65 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 1700 740 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 840 0 1 {name=l67 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 1790 790 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 790 0 0 {name=I2N
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1960 790 0 0 {name=l69 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 2020 740 0 1 {name=l70 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 2020 840 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2110 790 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 1340 0 0 {name=QN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1340 0 0 {name=l73 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 100 1290 0 1 {name=l74 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 100 1390 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 190 1340 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1340 0 0 {name=QN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 1340 0 0 {name=l77 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=l78 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 420 1390 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 1340 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1340 0 0 {name=QP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 1340 0 0 {name=l81 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 740 1290 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 1390 0 1 {name=l83 sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 830 1340 0 1 {name=l84 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=QP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1340 0 0 {name=l85 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1060 1290 0 1 {name=l86 sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 1060 1390 0 1 {name=l87 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1150 1340 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1340 0 0 {name=RN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1340 0 0 {name=l89 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 1380 1290 0 1 {name=l90 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1380 1390 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1470 1340 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1340 0 0 {name=RN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1340 0 0 {name=l93 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1700 1290 0 1 {name=l94 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1700 1390 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1790 1340 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1340 0 0 {name=RP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1960 1340 0 0 {name=l97 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 2020 1290 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 1390 0 1 {name=l99 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 2110 1340 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 1340 0 0 {name=RP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1340 0 0 {name=l101 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2340 1290 0 1 {name=l102 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 2340 1390 0 1 {name=l103 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2430 1340 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1790 0 0 {name=OP
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1790 0 0 {name=l105 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 100 1740 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1840 0 1 {name=l107 sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 190 1790 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1790 0 0 {name=ON
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 1790 0 0 {name=l109 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 420 1740 0 1 {name=l110 sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 420 1840 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 1790 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 720 1790 0 0 {name=CWCO
 m=1
 value=3f}
-C {devices/lab_pin.sym} 1800 -10 0 1 {name=l53 sig_type=std_logic lab=COUT}
-C {devices/lab_pin.sym} 1800 90 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 1740 0 1 {name=l113 sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 720 1840 0 1 {name=l114 sig_type=std_logic lab=VSS}

@@ -14,6 +14,7 @@ set to [dict get $result to]
 # w is the replica's drop over n*VT, with n*VT read from the bias as the
 # drop across Rm over ln(32).
 set clk [measure::column $table v(clk)]
+set levels [measure::settled_levels $times $clk [expr {$vdd / 2.0}] $from $to]
 set supply [measure::average $times [measure::column $table v(vdd)] $from $to]
 set drop [expr {$supply - [measure::average $times [measure::column $table v(xdut.xreplica.rd)] $from $to]}]
 set thermal [expr {[measure::average $times [measure::column $table v(xdut.xbias.nr)] $from $to] / log(32)}]
@@ -42,7 +43,7 @@ if {$count == 0} {
 }
 
 bench::figure freq_mhz [expr {[dict get $result freq] / 1e6}]
-bench::figure swing_pct [expr {[measure::swing $times $clk $from $to] / $vdd * 100}]
+bench::figure swing_pct [expr {[dict get $levels swing] / $vdd * 100}]
 bench::figure duty_pct [expr {[dict get $result duty] * 100}]
 bench::figure drain_swing_mv [expr {[measure::swing $times $da $from $to] * 1e3}]
 bench::figure w [expr {$drop / $thermal}]

@@ -197,6 +197,79 @@ test swing-2.2 {reversed window fails} -body {
     measure::swing {0 1 2} {0 1 0} 2 0
 } -returnCodes error -match glob -result {*no samples in*}
 
+# SETTLED_LEVELS
+
+# Clock with one level for each phase, in the order given, and a spike
+# just after every edge that a peak-to-peak swing would count.
+proc phase_clock {highs lows} {
+    set times {}
+    set values {}
+    set start 0.0
+    foreach high $highs low $lows {
+        foreach offset {0 2 4 10 100 200 248 250 252 254 260 350 450 498} \
+                value [list $low $high 2.4 $high $high $high $high $high \
+                    $low -0.6 $low $low $low $low] {
+            lappend times [expr {($start + $offset) * 1e-9}]
+            lappend values $value
+        }
+        set start [expr {$start + 500}]
+    }
+    lappend times [expr {$start * 1e-9}] [expr {($start + 2) * 1e-9}]
+    lappend values [lindex $lows end] [lindex $highs end]
+    return [list $times $values]
+}
+
+test settled_levels-1.1 {ringing clock from a file gives its settled swing} -body {
+    set table [measure::read_table [file join $cases clock_ringing.txt]]
+    set result [measure::settled_levels [measure::column $table time] \
+        [measure::column $table v(clk)] 0.9 0 2.01e-6]
+    list [within [dict get $result high] 1.75 1e-9] \
+        [within [dict get $result low] 0.05 1e-9] \
+        [within [dict get $result swing] 1.70 1e-9]
+} -result {ok ok ok}
+
+test settled_levels-1.2 {lowest high phase is taken, in either order} -body {
+    lassign [phase_clock {1.7 1.6 1.7} {0.1 0.1 0.1}] times values
+    set first [dict get [measure::settled_levels $times $values 0.9 0 2e-6] high]
+    lassign [phase_clock {1.6 1.7 1.7} {0.1 0.1 0.1}] times values
+    set second [dict get [measure::settled_levels $times $values 0.9 0 2e-6] high]
+    list [within $first 1.6 1e-9] [within $second 1.6 1e-9]
+} -result {ok ok}
+
+test settled_levels-1.3 {highest low phase is taken, in either order} -body {
+    lassign [phase_clock {1.7 1.7 1.7} {0.1 0.3 0.1}] times values
+    set first [dict get [measure::settled_levels $times $values 0.9 0 2e-6] low]
+    lassign [phase_clock {1.7 1.7 1.7} {0.3 0.1 0.1}] times values
+    set second [dict get [measure::settled_levels $times $values 0.9 0 2e-6] low]
+    list [within $first 0.3 1e-9] [within $second 0.3 1e-9]
+} -result {ok ok}
+
+test settled_levels-1.4 {phases outside the window are left out} -body {
+    lassign [phase_clock {1.2 1.7 1.7} {0.1 0.1 0.1}] times values
+    within [dict get [measure::settled_levels $times $values 0.9 0.4e-6 2e-6] \
+        swing] 1.6 1e-9
+} -result ok
+
+test settled_levels-2.1 {clock that stops after one pulse fails} -body {
+    set table [measure::read_table [file join $cases clock_stuck.txt]]
+    measure::settled_levels [measure::column $table time] \
+        [measure::column $table v(clk)] 0.9 0 2e-6
+} -returnCodes error -match glob -result {*no whole high and low phase*}
+
+test settled_levels-2.2 {unequal lengths fail} -body {
+    measure::settled_levels {0 1 2} {0 1} 0.5 0 2
+} -returnCodes error -match glob -result {*3 times but 2 values}
+
+test settled_levels-2.3 {garbled level fails} -body {
+    lassign [phase_clock {1.7 1.7} {0.1 0.1}] times values
+    measure::settled_levels $times $values 0.9x 0 1e-6
+} -returnCodes error -match glob -result {*"0.9x" is not a finite number}
+
+test settled_levels-2.4 {reversed window fails} -body {
+    lassign [phase_clock {1.7 1.7} {0.1 0.1}] times values
+    measure::settled_levels $times $values 0.9 1e-6 0
+} -returnCodes error -match glob -result {*empty or reversed}
+
 # AVERAGE
 
 test average-1.1 {trapezoid over its full length} -body {

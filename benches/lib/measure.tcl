@@ -1,8 +1,8 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_table column crossings clock swing average \
-        steps worst percent_change
+    namespace export read_table column crossings clock swing \
+        settled_levels average steps worst percent_change
 }
 
 # CHECKS
@@ -208,6 +208,67 @@ proc measure::swing {times values from to} {
     set high [tcl::mathfunc::max {*}$window]
     set low [tcl::mathfunc::min {*}$window]
     return [expr {$high - $low}]
+}
+
+# Settled levels of a clock between from and to. Each whole phase between
+# two crossings of level is judged by the median of its samples from half
+# to nine tenths of its width, ends interpolated, so that neither edge nor
+# its ringing counts. The lowest high phase and the highest low phase are
+# returned.
+proc measure::settled_levels {times values level from to} {
+    require_trace $times $values
+    require_numbers settled_levels [list $level $from $to]
+    if {$from >= $to} {
+        error "settled_levels: window \[$from, $to\] is empty or reversed"
+    }
+
+    set edges {}
+    foreach edge {rise fall} {
+        foreach time [crossings $times $values $level $edge] {
+            if {$time >= $from && $time <= $to} {
+                lappend edges [list $time $edge]
+            }
+        }
+    }
+    set edges [lsort -real -index 0 $edges]
+
+    set highs {}
+    set lows {}
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        lassign $first start edge
+        set stop [lindex $second 0]
+        set begin [expr {$start + 0.5 * ($stop - $start)}]
+        set end [expr {$start + 0.9 * ($stop - $start)}]
+        set window [list [value_at $times $values $begin] \
+            [value_at $times $values $end]]
+        foreach time $times value $values {
+            if {$time > $begin && $time < $end} {
+                lappend window $value
+            }
+        }
+        if {$edge eq "rise"} {
+            lappend highs [median $window]
+        } else {
+            lappend lows [median $window]
+        }
+    }
+    if {[llength $highs] == 0 || [llength $lows] == 0} {
+        error "settled_levels: no whole high and low phase in \[$from, $to\]"
+    }
+
+    set high [tcl::mathfunc::min {*}$highs]
+    set low [tcl::mathfunc::max {*}$lows]
+    return [dict create high $high low $low swing [expr {$high - $low}]]
+}
+
+proc measure::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
 proc measure::average {times values from to} {

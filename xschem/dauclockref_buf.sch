@@ -4,11 +4,49 @@ K {}
 V {}
 S {}
 E {}
-T {squaring inverters} 0 -440 0 0 0.4 0.4 {}
-T {CLK gate: NAND3(C1, ENL, BG), so CLK stays low until the bias is good} 0 -90 0 0 0.4 0.4 {}
-T {output driver for a clkbuf_4 input and 50 fF of wire} 2040 -440 0 0 0.4 0.4 {}
-T {EN hold, ENL = EN | (ENL & CLK): EN low takes effect only once CLK is low} 2040 -90 0 0 0.4 0.4 {}
-T {ENL driver, strong so that the CLK edge cannot pull ENL to mid-rail} 2040 260 0 0 0.4 0.4 {}
+
+T {SQUARING INVERTERS, C1 follows COUT and C1N is taken from C1} 0 -440 0 0 0.4 0.4 {}
+T {minimum} 40 -230 0 0 0.2 0.2 {}
+T {minimum} 360 -230 0 0 0.2 0.2 {}
+T {minimum} 680 -230 0 0 0.2 0.2 {}
+T {minimum} 1000 -230 0 0 0.2 0.2 {}
+T {minimum} 1320 -230 0 0 0.2 0.2 {}
+T {minimum} 1640 -230 0 0 0.2 0.2 {}
+T {GATE INPUT, GB = NAND(BG, ENL)} 0 110 0 0 0.4 0.4 {}
+T {minimum} 40 320 0 0 0.2 0.2 {}
+T {minimum} 360 320 0 0 0.2 0.2 {}
+T {twice minimum for the series pair} 680 320 0 0 0.2 0.2 {}
+T {twice minimum for the series pair} 1000 320 0 0 0.2 0.2 {}
+T {GATE LATCH, GL takes BG.ENL while C1 is low and holds it while C1 is high} 0 660 0 0 0.4 0.4 {}
+T {minimum} 40 870 0 0 0.2 0.2 {}
+T {open while C1 is low} 360 870 0 0 0.2 0.2 {}
+T {C1N, not C1B, so the latch opens only after C1 has fallen} 680 870 0 0 0.2 0.2 {}
+T {minimum} 1000 870 0 0 0.2 0.2 {}
+T {minimum} 1320 870 0 0 0.2 0.2 {}
+T {holds while C1 is high} 1640 870 0 0 0.2 0.2 {}
+T {holds while C1 is high} 1960 870 0 0 0.2 0.2 {}
+T {minimum} 2280 870 0 0 0.2 0.2 {}
+T {minimum} 40 1320 0 0 0.2 0.2 {}
+T {BG low clears GL in either phase} 360 1320 0 0 0.2 0.2 {}
+T {twice minimum for the series pair} 680 1320 0 0 0.2 0.2 {}
+T {twice minimum for the series pair} 1000 1320 0 0 0.2 0.2 {}
+T {CLK GATE, CLKB = NAND(C1, GL)} 0 1660 0 0 0.4 0.4 {}
+T {minimum} 40 1870 0 0 0.2 0.2 {}
+T {minimum} 360 1870 0 0 0.2 0.2 {}
+T {twice minimum for the series pair} 680 1870 0 0 0.2 0.2 {}
+T {twice minimum for the series pair} 1000 1870 0 0 0.2 0.2 {}
+T {OUTPUT DRIVER, for a clkbuf_4 input and 50 fF of wire} 0 2210 0 0 0.4 0.4 {}
+T {10 ns edges into 60 fF} 40 2420 0 0 0.2 0.2 {}
+T {10 ns edges into 60 fF} 360 2420 0 0 0.2 0.2 {}
+T {EN HOLD, ENL = EN + ENL.CLK, so EN low takes effect only once CLK is low} 0 2760 0 0 0.4 0.4 {}
+T {minimum} 40 2970 0 0 0.2 0.2 {}
+T {minimum} 360 2970 0 0 0.2 0.2 {}
+T {minimum} 680 2970 0 0 0.2 0.2 {}
+T {minimum} 1000 2970 0 0 0.2 0.2 {}
+T {minimum} 1320 2970 0 0 0.2 0.2 {}
+T {minimum} 1640 2970 0 0 0.2 0.2 {}
+T {strong, so a CLK edge cannot pull ENL to mid-rail} 1960 2970 0 0 0.2 0.2 {}
+T {strong, so a CLK edge cannot pull ENL to mid-rail} 2280 2970 0 0 0.2 0.2 {}
 N 40 -310 60 -310 {lab=COUT}
 N 100 -360 100 -340 {lab=VDD}
 N 100 -280 100 -260 {lab=C1B}
@@ -25,70 +63,134 @@ N 1000 -310 1020 -310 {lab=C1B}
 N 1060 -360 1060 -340 {lab=C1}
 N 1060 -280 1060 -260 {lab=VSS}
 N 1060 -310 1150 -310 {lab=VSS}
-N 40 40 60 40 {lab=C1}
-N 100 -10 100 10 {lab=VDD}
-N 100 70 100 90 {lab=CLKB}
-N 100 40 190 40 {lab=VDD}
-N 360 40 380 40 {lab=ENL}
-N 420 -10 420 10 {lab=VDD}
-N 420 70 420 90 {lab=CLKB}
-N 420 40 510 40 {lab=VDD}
-N 680 40 700 40 {lab=BG}
-N 740 -10 740 10 {lab=VDD}
-N 740 70 740 90 {lab=CLKB}
-N 740 40 830 40 {lab=VDD}
-N 1000 40 1020 40 {lab=C1}
-N 1060 -10 1060 10 {lab=CLKB}
-N 1060 70 1060 90 {lab=N3A}
-N 1060 40 1150 40 {lab=VSS}
-N 1320 40 1340 40 {lab=ENL}
-N 1380 -10 1380 10 {lab=N3A}
-N 1380 70 1380 90 {lab=N3B}
-N 1380 40 1470 40 {lab=VSS}
-N 1640 40 1660 40 {lab=BG}
-N 1700 -10 1700 10 {lab=N3B}
-N 1700 70 1700 90 {lab=VSS}
-N 1700 40 1790 40 {lab=VSS}
-N 2080 -310 2100 -310 {lab=CLKB}
-N 2140 -360 2140 -340 {lab=VDD}
-N 2140 -280 2140 -260 {lab=CLK}
-N 2140 -310 2230 -310 {lab=VDD}
-N 2400 -310 2420 -310 {lab=CLKB}
-N 2460 -360 2460 -340 {lab=CLK}
-N 2460 -280 2460 -260 {lab=VSS}
-N 2460 -310 2550 -310 {lab=VSS}
-N 2080 40 2100 40 {lab=EN}
-N 2140 -10 2140 10 {lab=VDD}
-N 2140 70 2140 90 {lab=O1}
-N 2140 40 2230 40 {lab=VDD}
-N 2400 40 2420 40 {lab=ENL}
-N 2460 -10 2460 10 {lab=O1}
-N 2460 70 2460 90 {lab=ENLB}
-N 2460 40 2550 40 {lab=VDD}
-N 2720 40 2740 40 {lab=CLK}
-N 2780 -10 2780 10 {lab=O1}
-N 2780 70 2780 90 {lab=ENLB}
-N 2780 40 2870 40 {lab=VDD}
-N 3040 40 3060 40 {lab=EN}
-N 3100 -10 3100 10 {lab=ENLB}
-N 3100 70 3100 90 {lab=VSS}
-N 3100 40 3190 40 {lab=VSS}
-N 3360 40 3380 40 {lab=ENL}
-N 3420 -10 3420 10 {lab=ENLB}
-N 3420 70 3420 90 {lab=O2}
-N 3420 40 3510 40 {lab=VSS}
-N 3680 40 3700 40 {lab=CLK}
-N 3740 -10 3740 10 {lab=O2}
-N 3740 70 3740 90 {lab=VSS}
-N 3740 40 3830 40 {lab=VSS}
-N 2080 390 2100 390 {lab=ENLB}
-N 2140 340 2140 360 {lab=VDD}
-N 2140 420 2140 440 {lab=ENL}
-N 2140 390 2230 390 {lab=VDD}
-N 2400 390 2420 390 {lab=ENLB}
-N 2460 340 2460 360 {lab=ENL}
-N 2460 420 2460 440 {lab=VSS}
-N 2460 390 2550 390 {lab=VSS}
+N 1320 -310 1340 -310 {lab=C1}
+N 1380 -360 1380 -340 {lab=VDD}
+N 1380 -280 1380 -260 {lab=C1N}
+N 1380 -310 1470 -310 {lab=VDD}
+N 1640 -310 1660 -310 {lab=C1}
+N 1700 -360 1700 -340 {lab=C1N}
+N 1700 -280 1700 -260 {lab=VSS}
+N 1700 -310 1790 -310 {lab=VSS}
+N 40 240 60 240 {lab=BG}
+N 100 190 100 210 {lab=VDD}
+N 100 270 100 290 {lab=GB}
+N 100 240 190 240 {lab=VDD}
+N 360 240 380 240 {lab=ENL}
+N 420 190 420 210 {lab=VDD}
+N 420 270 420 290 {lab=GB}
+N 420 240 510 240 {lab=VDD}
+N 680 240 700 240 {lab=BG}
+N 740 190 740 210 {lab=GB}
+N 740 270 740 290 {lab=GN}
+N 740 240 830 240 {lab=VSS}
+N 1000 240 1020 240 {lab=ENL}
+N 1060 190 1060 210 {lab=GN}
+N 1060 270 1060 290 {lab=VSS}
+N 1060 240 1150 240 {lab=VSS}
+N 40 790 60 790 {lab=GB}
+N 100 740 100 760 {lab=VDD}
+N 100 820 100 840 {lab=LP}
+N 100 790 190 790 {lab=VDD}
+N 360 790 380 790 {lab=C1}
+N 420 740 420 760 {lab=LP}
+N 420 820 420 840 {lab=GL}
+N 420 790 510 790 {lab=VDD}
+N 680 790 700 790 {lab=C1N}
+N 740 740 740 760 {lab=GL}
+N 740 820 740 840 {lab=LN}
+N 740 790 830 790 {lab=VSS}
+N 1000 790 1020 790 {lab=GB}
+N 1060 740 1060 760 {lab=LN}
+N 1060 820 1060 840 {lab=VSS}
+N 1060 790 1150 790 {lab=VSS}
+N 1320 790 1340 790 {lab=GLB}
+N 1380 740 1380 760 {lab=VDD}
+N 1380 820 1380 840 {lab=KP}
+N 1380 790 1470 790 {lab=VDD}
+N 1640 790 1660 790 {lab=C1N}
+N 1700 740 1700 760 {lab=KP}
+N 1700 820 1700 840 {lab=GL}
+N 1700 790 1790 790 {lab=VDD}
+N 1960 790 1980 790 {lab=C1}
+N 2020 740 2020 760 {lab=GL}
+N 2020 820 2020 840 {lab=KN}
+N 2020 790 2110 790 {lab=VSS}
+N 2280 790 2300 790 {lab=GLB}
+N 2340 740 2340 760 {lab=KN}
+N 2340 820 2340 840 {lab=VSS}
+N 2340 790 2430 790 {lab=VSS}
+N 40 1240 60 1240 {lab=GL}
+N 100 1190 100 1210 {lab=VDD}
+N 100 1270 100 1290 {lab=GLB}
+N 100 1240 190 1240 {lab=VDD}
+N 360 1240 380 1240 {lab=BG}
+N 420 1190 420 1210 {lab=VDD}
+N 420 1270 420 1290 {lab=GLB}
+N 420 1240 510 1240 {lab=VDD}
+N 680 1240 700 1240 {lab=GL}
+N 740 1190 740 1210 {lab=GLB}
+N 740 1270 740 1290 {lab=FN}
+N 740 1240 830 1240 {lab=VSS}
+N 1000 1240 1020 1240 {lab=BG}
+N 1060 1190 1060 1210 {lab=FN}
+N 1060 1270 1060 1290 {lab=VSS}
+N 1060 1240 1150 1240 {lab=VSS}
+N 40 1790 60 1790 {lab=C1}
+N 100 1740 100 1760 {lab=VDD}
+N 100 1820 100 1840 {lab=CLKB}
+N 100 1790 190 1790 {lab=VDD}
+N 360 1790 380 1790 {lab=GL}
+N 420 1740 420 1760 {lab=VDD}
+N 420 1820 420 1840 {lab=CLKB}
+N 420 1790 510 1790 {lab=VDD}
+N 680 1790 700 1790 {lab=C1}
+N 740 1740 740 1760 {lab=CLKB}
+N 740 1820 740 1840 {lab=AN}
+N 740 1790 830 1790 {lab=VSS}
+N 1000 1790 1020 1790 {lab=GL}
+N 1060 1740 1060 1760 {lab=AN}
+N 1060 1820 1060 1840 {lab=VSS}
+N 1060 1790 1150 1790 {lab=VSS}
+N 40 2340 60 2340 {lab=CLKB}
+N 100 2290 100 2310 {lab=VDD}
+N 100 2370 100 2390 {lab=CLK}
+N 100 2340 190 2340 {lab=VDD}
+N 360 2340 380 2340 {lab=CLKB}
+N 420 2290 420 2310 {lab=CLK}
+N 420 2370 420 2390 {lab=VSS}
+N 420 2340 510 2340 {lab=VSS}
+N 40 2890 60 2890 {lab=EN}
+N 100 2840 100 2860 {lab=VDD}
+N 100 2920 100 2940 {lab=O1}
+N 100 2890 190 2890 {lab=VDD}
+N 360 2890 380 2890 {lab=ENL}
+N 420 2840 420 2860 {lab=O1}
+N 420 2920 420 2940 {lab=ENLB}
+N 420 2890 510 2890 {lab=VDD}
+N 680 2890 700 2890 {lab=CLK}
+N 740 2840 740 2860 {lab=O1}
+N 740 2920 740 2940 {lab=ENLB}
+N 740 2890 830 2890 {lab=VDD}
+N 1000 2890 1020 2890 {lab=EN}
+N 1060 2840 1060 2860 {lab=ENLB}
+N 1060 2920 1060 2940 {lab=VSS}
+N 1060 2890 1150 2890 {lab=VSS}
+N 1320 2890 1340 2890 {lab=ENL}
+N 1380 2840 1380 2860 {lab=ENLB}
+N 1380 2920 1380 2940 {lab=O2}
+N 1380 2890 1470 2890 {lab=VSS}
+N 1640 2890 1660 2890 {lab=CLK}
+N 1700 2840 1700 2860 {lab=O2}
+N 1700 2920 1700 2940 {lab=VSS}
+N 1700 2890 1790 2890 {lab=VSS}
+N 1960 2890 1980 2890 {lab=ENLB}
+N 2020 2840 2020 2860 {lab=VDD}
+N 2020 2920 2020 2940 {lab=ENL}
+N 2020 2890 2110 2890 {lab=VDD}
+N 2280 2890 2300 2890 {lab=ENLB}
+N 2340 2840 2340 2860 {lab=ENL}
+N 2340 2920 2340 2940 {lab=VSS}
+N 2340 2890 2430 2890 {lab=VSS}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=COUT}
@@ -140,179 +242,355 @@ C {devices/lab_pin.sym} 1000 -310 0 0 {name=l13 sig_type=std_logic lab=C1B}
 C {devices/lab_pin.sym} 1060 -360 0 1 {name=l14 sig_type=std_logic lab=C1}
 C {devices/lab_pin.sym} 1060 -260 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1150 -310 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 80 40 0 0 {name=N3P1
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -310 0 0 {name=I3P
 W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 40 0 0 {name=l17 sig_type=std_logic lab=C1}
-C {devices/lab_pin.sym} 100 -10 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 90 0 1 {name=l19 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 190 40 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 40 0 0 {name=N3P2
+C {devices/lab_pin.sym} 1320 -310 0 0 {name=l17 sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 1380 -360 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -260 0 1 {name=l19 sig_type=std_logic lab=C1N}
+C {devices/lab_pin.sym} 1470 -310 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -310 0 0 {name=I3N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -310 0 0 {name=l21 sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 1700 -360 0 1 {name=l22 sig_type=std_logic lab=C1N}
+C {devices/lab_pin.sym} 1700 -260 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1790 -310 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 80 240 0 0 {name=GP1
 W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 40 0 0 {name=l21 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l23 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 510 40 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 40 0 0 {name=N3P3
+C {devices/lab_pin.sym} 40 240 0 0 {name=l25 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 100 190 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 290 0 1 {name=l27 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 190 240 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 240 0 0 {name=GP2
 W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 680 40 0 0 {name=l25 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 740 -10 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 740 90 0 1 {name=l27 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 830 40 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 0 {name=N3N1
-W=1.26
+C {devices/lab_pin.sym} 360 240 0 0 {name=l29 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 420 190 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l31 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 510 240 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=GN1
+W=0.84
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 40 0 0 {name=l29 sig_type=std_logic lab=C1}
-C {devices/lab_pin.sym} 1060 -10 0 1 {name=l30 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 1060 90 0 1 {name=l31 sig_type=std_logic lab=N3A}
-C {devices/lab_pin.sym} 1150 40 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 40 0 0 {name=N3N2
-W=1.26
+C {devices/lab_pin.sym} 680 240 0 0 {name=l33 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l34 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l35 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 830 240 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=GN2
+W=0.84
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 40 0 0 {name=l33 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 1380 -10 0 1 {name=l34 sig_type=std_logic lab=N3A}
-C {devices/lab_pin.sym} 1380 90 0 1 {name=l35 sig_type=std_logic lab=N3B}
-C {devices/lab_pin.sym} 1470 40 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 40 0 0 {name=N3N3
-W=1.26
+C {devices/lab_pin.sym} 1000 240 0 0 {name=l37 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l38 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1150 240 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 80 790 0 0 {name=LP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 790 0 0 {name=l41 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 100 740 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 840 0 1 {name=l43 sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 190 790 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 790 0 0 {name=LP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 790 0 0 {name=l45 sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 420 740 0 1 {name=l46 sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 420 840 0 1 {name=l47 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 510 790 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 790 0 0 {name=LN2
+W=0.42
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1640 40 0 0 {name=l37 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 1700 -10 0 1 {name=l38 sig_type=std_logic lab=N3B}
-C {devices/lab_pin.sym} 1700 90 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1790 40 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 -310 0 0 {name=OP
+C {devices/lab_pin.sym} 680 790 0 0 {name=l49 sig_type=std_logic lab=C1N}
+C {devices/lab_pin.sym} 740 740 0 1 {name=l50 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 740 840 0 1 {name=l51 sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 830 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 790 0 0 {name=LN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 790 0 0 {name=l53 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 1060 740 0 1 {name=l54 sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 1060 840 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1150 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 790 0 0 {name=KP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 790 0 0 {name=l57 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 1380 740 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 840 0 1 {name=l59 sig_type=std_logic lab=KP}
+C {devices/lab_pin.sym} 1470 790 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 790 0 0 {name=KP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 790 0 0 {name=l61 sig_type=std_logic lab=C1N}
+C {devices/lab_pin.sym} 1700 740 0 1 {name=l62 sig_type=std_logic lab=KP}
+C {devices/lab_pin.sym} 1700 840 0 1 {name=l63 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 1790 790 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 790 0 0 {name=KN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1960 790 0 0 {name=l65 sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 2020 740 0 1 {name=l66 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 2020 840 0 1 {name=l67 sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 2110 790 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 790 0 0 {name=KN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2280 790 0 0 {name=l69 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 2340 740 0 1 {name=l70 sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 2340 840 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2430 790 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1240 0 0 {name=FP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1240 0 0 {name=l73 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 100 1190 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1290 0 1 {name=l75 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 190 1240 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1240 0 0 {name=FP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 1240 0 0 {name=l77 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 420 1190 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=l79 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 510 1240 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1240 0 0 {name=FN1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 1240 0 0 {name=l81 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 740 1190 0 1 {name=l82 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 740 1290 0 1 {name=l83 sig_type=std_logic lab=FN}
+C {devices/lab_pin.sym} 830 1240 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=FN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1240 0 0 {name=l85 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 1060 1190 0 1 {name=l86 sig_type=std_logic lab=FN}
+C {devices/lab_pin.sym} 1060 1290 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1150 1240 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1790 0 0 {name=AP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1790 0 0 {name=l89 sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 100 1740 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1840 0 1 {name=l91 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 190 1790 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1790 0 0 {name=AP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 1790 0 0 {name=l93 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 420 1740 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 1840 0 1 {name=l95 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 510 1790 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1790 0 0 {name=AN1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 1790 0 0 {name=l97 sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 740 1740 0 1 {name=l98 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 740 1840 0 1 {name=l99 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 830 1790 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1790 0 0 {name=AN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1790 0 0 {name=l101 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 1060 1740 0 1 {name=l102 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 1060 1840 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1150 1790 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 80 2340 0 0 {name=OP
 W=3
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -310 0 0 {name=l41 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 2140 -360 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2140 -260 0 1 {name=l43 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 2230 -310 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 -310 0 0 {name=ON
+C {devices/lab_pin.sym} 40 2340 0 0 {name=l105 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 100 2290 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 2390 0 1 {name=l107 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 190 2340 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2340 0 0 {name=ON
 W=1.5
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -310 0 0 {name=l45 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 2460 -360 0 1 {name=l46 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 2460 -260 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2550 -310 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 40 0 0 {name=O1P
+C {devices/lab_pin.sym} 360 2340 0 0 {name=l109 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 420 2290 0 1 {name=l110 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 420 2390 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 2340 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 80 2890 0 0 {name=O1P
 W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 40 0 0 {name=l49 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2140 -10 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2140 90 0 1 {name=l51 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 2230 40 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 40 0 0 {name=O2P
+C {devices/lab_pin.sym} 40 2890 0 0 {name=l113 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 100 2840 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 2940 0 1 {name=l115 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 190 2890 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2890 0 0 {name=O2P
 W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 40 0 0 {name=l53 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 2460 -10 0 1 {name=l54 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 2460 90 0 1 {name=l55 sig_type=std_logic lab=ENLB}
-C {devices/lab_pin.sym} 2550 40 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 40 0 0 {name=O3P
+C {devices/lab_pin.sym} 360 2890 0 0 {name=l117 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 420 2840 0 1 {name=l118 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 420 2940 0 1 {name=l119 sig_type=std_logic lab=ENLB}
+C {devices/lab_pin.sym} 510 2890 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2890 0 0 {name=O3P
 W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 40 0 0 {name=l57 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 2780 -10 0 1 {name=l58 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 2780 90 0 1 {name=l59 sig_type=std_logic lab=ENLB}
-C {devices/lab_pin.sym} 2870 40 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 40 0 0 {name=O1N
+C {devices/lab_pin.sym} 680 2890 0 0 {name=l121 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 740 2840 0 1 {name=l122 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 740 2940 0 1 {name=l123 sig_type=std_logic lab=ENLB}
+C {devices/lab_pin.sym} 830 2890 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2890 0 0 {name=O1N
 W=0.42
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 3040 40 0 0 {name=l61 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 3100 -10 0 1 {name=l62 sig_type=std_logic lab=ENLB}
-C {devices/lab_pin.sym} 3100 90 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3190 40 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 40 0 0 {name=O2N
+C {devices/lab_pin.sym} 1000 2890 0 0 {name=l125 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1060 2840 0 1 {name=l126 sig_type=std_logic lab=ENLB}
+C {devices/lab_pin.sym} 1060 2940 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1150 2890 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2890 0 0 {name=O2N
 W=0.42
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 3360 40 0 0 {name=l65 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 3420 -10 0 1 {name=l66 sig_type=std_logic lab=ENLB}
-C {devices/lab_pin.sym} 3420 90 0 1 {name=l67 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 3510 40 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3720 40 0 0 {name=O3N
+C {devices/lab_pin.sym} 1320 2890 0 0 {name=l129 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 1380 2840 0 1 {name=l130 sig_type=std_logic lab=ENLB}
+C {devices/lab_pin.sym} 1380 2940 0 1 {name=l131 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 1470 2890 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2890 0 0 {name=O3N
 W=0.42
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 3680 40 0 0 {name=l69 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 3740 -10 0 1 {name=l70 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 3740 90 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3830 40 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 390 0 0 {name=L2P
+C {devices/lab_pin.sym} 1640 2890 0 0 {name=l133 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1700 2840 0 1 {name=l134 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 1700 2940 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1790 2890 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2890 0 0 {name=L2P
 W=2
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 390 0 0 {name=l73 sig_type=std_logic lab=ENLB}
-C {devices/lab_pin.sym} 2140 340 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2140 440 0 1 {name=l75 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 2230 390 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 390 0 0 {name=L2N
+C {devices/lab_pin.sym} 1960 2890 0 0 {name=l137 sig_type=std_logic lab=ENLB}
+C {devices/lab_pin.sym} 2020 2840 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 2940 0 1 {name=l139 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 2110 2890 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 2890 0 0 {name=L2N
 W=1
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 390 0 0 {name=l77 sig_type=std_logic lab=ENLB}
-C {devices/lab_pin.sym} 2460 340 0 1 {name=l78 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 2460 440 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2550 390 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2280 2890 0 0 {name=l141 sig_type=std_logic lab=ENLB}
+C {devices/lab_pin.sym} 2340 2840 0 1 {name=l142 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 2340 2940 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2430 2890 0 1 {name=l144 sig_type=std_logic lab=VSS}

@@ -31,7 +31,7 @@ XBIASC VDD 0 VDD NBC BGC dauclockref_bias
 XCOMPC VDD 0 NBC DAC DBC COUTC dauclockref_comp
 XBUFC VDD 0 COUTC VDD VDD CLKC ENLC dauclockref_buf
 VCM DBC 0 dc {vdd/2}
-VDIFF DAC DBC dc 0 ac 1
+VDIFF DAC DBC dc 0 ac 1 pwl(0 -0.1 20u 0.1)
 
 .control
 * Newton first, so that every analysis starts from the true dc point
@@ -87,15 +87,19 @@ set ramp_slope = $&ramp_slope
 set cross_level = $&cross_level
 
 * COMPARATOR TRIP
+* The set half decides, so its output O1 is the one judged. A slow ramp
+* stands in for a dc sweep, because the latch behind it has no single dc
+* solution while neither half is past its trip.
 alter vcm dc = $cross_level
-dc vdiff -0.1 0.1 0.2m
+tran 2n 20u
 let half = v(vdd)[0]/2
-meas dc comp_trip when v(coutc)=$&half
+let comp_diff = v(dac) - v(dbc)
+meas tran comp_trip find comp_diff when v(xcompc.o1)=$&half fall=1
 set comp_trip = $&comp_trip
 
 * COMPARATOR NOISE, band-limited by its own poles
 alter vdiff dc = $comp_trip
-noise v(coutc) vdiff dec 50 1k 1g
+noise v(xcompc.o1) vdiff dec 50 1k 1g
 setplot previous
 let comp_gain = onoise_spectrum[0]/inoise_spectrum[0]
 let comp_var = mean(onoise_spectrum^2*frequency)*length(frequency)*ln(10)/50/comp_gain^2

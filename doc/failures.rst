@@ -121,3 +121,45 @@ limit, 1.8303 MHz at 1 ns, 1.8311 MHz at 2 ns, 1.851 MHz at 10 ns and
 2.076 MHz at 50 ns. Tighter reltol or trtol did not help. Every bench that
 measures frequency therefore limits the step to 2 ns (0.05% high). The restart
 bench, which only compares periods to 5%, uses 10 ns.
+
+Comparator latch waited for the other half
+------------------------------------------
+
+The first comparator of two equal halves set and reset a NAND latch on the
+rising output of each half, which comes through its PMOS mirror. On the
+comparator bench at tt (schematic) COUT rose 24.7 ns and fell 16.0 ns after
+the drain crossing, a difference of 9.0 ns. A NAND latch follows one input
+alone on one edge only. On the other edge its output also waits for the
+other half to release, and a half released (its output falling through the
+input device, 20.7 ns to the inverter threshold) more slowly than it set
+(16.6 ns through the mirror).
+
+Fix: each half sets on its falling output, through an inverter with a low
+threshold (NMOS 1/0.5 um, PMOS 0.42/1 um), into a NOR latch. A half now
+releases well before the other one sets, and the difference on the same
+bench is 0.5 ns at tt, 2.0 ns at ss_cold and 0.2 ns at ff_hot.
+
+Jitter bench stalled on the comparator latch
+--------------------------------------------
+
+The jitter bench found the comparator's trip point with a dc sweep of the
+input difference. With the latch in the comparator, every point near the
+trip, where neither half has tripped and the latch has two solutions, went
+through gmin stepping, and the tt run had not finished after several
+minutes.
+
+Fix: the trip point is taken on a 20 us ramp of the input difference, where
+the set half's output O1 crosses half the supply, and the noise is read at
+O1 rather than at COUT.
+
+Clock gate opened before the clock fell
+---------------------------------------
+
+With the new clock gate, the startup bench at ss_cold (schematic) counted one
+runt, a 2 ns CLK pulse at the first start. Before the oscillator runs, both
+comparator halves sit at balance and COUT is high. When COUT first fell, the
+gate latch opened on C1B, one inverter ahead of C1, so GL rose while C1 was
+still high.
+
+Fix: the latch is clocked by C1N, an inverter taken from C1, so it opens only
+after C1 has fallen. The same bench then counted no runts.

@@ -163,3 +163,34 @@ still high.
 
 Fix: the latch is clocked by C1N, an inverter taken from C1, so it opens only
 after C1 has fallen. The same bench then counted no runts.
+
+Comparator halves both set at balance
+-------------------------------------
+
+On the slow supply ramp at ss_cold (schematic), CLK fell, rose again for
+2 ns and fell, at a supply of 1.31 V. With a 1:1 mirror each half sits at
+its inverter's threshold when the drains are equal, and at low supply the
+balanced level falls below it, so both halves set the latch at once near a
+crossing and a small ripple on the drains could set it again after it had
+been reset. A second run with other saved vectors did not show the glitch,
+so it was marginal rather than gone.
+
+Fix: each half's mirror output is 1.5 times its diode (W = 3 against 2 um,
+L = 2 um), so both halves are released while the drains are within about
+10 mV of each other. The half that is set always releases before the other
+one sets, and the latch holds its state through a slow or noisy crossing.
+The comparator delay grew from 34 to 51 ns at tt on the comparator bench,
+equally on both edges.
+
+Trim bench refused a start from the operating point
+---------------------------------------------------
+
+With the new comparator the trim bench stopped at its first search point at
+ss, 27 C and 1.8 V: the tail current moved by 0.53% across the measuring
+window, against a limit of 0.5%. It settles after the start with a time
+constant of about 1.5 us whatever the comparator, but the lighter drains
+start it about 2.5 times further from its final value (244.3 against
+241.8 nA two periods in, final 240.0 nA).
+
+Fix: the benches that start at the operating point now settle for 4.5 us
+before the first measured period instead of 3 us.

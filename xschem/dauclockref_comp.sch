@@ -14,16 +14,16 @@ T {SET HALF, O1 falls when DA rises above DB} 0 110 0 0 0.4 0.4 {}
 T {4 um2 for offset} 40 320 0 0 0.2 0.2 {}
 T {4 um2 for offset} 360 320 0 0 0.2 0.2 {}
 T {I_B} 680 320 0 0 0.2 0.2 {}
-T {mirror diode} 1000 320 0 0 0.2 0.2 {}
-T {mirror output} 1320 320 0 0 0.2 0.2 {}
+T {mirror diode, 4 um2 for offset} 1000 320 0 0 0.2 0.2 {}
+T {1.5 times the diode, so O1 stays high at balance} 1320 320 0 0 0.2 0.2 {}
 T {weak, so S rises late on a falling O1} 1640 320 0 0 0.2 0.2 {}
 T {strong, so S falls early on a rising O1} 1960 320 0 0 0.2 0.2 {}
 T {RESET HALF, O2 falls when DB rises above DA} 0 660 0 0 0.4 0.4 {}
 T {4 um2 for offset} 40 870 0 0 0.2 0.2 {}
 T {4 um2 for offset} 360 870 0 0 0.2 0.2 {}
 T {I_B} 680 870 0 0 0.2 0.2 {}
-T {mirror diode} 1000 870 0 0 0.2 0.2 {}
-T {mirror output} 1320 870 0 0 0.2 0.2 {}
+T {mirror diode, 4 um2 for offset} 1000 870 0 0 0.2 0.2 {}
+T {1.5 times the diode, so O2 stays high at balance} 1320 870 0 0 0.2 0.2 {}
 T {weak, so R rises late on a falling O2} 1640 870 0 0 0.2 0.2 {}
 T {strong, so R falls early on a rising O2} 1960 870 0 0 0.2 0.2 {}
 T {LATCH, NOR pair set by S and reset by R} 0 1210 0 0 0.4 0.4 {}
@@ -236,8 +236,8 @@ C {devices/lab_pin.sym} 740 190 0 1 {name=l26 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 240 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=D1
-W=1
-L=1
+W=2
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -247,8 +247,8 @@ C {devices/lab_pin.sym} 1060 190 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l31 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 1150 240 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 240 0 0 {name=M1
-W=1
-L=1
+W=3
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -313,8 +313,8 @@ C {devices/lab_pin.sym} 740 740 0 1 {name=l54 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 740 840 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 790 0 0 {name=D2
-W=1
-L=1
+W=2
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -324,8 +324,8 @@ C {devices/lab_pin.sym} 1060 740 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 840 0 1 {name=l59 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 1150 790 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 790 0 0 {name=M2
-W=1
-L=1
+W=3
+L=2
 nf=1
 mult=1
 model=pfet_01v8

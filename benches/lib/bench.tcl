@@ -10,7 +10,7 @@ namespace eval bench {
     variable root [file dirname [file dirname $libraryFolder]]
 
     # TIMING, in s
-    variable settle 3e-6          ;# from a start at the operating point
+    variable settle 4.5e-6        ;# from a start at the operating point
     variable slowest 1.1e-6       ;# code 63 at ss and 27 C, with margin
     variable periods 4            ;# whole periods measured after the skipped one
     variable target 2e6

@@ -194,3 +194,16 @@ start it about 2.5 times further from its final value (244.3 against
 
 Fix: the benches that start at the operating point now settle for 4.5 us
 before the first measured period instead of 3 us.
+
+Disabled comparator drew current through a floating node
+--------------------------------------------------------
+
+With the two-half comparator, the enable bench at tt (schematic) read
+0.81 uA of supply current 6 us after EN fell, against 3.5 nA before. With NB
+at 0 V the halves' outputs float, and O2 crept up through the middle of its
+inverter's input range, so the inverter conducted from rail to rail.
+
+Fix: the NMOS of each output inverter returns through a device gated by NB,
+so the inverter cannot conduct while the bias is off. The same bench then
+read 30 nA in the high-phase case and 3.4 nA in the low-phase case. While
+running, the same devices limit the inverters' crossbar current.

@@ -18,6 +18,7 @@ T {mirror diode, 4 um2 for offset} 1000 320 0 0 0.2 0.2 {}
 T {1.5 times the diode, so O1 stays high at balance} 1320 320 0 0 0.2 0.2 {}
 T {weak, so S rises late on a falling O1} 1640 320 0 0 0.2 0.2 {}
 T {strong, so S falls early on a rising O1} 1960 320 0 0 0.2 0.2 {}
+T {from NB, so a floating O1 draws nothing while disabled} 2280 320 0 0 0.2 0.2 {}
 T {RESET HALF, O2 falls when DB rises above DA} 0 660 0 0 0.4 0.4 {}
 T {4 um2 for offset} 40 870 0 0 0.2 0.2 {}
 T {4 um2 for offset} 360 870 0 0 0.2 0.2 {}
@@ -26,6 +27,7 @@ T {mirror diode, 4 um2 for offset} 1000 870 0 0 0.2 0.2 {}
 T {1.5 times the diode, so O2 stays high at balance} 1320 870 0 0 0.2 0.2 {}
 T {weak, so R rises late on a falling O2} 1640 870 0 0 0.2 0.2 {}
 T {strong, so R falls early on a rising O2} 1960 870 0 0 0.2 0.2 {}
+T {from NB, so a floating O2 draws nothing while disabled} 2280 870 0 0 0.2 0.2 {}
 T {LATCH, NOR pair set by S and reset by R} 0 1210 0 0 0.4 0.4 {}
 T {minimum} 40 1420 0 0 0.2 0.2 {}
 T {minimum} 360 1420 0 0 0.2 0.2 {}
@@ -80,8 +82,12 @@ N 1700 270 1700 290 {lab=S}
 N 1700 240 1790 240 {lab=VDD}
 N 1960 240 1980 240 {lab=O1}
 N 2020 190 2020 210 {lab=S}
-N 2020 270 2020 290 {lab=VSS}
+N 2020 270 2020 290 {lab=SN}
 N 2020 240 2110 240 {lab=VSS}
+N 2280 240 2300 240 {lab=NB}
+N 2340 190 2340 210 {lab=SN}
+N 2340 270 2340 290 {lab=VSS}
+N 2340 240 2430 240 {lab=VSS}
 N 40 790 60 790 {lab=FA}
 N 100 740 100 760 {lab=X2}
 N 100 820 100 840 {lab=T2}
@@ -108,8 +114,12 @@ N 1700 820 1700 840 {lab=R}
 N 1700 790 1790 790 {lab=VDD}
 N 1960 790 1980 790 {lab=O2}
 N 2020 740 2020 760 {lab=R}
-N 2020 820 2020 840 {lab=VSS}
+N 2020 820 2020 840 {lab=RN}
 N 2020 790 2110 790 {lab=VSS}
+N 2280 790 2300 790 {lab=NB}
+N 2340 740 2340 760 {lab=RN}
+N 2340 820 2340 840 {lab=VSS}
+N 2340 790 2430 790 {lab=VSS}
 N 40 1340 60 1340 {lab=S}
 N 100 1290 100 1310 {lab=QB}
 N 100 1370 100 1390 {lab=VSS}
@@ -259,7 +269,7 @@ C {devices/lab_pin.sym} 1380 290 0 1 {name=l35 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 1470 240 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 240 0 0 {name=I1P
 W=0.42
-L=1
+L=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -277,8 +287,19 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 240 0 0 {name=l41 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 2020 190 0 1 {name=l42 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 2020 290 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 290 0 1 {name=l43 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 2110 240 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 240 0 0 {name=I1S
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2280 240 0 0 {name=l45 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2340 190 0 1 {name=l46 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 2340 290 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2430 240 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 790 0 0 {name=P2
 W=2
 L=1
@@ -286,10 +307,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 790 0 0 {name=l45 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 100 740 0 1 {name=l46 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 100 840 0 1 {name=l47 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 190 790 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 790 0 0 {name=l49 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 100 740 0 1 {name=l50 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 100 840 0 1 {name=l51 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 190 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 790 0 0 {name=N2
 W=2
 L=1
@@ -297,10 +318,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 790 0 0 {name=l49 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 420 740 0 1 {name=l50 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 420 840 0 1 {name=l51 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 510 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 790 0 0 {name=l53 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 420 740 0 1 {name=l54 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 420 840 0 1 {name=l55 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 510 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 790 0 0 {name=T2
 W=30
 L=3
@@ -308,10 +329,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 680 790 0 0 {name=l53 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 740 740 0 1 {name=l54 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 740 840 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 830 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 790 0 0 {name=l57 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 740 740 0 1 {name=l58 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 740 840 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 790 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 790 0 0 {name=D2
 W=2
 L=2
@@ -319,10 +340,10 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 790 0 0 {name=l57 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 1060 740 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 840 0 1 {name=l59 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 1150 790 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1000 790 0 0 {name=l61 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1060 740 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 840 0 1 {name=l63 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1150 790 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 790 0 0 {name=M2
 W=3
 L=2
@@ -330,21 +351,21 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 790 0 0 {name=l61 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 1380 740 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 840 0 1 {name=l63 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 1470 790 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 790 0 0 {name=l65 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1380 740 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 840 0 1 {name=l67 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 1470 790 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 790 0 0 {name=I2P
 W=0.42
-L=1
+L=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1640 790 0 0 {name=l65 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 1700 740 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1700 840 0 1 {name=l67 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1790 790 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1640 790 0 0 {name=l69 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 1700 740 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 840 0 1 {name=l71 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 1790 790 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 790 0 0 {name=I2N
 W=1
 L=0.5
@@ -352,10 +373,21 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1960 790 0 0 {name=l69 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 2020 740 0 1 {name=l70 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 2020 840 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2110 790 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1960 790 0 0 {name=l73 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 2020 740 0 1 {name=l74 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 2020 840 0 1 {name=l75 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 2110 790 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 790 0 0 {name=I2S
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2280 790 0 0 {name=l77 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2340 740 0 1 {name=l78 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 2340 840 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2430 790 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1340 0 0 {name=QN1
 W=0.42
 L=0.15
@@ -363,10 +395,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 1340 0 0 {name=l73 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 100 1290 0 1 {name=l74 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 100 1390 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 190 1340 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 1340 0 0 {name=l81 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 100 1290 0 1 {name=l82 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 100 1390 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 190 1340 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1340 0 0 {name=QN2
 W=0.42
 L=0.15
@@ -374,10 +406,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 1340 0 0 {name=l77 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 420 1290 0 1 {name=l78 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 420 1390 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 510 1340 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 1340 0 0 {name=l85 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=l86 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 420 1390 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 1340 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1340 0 0 {name=QP1
 W=0.84
 L=0.15
@@ -385,10 +417,10 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 680 1340 0 0 {name=l81 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 740 1290 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 740 1390 0 1 {name=l83 sig_type=std_logic lab=QP}
-C {devices/lab_pin.sym} 830 1340 0 1 {name=l84 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 1340 0 0 {name=l89 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 740 1290 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 1390 0 1 {name=l91 sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 830 1340 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=QP2
 W=0.84
 L=0.15
@@ -396,10 +428,10 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1340 0 0 {name=l85 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1060 1290 0 1 {name=l86 sig_type=std_logic lab=QP}
-C {devices/lab_pin.sym} 1060 1390 0 1 {name=l87 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1150 1340 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1000 1340 0 0 {name=l93 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1060 1290 0 1 {name=l94 sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 1060 1390 0 1 {name=l95 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1150 1340 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1340 0 0 {name=RN1
 W=0.42
 L=0.15
@@ -407,10 +439,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1340 0 0 {name=l89 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1380 1290 0 1 {name=l90 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1380 1390 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1470 1340 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 1340 0 0 {name=l97 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 1380 1290 0 1 {name=l98 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1380 1390 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1470 1340 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1340 0 0 {name=RN2
 W=0.42
 L=0.15
@@ -418,10 +450,10 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1640 1340 0 0 {name=l93 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1700 1290 0 1 {name=l94 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1700 1390 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1790 1340 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 1340 0 0 {name=l101 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1700 1290 0 1 {name=l102 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1700 1390 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1790 1340 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1340 0 0 {name=RP1
 W=0.84
 L=0.15
@@ -429,10 +461,10 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1960 1340 0 0 {name=l97 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 2020 1290 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 1390 0 1 {name=l99 sig_type=std_logic lab=RP}
-C {devices/lab_pin.sym} 2110 1340 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1960 1340 0 0 {name=l105 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 2020 1290 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 1390 0 1 {name=l107 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 2110 1340 0 1 {name=l108 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2320 1340 0 0 {name=RP2
 W=0.84
 L=0.15
@@ -440,10 +472,10 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 1340 0 0 {name=l101 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2340 1290 0 1 {name=l102 sig_type=std_logic lab=RP}
-C {devices/lab_pin.sym} 2340 1390 0 1 {name=l103 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2430 1340 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2280 1340 0 0 {name=l109 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2340 1290 0 1 {name=l110 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 2340 1390 0 1 {name=l111 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2430 1340 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1790 0 0 {name=OP
 W=0.84
 L=0.15
@@ -451,10 +483,10 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 1790 0 0 {name=l105 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 100 1740 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 1840 0 1 {name=l107 sig_type=std_logic lab=COUT}
-C {devices/lab_pin.sym} 190 1790 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 40 1790 0 0 {name=l113 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 100 1740 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1840 0 1 {name=l115 sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 190 1790 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1790 0 0 {name=ON
 W=0.42
 L=0.15
@@ -462,12 +494,12 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 1790 0 0 {name=l109 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 420 1740 0 1 {name=l110 sig_type=std_logic lab=COUT}
-C {devices/lab_pin.sym} 420 1840 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 510 1790 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 1790 0 0 {name=l117 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 420 1740 0 1 {name=l118 sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 420 1840 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 1790 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 720 1790 0 0 {name=CWCO
 m=1
 value=3f}
-C {devices/lab_pin.sym} 720 1740 0 1 {name=l113 sig_type=std_logic lab=COUT}
-C {devices/lab_pin.sym} 720 1840 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 1740 0 1 {name=l121 sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 720 1840 0 1 {name=l122 sig_type=std_logic lab=VSS}

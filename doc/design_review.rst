@@ -133,3 +133,29 @@ Anything not yet built is on ``signoff/pending``.
        only once CLK is low, so the high phase finishes before anything
        stops.
      - enable_runts, enable_clk_low
+   * - D6
+     - Duty at ss, -40 C, 1.62 V passes by only 0.75%, because COUT rises and
+       falls through different paths, and mismatch is sampled only at 27 C.
+     - margin
+     - Fixed. The comparator is two equal halves, one for each direction,
+       that set and reset a NOR latch, so both edges of COUT take the same
+       path. Each half's mirror is 1.5:1, so both halves are released near
+       balance and one always releases before the other sets. Mismatch is
+       also sampled at ss, -40 C, 1.62 V.
+     - duty_cycle, duty_cycle_mismatch, duty_cycle_mismatch_cold,
+       comparator_skew
+   * - D7
+     - On a slow supply ramp, bias good releases CLK in the middle of a high
+       phase.
+     - blocks
+     - Fixed. BG and ENL reach the CLK gate through a latch that is open only
+       while the internal clock is low, and BG low clears it at once, so CLK
+       starts and stops with whole high phases.
+     - slowramp_runts, startup_runts, enable_runts
+   * - D8
+     - The swing figure counts overshoot.
+     - margin
+     - Fixed. function_swing is the lowest settled high level minus the
+       highest settled low level, each the median of the later part of a
+       phase, as a share of VDD.
+     - function_swing

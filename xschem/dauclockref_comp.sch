@@ -11,22 +11,22 @@ T {small gate, under 2 fF on the drain} 360 -230 0 0 0.2 0.2 {}
 T {I_B/2 from the bias mirror} 680 -230 0 0 0.2 0.2 {}
 T {I_B/2 from the bias mirror} 1000 -230 0 0 0.2 0.2 {}
 T {SET HALF, O1 falls when DA rises above DB} 0 110 0 0 0.4 0.4 {}
-T {4 um2 for offset} 40 320 0 0 0.2 0.2 {}
-T {4 um2 for offset} 360 320 0 0 0.2 0.2 {}
+T {2 um2 for offset} 40 320 0 0 0.2 0.2 {}
+T {2 um2 for offset} 360 320 0 0 0.2 0.2 {}
 T {I_B} 680 320 0 0 0.2 0.2 {}
 T {mirror diode, 4 um2 for offset} 1000 320 0 0 0.2 0.2 {}
 T {1.5 times the diode, so O1 stays high at balance} 1320 320 0 0 0.2 0.2 {}
-T {weak, so S rises late on a falling O1} 1640 320 0 0 0.2 0.2 {}
-T {strong, so S falls early on a rising O1} 1960 320 0 0 0.2 0.2 {}
+T {weak, for a low input threshold} 1640 320 0 0 0.2 0.2 {}
+T {strong, for a low input threshold} 1960 320 0 0 0.2 0.2 {}
 T {from NB, so a floating O1 draws nothing while disabled} 2280 320 0 0 0.2 0.2 {}
 T {RESET HALF, O2 falls when DB rises above DA} 0 660 0 0 0.4 0.4 {}
-T {4 um2 for offset} 40 870 0 0 0.2 0.2 {}
-T {4 um2 for offset} 360 870 0 0 0.2 0.2 {}
+T {2 um2 for offset} 40 870 0 0 0.2 0.2 {}
+T {2 um2 for offset} 360 870 0 0 0.2 0.2 {}
 T {I_B} 680 870 0 0 0.2 0.2 {}
 T {mirror diode, 4 um2 for offset} 1000 870 0 0 0.2 0.2 {}
 T {1.5 times the diode, so O2 stays high at balance} 1320 870 0 0 0.2 0.2 {}
-T {weak, so R rises late on a falling O2} 1640 870 0 0 0.2 0.2 {}
-T {strong, so R falls early on a rising O2} 1960 870 0 0 0.2 0.2 {}
+T {weak, for a low input threshold} 1640 870 0 0 0.2 0.2 {}
+T {strong, for a low input threshold} 1960 870 0 0 0.2 0.2 {}
 T {from NB, so a floating O2 draws nothing while disabled} 2280 870 0 0 0.2 0.2 {}
 T {LATCH, NOR pair set by S and reset by R} 0 1210 0 0 0.4 0.4 {}
 T {minimum} 40 1420 0 0 0.2 0.2 {}

@@ -207,3 +207,17 @@ Fix: the NMOS of each output inverter returns through a device gated by NB,
 so the inverter cannot conduct while the bias is off. The same bench then
 read 30 nA in the high-phase case and 3.4 nA in the low-phase case. While
 running, the same devices limit the inverters' crossbar current.
+
+Disabled comparator still leaks at ff_hot
+-----------------------------------------
+
+The enable bench at ff_hot (schematic) reads 1.09 uA of supply current 6 us
+after EN falls in a high phase, against 0.32 uA with the first-cut
+comparator and buffer. With NB at 0 V and O1 at VDD, the set inverter's
+output S has no driver left, and at 85 C the leakage of the NB-gated device
+holds it at about 0.5 V, so the NOR latch conducts from rail to rail. An off
+PMOS (W = 0.42, L = 0.15 um) from S to VDD, meant to hold S high by its
+leakage, was tried and removed: it pulled S up too slowly and the bench read
+27 uA in the low-phase case, and it added 0.3 uA to the running current at
+ff_hot. This is still open. It needs a driven level on S and R while the
+bias is off, which the comparator's pins do not give today.

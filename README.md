@@ -34,8 +34,8 @@ macro runs at every corner. Several rows are not met yet (see Status).
 | dauclockref_replica | xschem/dauclockref_replica.sch | replica load at I_B, R_sw of 17 Rm units, followers and OTA driving VBP |
 | dauclockref_osc | xschem/dauclockref_osc.sch | cross-coupled pair, symmetrical loads, tails of I_B/2, start switch on SA with its dummy on SB |
 | dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 as antiparallel plates, six bits of 8 fF floating units switched by a transmission gate on each plate |
-| dauclockref_comp | xschem/dauclockref_comp.sch | NMOS followers, NMOS pair, push-pull output |
-| dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, CLK gate, EN hold (ENL = EN + ENL·CLK) |
+| dauclockref_comp | xschem/dauclockref_comp.sch | NMOS followers, two equal halves (DA above DB, DB above DA) setting and resetting a NOR latch |
+| dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, gate latch on BG and ENL that is open only while the internal clock is low, CLK gate, EN hold (ENL = EN + ENL·CLK) |
 | dauclockref_core | spice/dauclockref_core.spice | osc and cmarray |
 | dauclockref | spice/dauclockref.spice | the macro: VDD VSS EN CODE[5:0] CLK |
 

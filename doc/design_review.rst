@@ -199,20 +199,28 @@ time stopped after the trim, clock, startup and stability benches.
        its cells turned over. The layout is not drawn yet.
      - duty_cycle (schematic); core extracted (pending)
    * - D6
-     - Duty passed by 0.75% at ss, -40 C, 1.62 V, and mismatch was not run
-       cold.
+     - Duty at ss, -40 C, 1.62 V passes by only 0.75%, because COUT rises and
+       falls through different paths, and mismatch is sampled only at 27 C.
      - margin
-     - Open. The equal-path comparator and the cold duty mismatch row are
-       not built yet.
-     - duty_cycle; pending
+     - Fixed. The comparator is two equal halves, one for each direction,
+       that set and reset a NOR latch, so both edges of COUT take the same
+       path. Each half's mirror is 1.5:1, so both halves are released near
+       balance and one always releases before the other sets. Mismatch is
+       also sampled at ss, -40 C, 1.62 V.
+     - duty_cycle, duty_cycle_mismatch, duty_cycle_mismatch_cold,
+       comparator_skew
    * - D7
-     - Bias good released CLK in the middle of a high phase on a slow ramp.
+     - On a slow supply ramp, bias good releases CLK in the middle of a high
+       phase.
      - blocks
-     - Open. The gate that starts CLK on a whole high phase and the 1 ms
-       ramp case are not built yet.
-     - pending
+     - Fixed. BG and ENL reach the CLK gate through a latch that is open only
+       while the internal clock is low, and BG low clears it at once, so CLK
+       starts and stops with whole high phases.
+     - slowramp_runts, startup_runts, enable_runts
    * - D8
-     - function_swing counted overshoot.
+     - The swing figure counts overshoot.
      - margin
-     - Open. The settled-level swing is not built yet.
-     - pending
+     - Fixed. function_swing is the lowest settled high level minus the
+       highest settled low level, each the median of the later part of a
+       phase, as a share of VDD.
+     - function_swing

@@ -192,3 +192,103 @@ degrees at ff_hot, tt and ss_cold, and the startup bench counts no short
 pulse at any corner (`signoff sim`, stability and startup benches,
 schematic). The larger replica devices that the mismatch budget wants need a
 faster follower stage first, and stay open.
+
+Comparator latch waited for the other half
+------------------------------------------
+
+The first comparator of two equal halves set and reset a NAND latch on the
+rising output of each half, which comes through its PMOS mirror. On the
+comparator bench at tt (schematic) COUT rose 24.7 ns and fell 16.0 ns after
+the drain crossing, a difference of 9.0 ns. A NAND latch follows one input
+alone on one edge only. On the other edge its output also waits for the
+other half to release, and a half released (its output falling through the
+input device, 20.7 ns to the inverter threshold) more slowly than it set
+(16.6 ns through the mirror).
+
+Fix: each half sets on its falling output, through an inverter with a low
+threshold (NMOS 1/0.5 um, PMOS 0.42/1 um), into a NOR latch. A half now
+releases well before the other one sets, and the difference on the same
+bench is 0.5 ns at tt, 2.0 ns at ss_cold and 0.2 ns at ff_hot.
+
+Jitter bench stalled on the comparator latch
+--------------------------------------------
+
+The jitter bench found the comparator's trip point with a dc sweep of the
+input difference. With the latch in the comparator, every point near the
+trip, where neither half has tripped and the latch has two solutions, went
+through gmin stepping, and the tt run had not finished after several
+minutes.
+
+Fix: the trip point is taken on a 20 us ramp of the input difference, where
+the set half's output O1 crosses half the supply, and the noise is read at
+O1 rather than at COUT.
+
+Clock gate opened before the clock fell
+---------------------------------------
+
+With the new clock gate, the startup bench at ss_cold (schematic) counted one
+runt, a 2 ns CLK pulse at the first start. Before the oscillator runs, both
+comparator halves sit at balance and COUT is high. When COUT first fell, the
+gate latch opened on C1B, one inverter ahead of C1, so GL rose while C1 was
+still high.
+
+Fix: the latch is clocked by C1N, an inverter taken from C1, so it opens only
+after C1 has fallen. The same bench then counted no runts.
+
+Comparator halves both set at balance
+-------------------------------------
+
+On the slow supply ramp at ss_cold (schematic), CLK fell, rose again for
+2 ns and fell, at a supply of 1.31 V. With a 1:1 mirror each half sits at
+its inverter's threshold when the drains are equal, and at low supply the
+balanced level falls below it, so both halves set the latch at once near a
+crossing and a small ripple on the drains could set it again after it had
+been reset. A second run with other saved vectors did not show the glitch,
+so it was marginal rather than gone.
+
+Fix: each half's mirror output is 1.5 times its diode (W = 3 against 2 um,
+L = 2 um), so both halves are released while the drains are within about
+10 mV of each other. The half that is set always releases before the other
+one sets, and the latch holds its state through a slow or noisy crossing.
+The comparator delay grew from 34 to 51 ns at tt on the comparator bench,
+equally on both edges.
+
+Trim bench refused a start from the operating point
+---------------------------------------------------
+
+With the new comparator the trim bench stopped at its first search point at
+ss, 27 C and 1.8 V: the tail current moved by 0.53% across the measuring
+window, against a limit of 0.5%. It settles after the start with a time
+constant of about 1.5 us whatever the comparator, but the lighter drains
+start it about 2.5 times further from its final value (244.3 against
+241.8 nA two periods in, final 240.0 nA).
+
+Fix: the benches that start at the operating point now settle for 4.5 us
+before the first measured period instead of 3 us.
+
+Disabled comparator drew current through a floating node
+--------------------------------------------------------
+
+With the two-half comparator, the enable bench at tt (schematic) read
+0.81 uA of supply current 6 us after EN fell, against 3.5 nA before. With NB
+at 0 V the halves' outputs float, and O2 crept up through the middle of its
+inverter's input range, so the inverter conducted from rail to rail.
+
+Fix: the NMOS of each output inverter returns through a device gated by NB,
+so the inverter cannot conduct while the bias is off. The same bench then
+read 30 nA in the high-phase case and 3.4 nA in the low-phase case. While
+running, the same devices limit the inverters' crossbar current.
+
+Disabled comparator still leaks at ff_hot
+-----------------------------------------
+
+The enable bench at ff_hot (schematic) reads 1.09 uA of supply current 6 us
+after EN falls in a high phase, against 0.32 uA with the first-cut
+comparator and buffer. With NB at 0 V and O1 at VDD, the set inverter's
+output S has no driver left, and at 85 C the leakage of the NB-gated device
+holds it at about 0.5 V, so the NOR latch conducts from rail to rail. An off
+PMOS (W = 0.42, L = 0.15 um) from S to VDD, meant to hold S high by its
+leakage, was tried and removed: it pulled S up too slowly and the bench read
+27 uA in the low-phase case, and it added 0.3 uA to the running current at
+ff_hot. This is still open. It needs a driven level on S and R while the
+bias is off, which the comparator's pins do not give today.

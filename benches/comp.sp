@@ -3,7 +3,7 @@ VSUP VDD 0 {vdd}
 VCMP VDDC 0 {vdd}
 
 * BIAS, NB from the macro's own bias block
-XBIAS VDD 0 VDD NB BG dauclockref_bias
+XBIAS VDD 0 VDD NB BG NC dauclockref_bias
 
 * DRAINS
 * Each drain is a PWL source behind 150 kOhm, the diode load's output

@@ -2,17 +2,17 @@ dauclockref cycle jitter estimate
 VSUP VDD 0 {vdd}
 
 * MACRO, kicked by a short low pulse on BG
-XBIAS VDD 0 VDD NB BG dauclockref_bias
-XREPLICA VDD 0 VDD NB VBP VBP dauclockref_replica
-XOSC VDD 0 NB VBP START SA SB DA DB dauclockref_osc
+XBIAS VDD 0 VDD NB BG NC dauclockref_bias
+XREPLICA VDD 0 VDD NB VBP VBP NC dauclockref_replica
+XOSC VDD 0 NB VBP START SA SB DA DB NC dauclockref_osc
 XARRAY SA SB VDD 0 VDD 0 0 0 0 0 dauclockref_cmarray
 XCOMP VDD 0 NB DA DB COUT dauclockref_comp
 VSTART START 0 pwl(0 {vdd} 10n {vdd} 12n 0 30n 0 32n {vdd})
 
 * HALF CIRCUIT AT THE FLIP, B side deciding
-XBIASF VDD 0 VDD NBF BGF dauclockref_bias
-XREPLICAF VDD 0 VDD NBF VBPF VBPF dauclockref_replica
-XOSCF VDD 0 NBF VBPF VDD SAF SBF DAF DBF dauclockref_osc
+XBIASF VDD 0 VDD NBF BGF NCF dauclockref_bias
+XREPLICAF VDD 0 VDD NBF VBPF VBPF NCF dauclockref_replica
+XOSCF VDD 0 NBF VBPF VDD SAF SBF DAF DBF NCF dauclockref_osc
 XARRAYF SAF SBF VDD 0 VDD 0 0 0 0 0 dauclockref_cmarray
 XCOMPF VDD 0 NBF DAF DBF COUTF dauclockref_comp
 VRAMP SBF 0 dc {vdd/2} ac 1
@@ -21,13 +21,13 @@ CHOLDN NBF 0 1a
 CHOLDP VBPF 0 1a
 
 * TAIL CURRENT NOISE, XM2 held off through DA
-XBIAST VDD 0 VDD NBT BGT dauclockref_bias
-XOSCT VDD 0 NBT VDD VDD SAT SBT 0 DBT dauclockref_osc
+XBIAST VDD 0 VDD NBT BGT NCT dauclockref_bias
+XOSCT VDD 0 NBT VDD VDD SAT SBT 0 DBT NCT dauclockref_osc
 RSENSE SBT SBTS 10k noisy=0
 VSENSE SBTS 0 dc {vdd/2} ac 1
 
 * COMPARATOR AT ITS TRIP POINT
-XBIASC VDD 0 VDD NBC BGC dauclockref_bias
+XBIASC VDD 0 VDD NBC BGC NCC dauclockref_bias
 XCOMPC VDD 0 NBC DAC DBC COUTC dauclockref_comp
 XBUFC VDD 0 COUTC VDD VDD CLKC ENLC dauclockref_buf
 VCM DBC 0 dc {vdd/2}

@@ -2,8 +2,8 @@ dauclockref replica loop stability
 VSUP VDD 0 {vdd}
 
 * BIAS AND REPLICA
-XBIAS VDD 0 VDD NB BG dauclockref_bias
-XREPLICA VDD 0 VDD NB VBA VBP dauclockref_replica
+XBIAS VDD 0 VDD NB BG NC dauclockref_bias
+XREPLICA VDD 0 VDD NB VBA VBP NC dauclockref_replica
 
 * LOOP BREAK at the amplifier output
 LBREAK VBA VBP 1e12
@@ -11,7 +11,7 @@ CBREAK VBP STIM 1
 VSTIM STIM 0 dc 0 ac 1
 
 * OSCILLATOR LOAD GATES, held at the start state
-XOSC VDD 0 NB VBP 0 SA SB DA DB dauclockref_osc
+XOSC VDD 0 NB VBP 0 SA SB DA DB NC dauclockref_osc
 
 .control
 * A transient operating point cannot settle the 1e12 H break, so Newton

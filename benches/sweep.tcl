@@ -48,6 +48,23 @@ proc step_pct {freqs code} {
     return [expr {abs($high - $low) / (($high + $low) / 2.0) * 100}]
 }
 
+# SLOPE AND INTERCEPT
+# The half period is a + b units, with C0 counted in the units, so the
+# intercept is what the oscillator adds beyond the array, in ns and in units.
+set units {}
+set halves {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend units [expr {$bench::fixed + $code}]
+    lappend halves [expr {0.5e9 / [lindex $freqs $code]}]
+}
+set fit [measure::line_fit $units $halves]
+set slope [dict get $fit slope]
+set intercept [dict get $fit intercept]
+
+bench::figure slope_ns $slope
+bench::figure intercept_ns $intercept
+bench::figure intercept_units [expr {$intercept / $slope}]
+bench::figure intercept_share_pct [expr {$intercept / [lindex $halves 0] * 100}]
 bench::figure fmax_mhz [expr {[dict get $steps fmax] / 1e6}]
 bench::figure fmin_mhz [expr {[dict get $steps fmin] / 1e6}]
 bench::figure span_pct [dict get $steps span_pct]

@@ -298,6 +298,32 @@ test average-2.3 {window past the trace fails} -body {
 
 # STEPS
 
+test line_fit-1.1 {slope and intercept of an exact line} -body {
+    set fit [measure::line_fit {0 1 2 3} {3 5 7 9}]
+    list [within [dict get $fit slope] 2.0 1e-12] [within [dict get $fit intercept] 3.0 1e-12]
+} -result {ok ok}
+
+test line_fit-1.2 {falling line, points given in reverse order} -body {
+    set fit [measure::line_fit {63 32 0} {-126.5 -64.5 -0.5}]
+    list [within [dict get $fit slope] -2.0 1e-12] [within [dict get $fit intercept] -0.5 1e-12]
+} -result {ok ok}
+
+test line_fit-1.3 {unequal lists fail} -body {
+    measure::line_fit {0 1 2} {1 2}
+} -returnCodes error -match glob -result {line_fit: 3 x values*}
+
+test line_fit-1.4 {a text value fails} -body {
+    measure::line_fit {0 1 x} {1 2 3}
+} -returnCodes error -match glob -result {*}
+
+test line_fit-1.5 {one point fails} -body {
+    measure::line_fit {1} {1}
+} -returnCodes error -match glob -result {line_fit: need at least 2*}
+
+test line_fit-1.6 {all x equal fails} -body {
+    measure::line_fit {4 4 4} {1 2 3}
+} -returnCodes error -result {line_fit: every x value is the same}
+
 test steps-1.1 {largest step and span} -body {
     set result [measure::steps {2.5e6 2.48e6 2.4e6 2.39e6}]
     list [dict get $result step_max_code] \

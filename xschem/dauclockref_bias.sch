@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {enable inverter} 0 -440 0 0 0.4 0.4 {}
-T {1:1 PMOS mirror, long L for matching (80 um2 each)} 0 -90 0 0 0.4 0.4 {}
+T {1:1 PMOS mirror, long L for matching (160 um2 each)} 0 -90 0 0 0.4 0.4 {}
 T {unit NMOS diode, W/L=10 keeps weak inversion at I_B} 0 260 0 0 0.4 0.4 {}
 T {K=32 side: 32 separate units so each draws its own mismatch} 760 -440 0 0 0.4 0.4 {}
 T {Rm: 10 res_high_po units, I_B = n*VT*ln(32)/Rm} 760 -90 0 0 0.4 0.4 {}
@@ -36,7 +36,7 @@ N 100 340 100 360 {lab=NB}
 N 100 420 100 440 {lab=VSS}
 N 100 390 190 390 {lab=VSS}
 N 800 -310 820 -310 {lab=NB}
-N 860 -360 860 -340 {lab=PB}
+N 860 -360 860 -340 {lab=KD}
 N 860 -280 860 -260 {lab=NR}
 N 860 -310 950 -310 {lab=VSS}
 N 840 -10 840 10 {lab=RM[1..9],VSS}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 420 -360 0 1 {name=l6 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 420 -260 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 510 -310 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 80 40 0 0 {name=P1
-W=4
+W=8
 L=20
 nf=1
 mult=1
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 100 -10 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 90 0 1 {name=l11 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 190 40 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 40 0 0 {name=P2
-W=4
+W=8
 L=20
 nf=1
 mult=1
@@ -170,7 +170,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -310 0 0 {name=l21 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 860 -360 0 1 {name=l22 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 860 -360 0 1 {name=l22 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 860 -260 0 1 {name=l23 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 950 -310 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 840 40 0 0 {name=RM[1..10]
@@ -344,3 +344,45 @@ m=1
 value=20f}
 C {devices/lab_pin.sym} 2880 690 0 1 {name=l82 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 2880 790 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -310 0 0 {name=PC
+W=8
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3560 -310 0 1 {name=l88 sig_type=std_logic lab=PB}
+N 3560 -310 3580 -310 {lab=PB}
+C {devices/lab_pin.sym} 3620 -340 0 1 {name=l89 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3620 -280 0 1 {name=l90 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 3710 -310 0 1 {name=l91 sig_type=std_logic lab=VDD}
+N 3620 -310 3710 -310 {lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 -310 0 0 {name=NCD
+W=1
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3880 -310 0 1 {name=l92 sig_type=std_logic lab=NC}
+N 3880 -310 3900 -310 {lab=NC}
+C {devices/lab_pin.sym} 3940 -340 0 1 {name=l93 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 3940 -280 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4030 -310 0 1 {name=l95 sig_type=std_logic lab=VSS}
+N 3940 -310 4030 -310 {lab=VSS}
+T {cascode bias: I_B into a narrow long diode sits about 0.3 V above NB} 3600 -440 0 0 0.4 0.4 {}
+C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=NC}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 -310 0 0 {name=KC
+W=20
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4200 -310 0 1 {name=l96 sig_type=std_logic lab=NC}
+N 4200 -310 4220 -310 {lab=NC}
+C {devices/lab_pin.sym} 4260 -340 0 1 {name=l97 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 4260 -280 0 1 {name=l98 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 4350 -310 0 1 {name=l99 sig_type=std_logic lab=VSS}
+N 4260 -310 4350 -310 {lab=VSS}
+T {K side cascode: the K units' drains sit at a fixed level, so I_B holds over the supply} 4240 -440 0 0 0.4 0.4 {}

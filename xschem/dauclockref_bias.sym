@@ -28,3 +28,6 @@ T {NB} 125 -24 0 1 0.2 0.2 {}
 T {BG} 125 -4 0 1 0.2 0.2 {}
 T {@symname} -130 -70 0 0 0.3 0.3 {}
 T {@name} 130 45 0 1 0.2 0.2 {}
+L 4 130 20 150 20 {}
+B 5 147.5 17.5 152.5 22.5 {name=NC dir=out}
+T {NC} 125 16 0 1 0.2 0.2 {}

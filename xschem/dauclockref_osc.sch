@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {cross-coupled pair, W/L=4 in weak inversion at I_B, small to keep the drains light} 0 -440 0 0 0.4 0.4 {}
+T {cross-coupled pair, W/L=40 at the shortest L: deep weak inversion at I_B, and a light gate on the other drain} 0 -440 0 0 0.4 0.4 {}
 T {symmetrical loads: triode half on VBP, minimum diode half} 0 -90 0 0 0.4 0.4 {}
-T {tail sinks I_B/2, 45 um2 each for duty matching} 1400 -440 0 0 0.4 0.4 {}
+T {tail sinks I_B/2, 45 um2 each for duty matching, cascoded so that the tails copy I_B whatever the supply; the cascode keeps the source nodes light} 1400 -440 0 0 0.4 0.4 {}
 T {start switch holds SA at VDD until the bias is good, so M1 is off and the loads carry no current while EN is low; matched dummy on SB} 1400 -90 0 0 0.4 0.4 {}
 T {wire load estimates} 1400 260 0 0 0.4 0.4 {}
 N 40 -310 60 -310 {lab=DB}
@@ -34,11 +34,11 @@ N 1060 -10 1060 10 {lab=VDD}
 N 1060 70 1060 90 {lab=DB}
 N 1060 40 1150 40 {lab=VDD}
 N 1440 -310 1460 -310 {lab=NB}
-N 1500 -360 1500 -340 {lab=SA}
+N 1500 -360 1500 -340 {lab=KA}
 N 1500 -280 1500 -260 {lab=VSS}
 N 1500 -310 1590 -310 {lab=VSS}
 N 1760 -310 1780 -310 {lab=NB}
-N 1820 -360 1820 -340 {lab=SB}
+N 1820 -360 1820 -340 {lab=KB}
 N 1820 -280 1820 -260 {lab=VSS}
 N 1820 -310 1910 -310 {lab=VSS}
 N 1440 40 1460 40 {lab=BG}
@@ -67,8 +67,8 @@ C {devices/iopin.sym} -200 -160 0 0 {name=p7 lab=SB}
 C {devices/opin.sym} -200 -120 0 0 {name=p8 lab=DA}
 C {devices/opin.sym} -200 -80 0 0 {name=p9 lab=DB}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -310 0 0 {name=M1
-W=4
-L=1
+W=6
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 100 -360 0 1 {name=l2 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l3 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 190 -310 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -310 0 0 {name=M2
-W=4
-L=1
+W=6
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
@@ -140,7 +140,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -310 0 0 {name=l25 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1500 -360 0 1 {name=l26 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 1500 -360 0 1 {name=l26 sig_type=std_logic lab=KA}
 C {devices/lab_pin.sym} 1500 -260 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1590 -310 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -310 0 0 {name=TB
@@ -151,7 +151,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -310 0 0 {name=l29 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1820 -360 0 1 {name=l30 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 1820 -360 0 1 {name=l30 sig_type=std_logic lab=KB}
 C {devices/lab_pin.sym} 1820 -260 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1910 -310 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 40 0 0 {name=SS
@@ -196,3 +196,30 @@ m=1
 value=3f}
 C {devices/lab_pin.sym} 2440 340 0 1 {name=l55 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2440 440 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -310 0 0 {name=CA
+W=4
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2160 -310 0 1 {name=l57 sig_type=std_logic lab=NC}
+N 2160 -310 2180 -310 {lab=NC}
+C {devices/lab_pin.sym} 2220 -340 0 1 {name=l58 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 2220 -280 0 1 {name=l59 sig_type=std_logic lab=KA}
+C {devices/lab_pin.sym} 2310 -310 0 1 {name=l60 sig_type=std_logic lab=VSS}
+N 2220 -310 2310 -310 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -310 0 0 {name=CB
+W=4
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -310 0 1 {name=l61 sig_type=std_logic lab=NC}
+N 2480 -310 2500 -310 {lab=NC}
+C {devices/lab_pin.sym} 2540 -340 0 1 {name=l62 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2540 -280 0 1 {name=l63 sig_type=std_logic lab=KB}
+C {devices/lab_pin.sym} 2630 -310 0 1 {name=l64 sig_type=std_logic lab=VSS}
+N 2540 -310 2630 -310 {lab=VSS}
+C {devices/ipin.sym} -200 -40 0 0 {name=p10 lab=NC}

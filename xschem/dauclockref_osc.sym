@@ -40,3 +40,6 @@ T {DA} 125 -4 0 1 0.2 0.2 {}
 T {DB} 125 16 0 1 0.2 0.2 {}
 T {@symname} -130 -90 0 0 0.3 0.3 {}
 T {@name} 130 65 0 1 0.2 0.2 {}
+L 4 130 40 150 40 {}
+B 5 147.5 37.5 152.5 42.5 {name=NC dir=in}
+T {NC} 125 36 0 1 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {replica half circuit: the oscillator load at the on-side current I_B} 0 -440 0 0 0.4 0.4 {}
-T {R_sw reference: 17 units of the Rm unit, so w = ln(32)*17/10, about 5.9} 0 -90 0 0 0.4 0.4 {}
+T {R_sw reference: 18 units of the Rm unit, so w = ln(32)*18/10, about 6.2} 0 -90 0 0 0.4 0.4 {}
 T {followers shift both inputs down to where an NMOS pair has tail headroom} 0 260 0 0 0.4 0.4 {}
 T {OTA: VR above RD pulls VBA down, which strengthens the load} 1400 -440 0 0 0.4 0.4 {}
 T {dominant pole on the amplifier output} 1400 -90 0 0 0.4 0.4 {}
@@ -20,14 +20,14 @@ N 420 -360 420 -340 {lab=VDD}
 N 420 -280 420 -260 {lab=RD}
 N 420 -310 510 -310 {lab=VDD}
 N 680 -310 700 -310 {lab=NB}
-N 740 -360 740 -340 {lab=RD}
+N 740 -360 740 -340 {lab=KR}
 N 740 -280 740 -260 {lab=VSS}
 N 740 -310 830 -310 {lab=VSS}
-N 80 -10 80 10 {lab=SW[1..16],VR}
-N 80 70 80 90 {lab=VDD,SW[1..16]}
+N 80 -10 80 10 {lab=SW[1..17],VR}
+N 80 70 80 90 {lab=VDD,SW[1..17]}
 N 40 40 60 40 {lab=VSS}
 N 360 40 380 40 {lab=NB}
-N 420 -10 420 10 {lab=VR}
+N 420 -10 420 10 {lab=KV}
 N 420 70 420 90 {lab=VSS}
 N 420 40 510 40 {lab=VSS}
 N 40 390 60 390 {lab=RD}
@@ -110,17 +110,17 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -310 0 0 {name=l9 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 740 -360 0 1 {name=l10 sig_type=std_logic lab=RD}
+C {devices/lab_pin.sym} 740 -360 0 1 {name=l10 sig_type=std_logic lab=KR}
 C {devices/lab_pin.sym} 740 -260 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 -310 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 80 40 0 0 {name=SW[1..17]
+C {sky130_fd_pr/res_high_po.sym} 80 40 0 0 {name=SW[1..18]
 W=0.35
 L=20.9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 80 -10 0 1 {name=l13 sig_type=std_logic lab=SW[1..16],VR}
-C {devices/lab_pin.sym} 80 90 0 1 {name=l14 sig_type=std_logic lab=VDD,SW[1..16]}
+C {devices/lab_pin.sym} 80 -10 0 1 {name=l13 sig_type=std_logic lab=SW[1..17],VR}
+C {devices/lab_pin.sym} 80 90 0 1 {name=l14 sig_type=std_logic lab=VDD,SW[1..17]}
 C {devices/lab_pin.sym} 40 40 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=VS
 W=30
@@ -130,7 +130,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 360 40 0 0 {name=l16 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l17 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 420 -10 0 1 {name=l17 sig_type=std_logic lab=KV}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 510 40 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 390 0 0 {name=F1
@@ -251,3 +251,31 @@ m=1
 value=10f}
 C {devices/lab_pin.sym} 1480 690 0 1 {name=l62 sig_type=std_logic lab=VBA}
 C {devices/lab_pin.sym} 1480 790 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -310 0 0 {name=RC
+W=8
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -310 0 1 {name=l64 sig_type=std_logic lab=NC}
+N 3040 -310 3060 -310 {lab=NC}
+C {devices/lab_pin.sym} 3100 -340 0 1 {name=l65 sig_type=std_logic lab=RD}
+C {devices/lab_pin.sym} 3100 -280 0 1 {name=l66 sig_type=std_logic lab=KR}
+C {devices/lab_pin.sym} 3190 -310 0 1 {name=l67 sig_type=std_logic lab=VSS}
+N 3100 -310 3190 -310 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -310 0 0 {name=VC
+W=8
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -310 0 1 {name=l68 sig_type=std_logic lab=NC}
+N 3360 -310 3380 -310 {lab=NC}
+C {devices/lab_pin.sym} 3420 -340 0 1 {name=l69 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 3420 -280 0 1 {name=l70 sig_type=std_logic lab=KV}
+C {devices/lab_pin.sym} 3510 -310 0 1 {name=l71 sig_type=std_logic lab=VSS}
+N 3420 -310 3510 -310 {lab=VSS}
+T {cascodes on both sinks, so R_sw and the load carry I_B at any supply} 3080 -440 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -200 -160 0 0 {name=p7 lab=NC}

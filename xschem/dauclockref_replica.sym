@@ -31,3 +31,6 @@ T {VBA} 125 -44 0 1 0.2 0.2 {}
 T {VBP} -125 36 0 0 0.2 0.2 {}
 T {@symname} -130 -90 0 0 0.3 0.3 {}
 T {@name} 130 65 0 1 0.2 0.2 {}
+L 4 130 -20 150 -20 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=NC dir=in}
+T {NC} 125 -24 0 1 0.2 0.2 {}

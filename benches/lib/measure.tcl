@@ -327,6 +327,33 @@ proc measure::steps {freqs} {
         span_pct [expr {($fmax - $fmin) / ($fmax + $fmin) * 100.0}]]
 }
 
+# Least-squares line through the points, as a dict of slope and
+# intercept. The sweep fits the half period against the units switched in.
+proc measure::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "line_fit: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {[llength $xs] < 2} {
+        error "line_fit: need at least 2 points, got [llength $xs]"
+    }
+    require_numbers line_fit $xs
+    require_numbers line_fit $ys
+    set count [llength $xs]
+    set meanX [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set meanY [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+    }
+    if {$sxx == 0} {
+        error "line_fit: every x value is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [dict create slope $slope intercept [expr {$meanY - $slope * $meanX}]]
+}
+
 # FIGURES
 
 proc measure::worst {values} {

@@ -17,19 +17,6 @@ T {minimum} 40 320 0 0 0.2 0.2 {}
 T {minimum} 360 320 0 0 0.2 0.2 {}
 T {twice minimum for the series pair} 680 320 0 0 0.2 0.2 {}
 T {twice minimum for the series pair} 1000 320 0 0 0.2 0.2 {}
-T {GATE LATCH, GL takes BG.ENL while C1 is low and holds it while C1 is high} 0 660 0 0 0.4 0.4 {}
-T {minimum} 40 870 0 0 0.2 0.2 {}
-T {open while C1 is low} 360 870 0 0 0.2 0.2 {}
-T {C1N, not C1B, so the latch opens only after C1 has fallen} 680 870 0 0 0.2 0.2 {}
-T {minimum} 1000 870 0 0 0.2 0.2 {}
-T {minimum} 1320 870 0 0 0.2 0.2 {}
-T {holds while C1 is high} 1640 870 0 0 0.2 0.2 {}
-T {holds while C1 is high} 1960 870 0 0 0.2 0.2 {}
-T {minimum} 2280 870 0 0 0.2 0.2 {}
-T {minimum} 40 1320 0 0 0.2 0.2 {}
-T {BG low clears GL in either phase} 360 1320 0 0 0.2 0.2 {}
-T {twice minimum for the series pair} 680 1320 0 0 0.2 0.2 {}
-T {twice minimum for the series pair} 1000 1320 0 0 0.2 0.2 {}
 T {CLK GATE, CLKB = NAND(C1, GL)} 0 1660 0 0 0.4 0.4 {}
 T {minimum} 40 1870 0 0 0.2 0.2 {}
 T {minimum} 360 1870 0 0 0.2 0.2 {}
@@ -87,54 +74,6 @@ N 1000 240 1020 240 {lab=ENL}
 N 1060 190 1060 210 {lab=GN}
 N 1060 270 1060 290 {lab=VSS}
 N 1060 240 1150 240 {lab=VSS}
-N 40 790 60 790 {lab=GB}
-N 100 740 100 760 {lab=VDD}
-N 100 820 100 840 {lab=LP}
-N 100 790 190 790 {lab=VDD}
-N 360 790 380 790 {lab=C1}
-N 420 740 420 760 {lab=LP}
-N 420 820 420 840 {lab=GL}
-N 420 790 510 790 {lab=VDD}
-N 680 790 700 790 {lab=C1N}
-N 740 740 740 760 {lab=GL}
-N 740 820 740 840 {lab=LN}
-N 740 790 830 790 {lab=VSS}
-N 1000 790 1020 790 {lab=GB}
-N 1060 740 1060 760 {lab=LN}
-N 1060 820 1060 840 {lab=VSS}
-N 1060 790 1150 790 {lab=VSS}
-N 1320 790 1340 790 {lab=GLB}
-N 1380 740 1380 760 {lab=VDD}
-N 1380 820 1380 840 {lab=KP}
-N 1380 790 1470 790 {lab=VDD}
-N 1640 790 1660 790 {lab=C1N}
-N 1700 740 1700 760 {lab=KP}
-N 1700 820 1700 840 {lab=GL}
-N 1700 790 1790 790 {lab=VDD}
-N 1960 790 1980 790 {lab=C1}
-N 2020 740 2020 760 {lab=GL}
-N 2020 820 2020 840 {lab=KN}
-N 2020 790 2110 790 {lab=VSS}
-N 2280 790 2300 790 {lab=GLB}
-N 2340 740 2340 760 {lab=KN}
-N 2340 820 2340 840 {lab=VSS}
-N 2340 790 2430 790 {lab=VSS}
-N 40 1240 60 1240 {lab=GL}
-N 100 1190 100 1210 {lab=VDD}
-N 100 1270 100 1290 {lab=GLB}
-N 100 1240 190 1240 {lab=VDD}
-N 360 1240 380 1240 {lab=BG}
-N 420 1190 420 1210 {lab=VDD}
-N 420 1270 420 1290 {lab=GLB}
-N 420 1240 510 1240 {lab=VDD}
-N 680 1240 700 1240 {lab=GL}
-N 740 1190 740 1210 {lab=GLB}
-N 740 1270 740 1290 {lab=FN}
-N 740 1240 830 1240 {lab=VSS}
-N 1000 1240 1020 1240 {lab=BG}
-N 1060 1190 1060 1210 {lab=FN}
-N 1060 1270 1060 1290 {lab=VSS}
-N 1060 1240 1150 1240 {lab=VSS}
 N 40 1790 60 1790 {lab=C1}
 N 100 1740 100 1760 {lab=VDD}
 N 100 1820 100 1840 {lab=CLKB}
@@ -308,138 +247,6 @@ C {devices/lab_pin.sym} 1000 240 0 0 {name=l37 sig_type=std_logic lab=ENL}
 C {devices/lab_pin.sym} 1060 190 0 1 {name=l38 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1150 240 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 80 790 0 0 {name=LP1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 40 790 0 0 {name=l41 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 100 740 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 840 0 1 {name=l43 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 190 790 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 790 0 0 {name=LP2
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 360 790 0 0 {name=l45 sig_type=std_logic lab=C1}
-C {devices/lab_pin.sym} 420 740 0 1 {name=l46 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 420 840 0 1 {name=l47 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 510 790 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 720 790 0 0 {name=LN2
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 680 790 0 0 {name=l49 sig_type=std_logic lab=C1N}
-C {devices/lab_pin.sym} 740 740 0 1 {name=l50 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 740 840 0 1 {name=l51 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 830 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 790 0 0 {name=LN1
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1000 790 0 0 {name=l53 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1060 740 0 1 {name=l54 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 1060 840 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1150 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 790 0 0 {name=KP1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1320 790 0 0 {name=l57 sig_type=std_logic lab=GLB}
-C {devices/lab_pin.sym} 1380 740 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 840 0 1 {name=l59 sig_type=std_logic lab=KP}
-C {devices/lab_pin.sym} 1470 790 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 790 0 0 {name=KP2
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1640 790 0 0 {name=l61 sig_type=std_logic lab=C1N}
-C {devices/lab_pin.sym} 1700 740 0 1 {name=l62 sig_type=std_logic lab=KP}
-C {devices/lab_pin.sym} 1700 840 0 1 {name=l63 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 1790 790 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 790 0 0 {name=KN2
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1960 790 0 0 {name=l65 sig_type=std_logic lab=C1}
-C {devices/lab_pin.sym} 2020 740 0 1 {name=l66 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 2020 840 0 1 {name=l67 sig_type=std_logic lab=KN}
-C {devices/lab_pin.sym} 2110 790 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 790 0 0 {name=KN1
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2280 790 0 0 {name=l69 sig_type=std_logic lab=GLB}
-C {devices/lab_pin.sym} 2340 740 0 1 {name=l70 sig_type=std_logic lab=KN}
-C {devices/lab_pin.sym} 2340 840 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2430 790 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 80 1240 0 0 {name=FP1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 40 1240 0 0 {name=l73 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 100 1190 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 1290 0 1 {name=l75 sig_type=std_logic lab=GLB}
-C {devices/lab_pin.sym} 190 1240 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1240 0 0 {name=FP2
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 360 1240 0 0 {name=l77 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l78 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 1290 0 1 {name=l79 sig_type=std_logic lab=GLB}
-C {devices/lab_pin.sym} 510 1240 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1240 0 0 {name=FN1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 680 1240 0 0 {name=l81 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 740 1190 0 1 {name=l82 sig_type=std_logic lab=GLB}
-C {devices/lab_pin.sym} 740 1290 0 1 {name=l83 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 830 1240 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=FN2
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1240 0 0 {name=l85 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 1060 1190 0 1 {name=l86 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 1060 1290 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1150 1240 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1790 0 0 {name=AP1
 W=0.84
 L=0.15
@@ -594,3 +401,284 @@ C {devices/lab_pin.sym} 2280 2890 0 0 {name=l141 sig_type=std_logic lab=ENLB}
 C {devices/lab_pin.sym} 2340 2840 0 1 {name=l142 sig_type=std_logic lab=ENL}
 C {devices/lab_pin.sym} 2340 2940 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2430 2890 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {GATE LATCH, GL set while C1 is low and BG.ENL, reset while C1 is low and not, or at once by BG low; static gates only, so no node floats at a clock edge} 0 660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 80 790 0 0 {name=OKP
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 790 0 1 {name=l145 sig_type=std_logic lab=GB}
+N 40 790 60 790 {lab=GB}
+C {devices/lab_pin.sym} 100 760 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 820 0 1 {name=l147 sig_type=std_logic lab=OK}
+C {devices/lab_pin.sym} 190 790 0 1 {name=l148 sig_type=std_logic lab=VDD}
+N 100 790 190 790 {lab=VDD}
+T {minimum} 40 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 790 0 0 {name=OKN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 790 0 1 {name=l149 sig_type=std_logic lab=GB}
+N 360 790 380 790 {lab=GB}
+C {devices/lab_pin.sym} 420 760 0 1 {name=l150 sig_type=std_logic lab=OK}
+C {devices/lab_pin.sym} 420 820 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 790 0 1 {name=l152 sig_type=std_logic lab=VSS}
+N 420 790 510 790 {lab=VSS}
+T {minimum} 360 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 790 0 0 {name=SP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 790 0 1 {name=l153 sig_type=std_logic lab=C1N}
+N 680 790 700 790 {lab=C1N}
+C {devices/lab_pin.sym} 740 760 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 820 0 1 {name=l155 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 830 790 0 1 {name=l156 sig_type=std_logic lab=VDD}
+N 740 790 830 790 {lab=VDD}
+T {C1N, not C1B, so GL opens} 680 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 790 0 0 {name=SP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 790 0 1 {name=l157 sig_type=std_logic lab=OK}
+N 1000 790 1020 790 {lab=OK}
+C {devices/lab_pin.sym} 1060 760 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 820 0 1 {name=l159 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 1150 790 0 1 {name=l160 sig_type=std_logic lab=VDD}
+N 1060 790 1150 790 {lab=VDD}
+T {only after C1 has fallen} 1000 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 790 0 0 {name=SN1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 790 0 1 {name=l161 sig_type=std_logic lab=C1N}
+N 1320 790 1340 790 {lab=C1N}
+C {devices/lab_pin.sym} 1380 760 0 1 {name=l162 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 1380 820 0 1 {name=l163 sig_type=std_logic lab=SX}
+C {devices/lab_pin.sym} 1470 790 0 1 {name=l164 sig_type=std_logic lab=VSS}
+N 1380 790 1470 790 {lab=VSS}
+T {twice minimum for the series pair} 1320 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 790 0 0 {name=SN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 790 0 1 {name=l165 sig_type=std_logic lab=OK}
+N 1640 790 1660 790 {lab=OK}
+C {devices/lab_pin.sym} 1700 760 0 1 {name=l166 sig_type=std_logic lab=SX}
+C {devices/lab_pin.sym} 1700 820 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1790 790 0 1 {name=l168 sig_type=std_logic lab=VSS}
+N 1700 790 1790 790 {lab=VSS}
+T {twice minimum for the series pair} 1640 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 790 0 0 {name=RP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1960 790 0 1 {name=l169 sig_type=std_logic lab=C1N}
+N 1960 790 1980 790 {lab=C1N}
+C {devices/lab_pin.sym} 2020 760 0 1 {name=l170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 820 0 1 {name=l171 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 2110 790 0 1 {name=l172 sig_type=std_logic lab=VDD}
+N 2020 790 2110 790 {lab=VDD}
+T {minimum} 1960 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1010 0 0 {name=RP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1010 0 1 {name=l173 sig_type=std_logic lab=GB}
+N 40 1010 60 1010 {lab=GB}
+C {devices/lab_pin.sym} 100 980 0 1 {name=l174 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1040 0 1 {name=l175 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 190 1010 0 1 {name=l176 sig_type=std_logic lab=VDD}
+N 100 1010 190 1010 {lab=VDD}
+T {minimum} 40 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1010 0 0 {name=RN1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 1010 0 1 {name=l177 sig_type=std_logic lab=C1N}
+N 360 1010 380 1010 {lab=C1N}
+C {devices/lab_pin.sym} 420 980 0 1 {name=l178 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 420 1040 0 1 {name=l179 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 510 1010 0 1 {name=l180 sig_type=std_logic lab=VSS}
+N 420 1010 510 1010 {lab=VSS}
+T {twice minimum for the series pair} 360 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1010 0 0 {name=RN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 1010 0 1 {name=l181 sig_type=std_logic lab=GB}
+N 680 1010 700 1010 {lab=GB}
+C {devices/lab_pin.sym} 740 980 0 1 {name=l182 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 740 1040 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 1010 0 1 {name=l184 sig_type=std_logic lab=VSS}
+N 740 1010 830 1010 {lab=VSS}
+T {twice minimum for the series pair} 680 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1010 0 0 {name=LP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1010 0 1 {name=l185 sig_type=std_logic lab=SETB}
+N 1000 1010 1020 1010 {lab=SETB}
+C {devices/lab_pin.sym} 1060 980 0 1 {name=l186 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 1040 0 1 {name=l187 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 1150 1010 0 1 {name=l188 sig_type=std_logic lab=VDD}
+N 1060 1010 1150 1010 {lab=VDD}
+T {minimum} 1000 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1010 0 0 {name=LP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1010 0 1 {name=l189 sig_type=std_logic lab=GLB}
+N 1320 1010 1340 1010 {lab=GLB}
+C {devices/lab_pin.sym} 1380 980 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 1040 0 1 {name=l191 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 1470 1010 0 1 {name=l192 sig_type=std_logic lab=VDD}
+N 1380 1010 1470 1010 {lab=VDD}
+T {minimum} 1320 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1010 0 0 {name=LN1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1010 0 1 {name=l193 sig_type=std_logic lab=SETB}
+N 1640 1010 1660 1010 {lab=SETB}
+C {devices/lab_pin.sym} 1700 980 0 1 {name=l194 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 1700 1040 0 1 {name=l195 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 1790 1010 0 1 {name=l196 sig_type=std_logic lab=VSS}
+N 1700 1010 1790 1010 {lab=VSS}
+T {twice minimum for the series pair} 1640 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1010 0 0 {name=LN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1960 1010 0 1 {name=l197 sig_type=std_logic lab=GLB}
+N 1960 1010 1980 1010 {lab=GLB}
+C {devices/lab_pin.sym} 2020 980 0 1 {name=l198 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 2020 1040 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2110 1010 0 1 {name=l200 sig_type=std_logic lab=VSS}
+N 2020 1010 2110 1010 {lab=VSS}
+T {twice minimum for the series pair} 1960 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1240 0 0 {name=BP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1240 0 1 {name=l201 sig_type=std_logic lab=RSTB}
+N 40 1240 60 1240 {lab=RSTB}
+C {devices/lab_pin.sym} 100 1210 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1270 0 1 {name=l203 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 190 1240 0 1 {name=l204 sig_type=std_logic lab=VDD}
+N 100 1240 190 1240 {lab=VDD}
+T {minimum} 40 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1240 0 0 {name=BP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 1240 0 1 {name=l205 sig_type=std_logic lab=GL}
+N 360 1240 380 1240 {lab=GL}
+C {devices/lab_pin.sym} 420 1210 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l207 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 510 1240 0 1 {name=l208 sig_type=std_logic lab=VDD}
+N 420 1240 510 1240 {lab=VDD}
+T {minimum} 360 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1240 0 0 {name=BP3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 1240 0 1 {name=l209 sig_type=std_logic lab=BG}
+N 680 1240 700 1240 {lab=BG}
+C {devices/lab_pin.sym} 740 1210 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 1270 0 1 {name=l211 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 830 1240 0 1 {name=l212 sig_type=std_logic lab=VDD}
+N 740 1240 830 1240 {lab=VDD}
+T {BG low clears GL in either phase} 680 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=BN1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1240 0 1 {name=l213 sig_type=std_logic lab=RSTB}
+N 1000 1240 1020 1240 {lab=RSTB}
+C {devices/lab_pin.sym} 1060 1210 0 1 {name=l214 sig_type=std_logic lab=GLB}
+C {devices/lab_pin.sym} 1060 1270 0 1 {name=l215 sig_type=std_logic lab=BX1}
+C {devices/lab_pin.sym} 1150 1240 0 1 {name=l216 sig_type=std_logic lab=VSS}
+N 1060 1240 1150 1240 {lab=VSS}
+T {twice minimum for the series stack} 1000 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1240 0 0 {name=BN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1240 0 1 {name=l217 sig_type=std_logic lab=GL}
+N 1320 1240 1340 1240 {lab=GL}
+C {devices/lab_pin.sym} 1380 1210 0 1 {name=l218 sig_type=std_logic lab=BX1}
+C {devices/lab_pin.sym} 1380 1270 0 1 {name=l219 sig_type=std_logic lab=BX2}
+C {devices/lab_pin.sym} 1470 1240 0 1 {name=l220 sig_type=std_logic lab=VSS}
+N 1380 1240 1470 1240 {lab=VSS}
+T {twice minimum for the series stack} 1320 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1240 0 0 {name=BN3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1240 0 1 {name=l221 sig_type=std_logic lab=BG}
+N 1640 1240 1660 1240 {lab=BG}
+C {devices/lab_pin.sym} 1700 1210 0 1 {name=l222 sig_type=std_logic lab=BX2}
+C {devices/lab_pin.sym} 1700 1270 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1790 1240 0 1 {name=l224 sig_type=std_logic lab=VSS}
+N 1700 1240 1790 1240 {lab=VSS}
+T {twice minimum for the series stack} 1640 1320 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cross-coupled pair, W/L=40 at the shortest L: deep weak inversion at I_B, and a light gate on the other drain} 0 -440 0 0 0.4 0.4 {}
+T {cross-coupled pair, W/L=40 for deep weak inversion at I_B; L=0.3 rather than the shortest L, which drifted 2% more from 27 to -40 C and matched worse} 0 -440 0 0 0.4 0.4 {}
 T {symmetrical loads: triode half on VBP, minimum diode half} 0 -90 0 0 0.4 0.4 {}
 T {tail sinks I_B/2, 45 um2 each for duty matching, cascoded so that the tails copy I_B whatever the supply; the cascode keeps the source nodes light} 1400 -440 0 0 0.4 0.4 {}
 T {start switch holds SA at VDD until the bias is good, so M1 is off and the loads carry no current while EN is low; matched dummy on SB} 1400 -90 0 0 0.4 0.4 {}
@@ -67,8 +67,8 @@ C {devices/iopin.sym} -200 -160 0 0 {name=p7 lab=SB}
 C {devices/opin.sym} -200 -120 0 0 {name=p8 lab=DA}
 C {devices/opin.sym} -200 -80 0 0 {name=p9 lab=DB}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -310 0 0 {name=M1
-W=6
-L=0.15
+W=12
+L=0.3
 nf=1
 mult=1
 model=nfet_01v8
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 100 -360 0 1 {name=l2 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l3 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 190 -310 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -310 0 0 {name=M2
-W=6
-L=0.15
+W=12
+L=0.3
 nf=1
 mult=1
 model=nfet_01v8

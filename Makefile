@@ -7,10 +7,25 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias replica osc cmarray comp buf
 NETLISTS := $(BLOCKS:%=build/dauclockref_%.spice)
 
-.PHONY: netlists run test signoff clean FORCE
+.PHONY: netlists layout run test signoff clean FORCE
 .DELETE_ON_ERROR:
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/dauclockref_core.spice
+
+# The core's schematic for LVS: both blocks and the core subcircuit in one
+# generated file.
+build/dauclockref_core.spice: build/dauclockref_osc.spice build/dauclockref_cmarray.spice spice/dauclockref_core.spice
+	cat $^ > $@
+
+# LAYOUT
+# The drawn core, as GDS and .mag with the kit's generated devices.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(CURDIR)/layout/dauclockref_core.tcl </dev/null > magic.log 2>&1 || \
+	    { tail -20 magic.log; exit 1; }
+	@grep -q "^core " build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
 # MAIN JOB
 # The whole macro at tt, code 32, enabled from cold: prints its frequency
@@ -41,4 +56,5 @@ build/%.spice: xschem/%.sch xschem/%.sym tools/check_netlist.tcl FORCE
 FORCE:
 
 clean:
-	rm -f $(NETLISTS)
+	rm -f $(NETLISTS) build/dauclockref_core.spice
+	rm -rf build/layout

@@ -8,7 +8,6 @@ T {cross-coupled pair, W/L=40 at the shortest L: deep weak inversion at I_B, and
 T {symmetrical loads: triode half on VBP, minimum diode half} 0 -90 0 0 0.4 0.4 {}
 T {tail sinks I_B/2, 45 um2 each for duty matching, cascoded so that the tails copy I_B whatever the supply; the cascode keeps the source nodes light} 1400 -440 0 0 0.4 0.4 {}
 T {start switch holds SA at VDD until the bias is good, so M1 is off and the loads carry no current while EN is low; matched dummy on SB} 1400 -90 0 0 0.4 0.4 {}
-T {wire load estimates} 1400 260 0 0 0.4 0.4 {}
 N 40 -310 60 -310 {lab=DB}
 N 100 -360 100 -340 {lab=DA}
 N 100 -280 100 -260 {lab=SA}
@@ -49,14 +48,6 @@ N 1760 40 1780 40 {lab=VDD}
 N 1820 -10 1820 10 {lab=VDD}
 N 1820 70 1820 90 {lab=SB}
 N 1820 40 1910 40 {lab=VDD}
-N 1480 340 1480 360 {lab=DA}
-N 1480 420 1480 440 {lab=VSS}
-N 1800 340 1800 360 {lab=DB}
-N 1800 420 1800 440 {lab=VSS}
-N 2120 340 2120 360 {lab=SA}
-N 2120 420 2120 440 {lab=VSS}
-N 2440 340 2440 360 {lab=SB}
-N 2440 420 2440 440 {lab=VSS}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=NB}
@@ -176,26 +167,6 @@ C {devices/lab_pin.sym} 1760 40 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 -10 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 90 0 1 {name=l39 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1910 40 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 1480 390 0 0 {name=CWDA
-m=1
-value=3f}
-C {devices/lab_pin.sym} 1480 340 0 1 {name=l49 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 1480 440 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 390 0 0 {name=CWDB
-m=1
-value=3f}
-C {devices/lab_pin.sym} 1800 340 0 1 {name=l51 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 1800 440 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2120 390 0 0 {name=CWSA
-m=1
-value=3f}
-C {devices/lab_pin.sym} 2120 340 0 1 {name=l53 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 2120 440 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2440 390 0 0 {name=CWSB
-m=1
-value=3f}
-C {devices/lab_pin.sym} 2440 340 0 1 {name=l55 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 2440 440 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -310 0 0 {name=CA
 W=4
 L=1

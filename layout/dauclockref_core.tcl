@@ -1,0 +1,517 @@
+# Draws dauclockref_core (multivibrator and trim array, flat) into the
+# current directory. Run from build/layout through `make layout`.
+
+# SIZES
+set pairW 6              ;# XM1, XM2
+set pairL 0.15
+set pairSplit 2          ;# segments per side, ABBA
+set tailW 15             ;# XTA, XTB
+set tailL 3
+set tailSplit 4
+set cascW 4              ;# XCA, XCB
+set cascL 1
+set cascSplit 2
+set loadW 0.5            ;# XLA, XLB
+set loadL 3
+set clampW 0.42          ;# XDA, XDB
+set clampL 0.5
+set startW 0.42          ;# XSS, XSD
+set startL 0.5
+set invPW 0.84           ;# bit inverters
+set invNW 0.42
+set invL 0.15
+set switchW 0.42         ;# per finger, one finger a unit cell
+set switchL 0.35
+set unit 1.85            ;# MIM side
+set fixed 54             ;# C0 units
+set bits 6
+set arrayRows 8          ;# active rows of the MIM matrix
+
+# PITCHES
+set grid 0.005
+set cellPitchX 4.95      ;# MIM plates 1.2 apart, with a VSS track between pads
+set cellPitchY 3.45
+set trackGap 0.4         ;# metal3 track spacing in the rows
+set plateBase 0.4        ;# plate net width, plus plateStep per unit cell
+set plateStep 0.03
+
+# HELPERS
+proc q {v} {
+    global grid
+    return [expr {round($v / $grid) * $grid}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um \
+        [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc dot {layer x y w {h ""}} {
+    if {$h eq ""} {set h $w}
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Via stack between metal levels, with pads wide enough for every cut.
+proc stack {x y from to} {
+    set cut {1 via1 2 via2 3 via3}
+    set size {1 0.26 2 0.32 3 0.4}
+    for {set level $from} {$level < $to} {incr level} {
+        dot [dict get $cut $level] $x $y [dict get $size $level]
+        if {$level > $from} {
+            dot metal$level $x $y 0.5
+        }
+    }
+}
+
+# The generator does not always put a new cell at the box, so every
+# instance is moved to its corner afterwards.
+proc place {name corner} {
+    lassign $corner x y
+    select cell $name
+    move to ${x}um ${y}um
+    if {[lrange [box values] 0 1] ne [list $x $y]} {
+        error "$name landed at [box values], not at $x $y"
+    }
+    select clear
+}
+
+proc netWidth {net} {
+    global plateWidth
+    if {[info exists plateWidth($net)]} {return $plateWidth($net)}
+    return 0.4
+}
+
+# TRIM ARRAY PLAN
+# Tags in placing order from the centre outward; C0 is tag F.
+set tags {}
+set count(0) 1
+for {set bit 1} {$bit < $bits} {incr bit} {
+    lappend tags $bit
+    set count($bit) [expr {1 << $bit}]
+}
+lappend tags F
+set count(F) $fixed
+if {$fixed % 2} {
+    error "C0 must be an even number of units to stay point symmetric"
+}
+foreach tag [concat 0 $tags] {
+    set width [expr {$plateBase + $plateStep * $count($tag)}]
+    set plateWidth(A$tag) $width
+    set plateWidth(B$tag) $width
+}
+
+# One tag to a column, every column's cells turned the same way, and each
+# cell mirrored through the centre into a cell turned over.
+set pairColumns 0
+foreach tag $tags {
+    incr pairColumns [expr {($count($tag) / 2 + $arrayRows - 1) / $arrayRows}]
+}
+set columns [expr {2 * $pairColumns + 3}]
+set rowsTotal [expr {$arrayRows + 2}]
+set centre [expr {($columns - 1) / 2}]
+for {set c 0} {$c < $columns} {incr c} {
+    set columnTag($c) ""
+    for {set r 0} {$r < $rowsTotal} {incr r} {set cell($r,$c) ""}
+}
+set order {}
+for {set k 0} {$k < $arrayRows} {incr k} {
+    set offset [expr {($k + 1) / 2}]
+    lappend order [expr {$arrayRows / 2 + ($k % 2 ? -$offset : $offset)}]
+}
+set cell([lindex $order 0],$centre) 0U
+set columnTag($centre) 0U
+set c $centre
+foreach tag $tags {
+    set left [expr {$count($tag) / 2}]
+    while {$left > 0} {
+        incr c -1
+        set mirror [expr {$columns - 1 - $c}]
+        set columnTag($c) ${tag}U
+        set columnTag($mirror) ${tag}D
+        foreach r $order {
+            if {$left == 0} break
+            set cell($r,$c) ${tag}U
+            set cell([expr {$rowsTotal - 1 - $r}],$mirror) ${tag}D
+            incr left -1
+        }
+    }
+}
+
+# ROWS OF DEVICES
+# A device is {model name w l nf gate odd even}. Odd strips are drains in
+# the schematic sense, even strips include both ends.
+proc dev {model name w l nf gate odd even} {
+    return [list $model $name $w $l $nf $gate $odd $even]
+}
+
+proc segments {model name w l split gate odd even} {
+    set out {}
+    for {set k 0} {$k < $split} {incr k} {
+        lappend out [dev $model ${name}_$k [expr {double($w) / $split}] $l 1 $gate $odd $even]
+    }
+    return $out
+}
+
+# ABBA order of two split devices with a dummy at each end.
+proc abba {model w l split dummyNet nameA netsA nameB netsB} {
+    set segW [expr {double($w) / $split}]
+    set out [list [dev $model ${nameA}_dl $segW $l 1 $dummyNet $dummyNet $dummyNet]]
+    for {set k 0} {$k < $split} {incr k} {
+        set first [expr {$k % 2 == 0 ? "A" : "B"}]
+        foreach side [expr {$first eq "A" ? {A B} : {B A}}] {
+            set name [set name$side]_$k
+            lassign [set nets$side] gate odd even
+            lappend out [dev $model $name $segW $l 1 $gate $odd $even]
+        }
+    }
+    lappend out [dev $model ${nameB}_dr $segW $l 1 $dummyNet $dummyNet $dummyNet]
+    return $out
+}
+
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set nmos sky130_fd_pr__nfet_01v8
+set pmos sky130_fd_pr__pfet_01v8
+
+# Switch rows: one device a tag, one finger a unit cell.
+foreach {row model plate drain} {na nlvt A SA pa plvt A SA pb plvt B SB nb nlvt B SB} {
+    set devices($row) {}
+    foreach tag [concat 0 [lrange $tags 0 end]] {
+        if {$tag eq "F"} {
+            set gate [expr {$model eq "nlvt" ? "VDD" : "VSS"}]
+        } else {
+            set gate [expr {$model eq "nlvt" ? "CODE\[$tag\]" : "CB$tag"}]
+        }
+        lappend devices($row) [dev [set $model] [string toupper $row]$tag $switchW \
+            $switchL $count($tag) $gate $drain $plate$tag]
+    }
+}
+
+# Bit inverters
+set devices(ip) {}
+set devices(in) {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend devices(ip) [dev $pmos IP$bit $invPW $invL 1 CODE\[$bit\] CB$bit VDD]
+    lappend devices(in) [dev $nmos IN$bit $invNW $invL 1 CODE\[$bit\] CB$bit VSS]
+}
+
+# Multivibrator
+set devices(op) [concat \
+    [list [dev $pmos LDL $loadW $loadL 1 VDD VDD VDD]] \
+    [list [dev $pmos LA $loadW $loadL 1 VBP DA VDD]] \
+    [list [dev $pmos LB $loadW $loadL 1 VBP DB VDD]] \
+    [list [dev $pmos LDR $loadW $loadL 1 VDD VDD VDD]] \
+    [list [dev $pmos CDL $clampW $clampL 1 VDD VDD VDD]] \
+    [list [dev $pmos DA $clampW $clampL 1 DA DA VDD]] \
+    [list [dev $pmos DB $clampW $clampL 1 DB DB VDD]] \
+    [list [dev $pmos SS $startW $startL 1 BG SA VDD]] \
+    [list [dev $pmos SD $startW $startL 1 VDD SB VDD]] \
+    [list [dev $pmos CDR $clampW $clampL 1 VDD VDD VDD]]]
+set devices(on) [concat \
+    [abba $nmos $tailW $tailL $tailSplit VSS TA {NB KA VSS} TB {NB KB VSS}] \
+    [abba $nmos $cascW $cascL $cascSplit VSS CA {NC SA KA} CB {NC SB KB}] \
+    [abba $nmos $pairW $pairL $pairSplit VSS M1 {DB DA SA} M2 {DA DB SB}]]
+
+# DRAWING
+units microns
+snap internal
+load dauclockref_core
+catch {cellname delete (UNNAMED)}
+
+# Jumpers to the metal3 tracks: {net x y} of each row side; tracks are
+# {net y width xmin}; taps are {net x1 x2 y}.
+set tracks {}
+set taps {}
+set right 0
+
+proc track {net y x} {
+    global tracks
+    lappend tracks [list $net $y [netWidth $net] $x]
+}
+
+# MIM MATRIX
+set arrayLeft 2.5
+set bottomY 1.125
+set gapTrack [expr {($cellPitchX - 3.295) / 2.0 + 1.46}]   ;# pad to VSS track
+set busTop -1.6
+set busNets VSS
+foreach tag [concat 0 $tags] {lappend busNets A$tag B$tag}
+set y $busTop
+foreach net $busNets {
+    set width [netWidth $net]
+    set busY($net) [expr {$y - $width / 2.0}]
+    set y [expr {$y - $width - $trackGap}]
+}
+set rowTop [expr {$y - 1.0}]
+
+set arrayTopY [expr {$bottomY + ($rowsTotal - 1) * $cellPitchY}]
+for {set c 0} {$c < $columns} {incr c} {
+    set cx [expr {$arrayLeft + $c * $cellPitchX}]
+    set tag $columnTag($c)
+    set vssX [expr {$cx - $gapTrack}]
+    rect metal4 [expr {$vssX - 0.2}] $arrayTopY [expr {$vssX + 0.2}] $busY(VSS)
+    stack $vssX $busY(VSS) 3 4
+    rect metal2 [expr {$cx + 0.95}] $arrayTopY [expr {$cx + 1.25}] $busY(VSS)
+    stack [expr {$cx + 1.1}] $busY(VSS) 2 3
+    if {$tag ne ""} {
+        set t [string range $tag 0 end-1]
+        if {[string index $tag end] eq "U"} {
+            set top A$t
+            set bottom B$t
+        } else {
+            set top B$t
+            set bottom A$t
+        }
+        rect metal4 [expr {$cx + 0.3}] $arrayTopY [expr {$cx + 1.0}] $busY($top)
+        stack [expr {$cx + 0.65}] $busY($top) 3 4
+        rect metal2 [expr {$cx + 0.4}] $arrayTopY [expr {$cx + 0.7}] $busY($bottom)
+        stack [expr {$cx + 0.55}] $busY($bottom) 2 3
+        lappend busX($top) [expr {$cx + 0.3}]
+        lappend busX($bottom) [expr {$cx + 0.4}]
+    }
+    lappend busX(VSS) [expr {$vssX - 0.2}]
+    for {set r 0} {$r < $rowsTotal} {incr r} {
+        set cy [expr {$arrayTopY - $r * $cellPitchY}]
+        set name [expr {$cell($r,$c) eq "" ? "CX" : "C$cell($r,$c)"}]_${r}_$c
+        box [q [expr {$cx - 1.855}]]um [q [expr {$cy - 1.125}]]um \
+            [q [expr {$cx - 1.855}]]um [q [expr {$cy - 1.125}]]um
+        set want [box values]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name \
+            w $unit l $unit wmin $unit lmin $unit
+        place $name $want
+        if {$cell($r,$c) eq ""} {
+            rect metal4 [expr {$vssX - 0.2}] [expr {$cy - 0.5}] [expr {$cx - 1.4}] [expr {$cy + 0.5}]
+            dot via2 [expr {$cx + 1.1}] $cy 0.32
+        } else {
+            rect metal4 [expr {$cx - 0.1}] [expr {$cy - 0.5}] [expr {$cx + 0.35}] [expr {$cy + 0.5}]
+            dot via2 [expr {$cx + 0.55}] $cy 0.32
+        }
+    }
+    set right [expr {max($right, $cx + 1.855)}]
+}
+foreach net $busNets {
+    lappend tracks [list $net $busY($net) [netWidth $net] [expr {[::tcl::mathfunc::min {*}$busX($net)] - 0.2}]]
+}
+
+# DEVICE ROWS
+# Every device has its gate strap on top (jumper up), its even strips
+# joined by a metal1 strap below the diffusion and its odd strips by a
+# metal2 strap across the middle (jumpers down).
+proc mos {d x dT} {
+    global jumpUp jumpDown
+    lassign $d model name w l nf gate odd even
+    set pitch [expr {$l + 0.29}]
+    set dB [expr {$dT - $w}]
+    set mid [expr {$dB + $w / 2.0}]
+    set pmos [string match *pfet* $model]
+    if {$pmos} {
+        box [q [expr {$x - 0.18}]]um [q [expr {$dB - 0.31}]]um [q [expr {$x - 0.18}]]um [q [expr {$dB - 0.31}]]um
+    } else {
+        box [q $x]um [q [expr {$dB - 0.13}]]um [q $x]um [q [expr {$dB - 0.13}]]um
+    }
+    set want [box values]
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 topc 1 botc 0
+    place $name $want
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs($i) [expr {$x + 0.145 + $i * $pitch}]
+    }
+    set lastEven [expr {$nf - $nf % 2}]
+    set lastOdd [expr {$nf % 2 ? $nf : $nf - 1}]
+
+    # gate
+    set g0 [expr {$xs(0) + $pitch / 2.0}]
+    set gN [expr {$xs(0) + ($nf - 0.5) * $pitch}]
+    rect metal1 [expr {$g0 - 0.155}] [expr {$dT + 0.205}] [expr {$gN + 0.155}] [expr {$dT + 0.49}]
+    dot via1 $g0 [expr {$dT + 0.345}] 0.26
+    lappend jumpUp [list $gate $g0 [expr {$dT + 0.345}]]
+
+    # even strips
+    for {set i 0} {$i <= $nf} {incr i 2} {
+        rect metal1 [expr {$xs($i) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.115}] $dB
+    }
+    rect metal1 [expr {$xs(0) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($lastEven) + 0.115}] [expr {$dB - 0.3}]
+    dot via1 $xs(0) [expr {$dB - 0.45}] 0.26
+
+    # odd strips
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        dot via1 $xs($i) $mid 0.26
+    }
+    if {$odd eq $even} {
+        rect metal2 [expr {$xs(0) - 0.15}] [expr {$mid - 0.15}] [expr {$xs($lastOdd) + 0.13}] [expr {$mid + 0.15}]
+        rect metal2 [expr {$xs(0) - 0.15}] [expr {$dB - 0.45}] [expr {$xs(0) + 0.15}] $mid
+        lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+    } else {
+        rect metal2 [expr {$xs(1) - 0.13}] [expr {$mid - 0.15}] [expr {$xs($lastOdd) + 0.13}] [expr {$mid + 0.15}]
+        lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+        lappend jumpDown [list $odd $xs(1) $mid]
+    }
+    return [expr {$x + $nf * $pitch + 0.29}]
+}
+
+proc netsOf {jumpers first} {
+    set nets $first
+    foreach j $jumpers {
+        if {[lsearch -exact $nets [lindex $j 0]] < 0} {lappend nets [lindex $j 0]}
+    }
+    return [lsearch -all -inline -exact -not $nets ""]
+}
+
+# Draws one row from its top edge and returns its bottom edge.
+proc row {key top} {
+    global devices jumpUp jumpDown trackGap taps right
+    set jumpUp {}
+    set jumpDown {}
+    set list $devices($key)
+    set pmos [string match *pfet* [lindex $list 0 0]]
+    set tallest 0
+    foreach d $list {set tallest [expr {max($tallest, [lindex $d 2])}]}
+
+    # gate tracks first, to know where the devices sit
+    set above {}
+    foreach d $list {
+        if {[lsearch -exact $above [lindex $d 5]] < 0} {lappend above [lindex $d 5]}
+    }
+    set y $top
+    foreach net $above {
+        set width [netWidth $net]
+        set ty($net,up) [expr {$y - $width / 2.0}]
+        set y [expr {$y - $width - $trackGap}]
+    }
+    set tapY [expr {$y - 0.5}]
+    set dT [expr {$tapY - 0.9}]
+
+    set x 0
+    foreach d $list {
+        set x [expr {[mos $d $x $dT] + 1.0}]
+    }
+    set xEnd [expr {$x - 1.0}]
+    set right [expr {max($right, $xEnd)}]
+
+    set below [netsOf $jumpDown {SA SB}]
+    set y [expr {$dT - $tallest - 1.2}]
+    foreach net $below {
+        set width [netWidth $net]
+        set ty($net,down) [expr {$y - $width / 2.0}]
+        set y [expr {$y - $width - $trackGap}]
+    }
+
+    foreach {side jumpers} [list up $jumpUp down $jumpDown] {
+        foreach j $jumpers {
+            lassign $j net jx jy
+            set tyy $ty($net,$side)
+            rect metal2 [expr {$jx - 0.15}] $jy [expr {$jx + 0.15}] $tyy
+            dot via2 $jx $tyy 0.32
+            lappend xmin($net,$side) $jx
+        }
+    }
+    foreach key [array names xmin] {
+        lassign [split $key ,] net side
+        track $net $ty($key) [expr {[::tcl::mathfunc::min {*}$xmin($key)] - 0.3}]
+    }
+
+    # body taps
+    set tapNet [expr {$pmos ? "VDD" : "VSS"}]
+    set diff [expr {$pmos ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$pmos ? "nsc" : "psc"}]
+    rect $diff -0.3 [expr {$tapY - 0.25}] [expr {$xEnd + 0.3}] [expr {$tapY + 0.25}]
+    rect $cont -0.2 [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
+    rect locali -0.25 [expr {$tapY - 0.17}] [expr {$xEnd + 0.25}] [expr {$tapY + 0.17}]
+    rect viali -0.2 [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
+    lappend taps [list $tapNet -0.3 $tapY]
+    if {$pmos} {
+        rect nwell -1.0 [expr {$dT - $tallest - 0.9}] [expr {$xEnd + 1.0}] [expr {$tapY + 0.6}]
+    }
+    return [expr {$y - 0.6}]
+}
+
+set y $rowTop
+foreach key {na pa pb nb ip in op on} {
+    set y [row $key $y]
+}
+set bottom $y
+
+# SPINES
+# One metal4 spine a net on the right, joining its tracks in every row.
+set spineNets {SA SB}
+foreach t $tracks {
+    if {[lsearch -exact $spineNets [lindex $t 0]] < 0} {lappend spineNets [lindex $t 0]}
+}
+foreach net {VDD VSS} {
+    if {[lsearch -exact $spineNets $net] < 0} {lappend spineNets $net}
+}
+set x [expr {$right + 2.0}]
+foreach net $spineNets {
+    set width [netWidth $net]
+    set spineX($net) [expr {$x + $width / 2.0}]
+    set x [expr {$x + $width + 0.5}]
+}
+set spineEnd $x
+
+foreach t $tracks {
+    lassign $t net ty width xmin
+    set sx $spineX($net)
+    rect metal3 $xmin [expr {$ty - $width / 2.0}] [expr {$sx + $width / 2.0}] [expr {$ty + $width / 2.0}]
+    dot via3 $sx $ty [expr {min($width, 0.6)}]
+    lappend spineY($net) $ty
+}
+foreach t $taps {
+    lassign $t net tx ty
+    set sx $spineX($net)
+    rect metal1 $tx [expr {$ty - 0.2}] [expr {$sx + 0.25}] [expr {$ty + 0.2}]
+    stack $sx $ty 1 4
+    lappend spineY($net) $ty
+}
+
+# GUARD RING
+set ringL -3.0
+set ringR [expr {$spineEnd + 1.0}]
+set ringB [expr {$bottom - 1.5}]
+set ringT [expr {$arrayTopY + 2.6}]
+foreach {x1 y1 x2 y2} [list $ringL $ringB $ringR [expr {$ringB + 0.5}] \
+        $ringL [expr {$ringT - 0.5}] $ringR $ringT \
+        $ringL $ringB [expr {$ringL + 0.5}] $ringT \
+        [expr {$ringR - 0.5}] $ringB $ringR $ringT] {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set horizontal [expr {$x2 - $x1 > $y2 - $y1}]
+    set cx1 [expr {$horizontal ? $x1 + 0.4 : $x1 + 0.165}]
+    set cx2 [expr {$horizontal ? $x2 - 0.4 : $x2 - 0.165}]
+    set cy1 [expr {$horizontal ? $y1 + 0.165 : $y1 + 0.4}]
+    set cy2 [expr {$horizontal ? $y2 - 0.165 : $y2 - 0.4}]
+    rect psc $cx1 $cy1 $cx2 $cy2
+    rect viali $cx1 $cy1 $cx2 $cy2
+}
+foreach ty [list [expr {$ringB + 0.25}] [expr {$ringT - 0.25}]] {
+    stack $spineX(VSS) $ty 1 4
+    lappend spineY(VSS) $ty
+}
+
+foreach net $spineNets {
+    set width [netWidth $net]
+    set ys $spineY($net)
+    set spineTop($net) [expr {[::tcl::mathfunc::max {*}$ys] + 0.3}]
+    rect metal4 [expr {$spineX($net) - $width / 2.0}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$spineX($net) + $width / 2.0}] $spineTop($net)
+}
+
+# PORTS
+set index 0
+foreach net {VDD VSS NB NC VBP BG CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] DA DB} {
+    incr index
+    set width [netWidth $net]
+    set sx $spineX($net)
+    box [q [expr {$sx - $width / 2.0}]]um [q [expr {$spineTop($net) - 0.6}]]um \
+        [q [expr {$sx + $width / 2.0}]]um [q $spineTop($net)]um
+    label $net c metal4
+    port make $index
+}
+
+# OUTPUT
+select top cell
+puts "core [box values]"
+gds write dauclockref_core.gds
+writeall force
+quit -noprompt

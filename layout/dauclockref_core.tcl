@@ -56,7 +56,7 @@ proc dot {layer x y w {h ""}} {
 # Via stack between metal levels, with pads wide enough for every cut.
 proc stack {x y from to} {
     set cut {1 via1 2 via2 3 via3}
-    set size {1 0.26 2 0.32 3 0.4}
+    set size {1 0.32 2 0.37 3 0.4}
     for {set level $from} {$level < $to} {incr level} {
         dot [dict get $cut $level] $x $y [dict get $size $level]
         if {$level > $from} {
@@ -199,20 +199,20 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 
 # Multivibrator
 set devices(op) [concat \
+    [list [dev $pmos CDL $clampW $clampL 1 VDD VDD VDD]] \
+    [list [dev $pmos SS $startW $startL 1 BG SA VDD]] \
+    [list [dev $pmos SD $startW $startL 1 VDD SB VDD]] \
+    [list [dev $pmos DA $clampW $clampL 1 DA DA VDD]] \
+    [list [dev $pmos DB $clampW $clampL 1 DB DB VDD]] \
+    [list [dev $pmos CDR $clampW $clampL 1 VDD VDD VDD]] \
     [list [dev $pmos LDL $loadW $loadL 1 VDD VDD VDD]] \
     [list [dev $pmos LA $loadW $loadL 1 VBP DA VDD]] \
     [list [dev $pmos LB $loadW $loadL 1 VBP DB VDD]] \
-    [list [dev $pmos LDR $loadW $loadL 1 VDD VDD VDD]] \
-    [list [dev $pmos CDL $clampW $clampL 1 VDD VDD VDD]] \
-    [list [dev $pmos DA $clampW $clampL 1 DA DA VDD]] \
-    [list [dev $pmos DB $clampW $clampL 1 DB DB VDD]] \
-    [list [dev $pmos SS $startW $startL 1 BG SA VDD]] \
-    [list [dev $pmos SD $startW $startL 1 VDD SB VDD]] \
-    [list [dev $pmos CDR $clampW $clampL 1 VDD VDD VDD]]]
+    [list [dev $pmos LDR $loadW $loadL 1 VDD VDD VDD]]]
 set devices(on) [concat \
-    [abba $nmos $tailW $tailL $tailSplit VSS TA {NB KA VSS} TB {NB KB VSS}] \
+    [abba $nmos $pairW $pairL $pairSplit VSS M1 {DB DA SA} M2 {DA DB SB}] \
     [abba $nmos $cascW $cascL $cascSplit VSS CA {NC SA KA} CB {NC SB KB}] \
-    [abba $nmos $pairW $pairL $pairSplit VSS M1 {DB DA SA} M2 {DA DB SB}]]
+    [abba $nmos $tailW $tailL $tailSplit VSS TA {NB KA VSS} TB {NB KB VSS}]]
 
 # DRAWING
 units microns
@@ -226,10 +226,15 @@ set tracks {}
 set taps {}
 set right 0
 
-proc track {net y x} {
+proc track {net y x1 x2} {
     global tracks
-    lappend tracks [list $net $y [netWidth $net] $x]
+    lappend tracks [list $net $y [netWidth $net] $x1 $x2]
 }
+
+# The source nodes take metal2 links just left of the rows instead of
+# spines, since every femtofarad on them adds to the timing capacitance.
+set link(SA) -1.2
+set link(SB) -2.2
 
 # MIM MATRIX
 set arrayLeft 2.5
@@ -283,16 +288,16 @@ for {set c 0} {$c < $columns} {incr c} {
         place $name $want
         if {$cell($r,$c) eq ""} {
             rect metal4 [expr {$vssX - 0.2}] [expr {$cy - 0.5}] [expr {$cx - 1.4}] [expr {$cy + 0.5}]
-            dot via2 [expr {$cx + 1.1}] $cy 0.32
+            dot via2 [expr {$cx + 1.1}] $cy 0.37
         } else {
             rect metal4 [expr {$cx - 0.1}] [expr {$cy - 0.5}] [expr {$cx + 0.35}] [expr {$cy + 0.5}]
-            dot via2 [expr {$cx + 0.55}] $cy 0.32
+            dot via2 [expr {$cx + 0.55}] $cy 0.37
         }
     }
     set right [expr {max($right, $cx + 1.855)}]
 }
 foreach net $busNets {
-    lappend tracks [list $net $busY($net) [netWidth $net] [expr {[::tcl::mathfunc::min {*}$busX($net)] - 0.2}]]
+    track $net $busY($net) [expr {[::tcl::mathfunc::min {*}$busX($net)] - 0.2}] $right
 }
 
 # DEVICE ROWS
@@ -300,7 +305,7 @@ foreach net $busNets {
 # joined by a metal1 strap below the diffusion and its odd strips by a
 # metal2 strap across the middle (jumpers down).
 proc mos {d x dT} {
-    global jumpUp jumpDown
+    global jumpUp jumpDown strapOdd
     lassign $d model name w l nf gate odd even
     set pitch [expr {$l + 0.29}]
     set dB [expr {$dT - $w}]
@@ -323,29 +328,34 @@ proc mos {d x dT} {
     # gate
     set g0 [expr {$xs(0) + $pitch / 2.0}]
     set gN [expr {$xs(0) + ($nf - 0.5) * $pitch}]
-    rect metal1 [expr {$g0 - 0.155}] [expr {$dT + 0.205}] [expr {$gN + 0.155}] [expr {$dT + 0.49}]
-    dot via1 $g0 [expr {$dT + 0.345}] 0.26
-    lappend jumpUp [list $gate $g0 [expr {$dT + 0.345}]]
+    rect metal1 [expr {$g0 - 0.155}] [expr {$dT + 0.205}] [expr {$gN + 0.155}] [expr {$dT + 0.55}]
+    dot via1 $g0 [expr {$dT + 0.375}] 0.32
+    lappend jumpUp [list $gate $g0 [expr {$dT + 0.375}]]
 
     # even strips
     for {set i 0} {$i <= $nf} {incr i 2} {
         rect metal1 [expr {$xs($i) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.115}] $dB
     }
     rect metal1 [expr {$xs(0) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($lastEven) + 0.115}] [expr {$dB - 0.3}]
-    dot via1 $xs(0) [expr {$dB - 0.45}] 0.26
+    dot via1 $xs(0) [expr {$dB - 0.45}] 0.32
 
     # odd strips
     for {set i 1} {$i <= $nf} {incr i 2} {
-        dot via1 $xs($i) $mid 0.26
+        dot via1 $xs($i) $mid 0.32
+        if {$strapOdd} {dot via2 $xs($i) $mid 0.37}
     }
-    if {$odd eq $even} {
-        rect metal2 [expr {$xs(0) - 0.15}] [expr {$mid - 0.15}] [expr {$xs($lastOdd) + 0.13}] [expr {$mid + 0.15}]
+    if {$strapOdd} {
+        lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+    } elseif {$odd eq $even} {
+        rect metal2 [expr {$xs(0) - 0.15}] [expr {$mid - 0.16}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.16}]
         rect metal2 [expr {$xs(0) - 0.15}] [expr {$dB - 0.45}] [expr {$xs(0) + 0.15}] $mid
         lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
     } else {
-        rect metal2 [expr {$xs(1) - 0.13}] [expr {$mid - 0.15}] [expr {$xs($lastOdd) + 0.13}] [expr {$mid + 0.15}]
+        rect metal2 [expr {$xs(1) - 0.16}] [expr {$mid - 0.16}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.16}]
         lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
-        lappend jumpDown [list $odd $xs(1) $mid]
+        # narrow pitch: the drain jumper steps right to clear the source's vias
+        set jx [expr {$pitch < 0.6 ? $xs(1) + 0.12 : $xs(1)}]
+        lappend jumpDown [list $odd $jx [expr {$mid + 0.16}]]
     }
     return [expr {$x + $nf * $pitch + 0.29}]
 }
@@ -360,7 +370,7 @@ proc netsOf {jumpers first} {
 
 # Draws one row from its top edge and returns its bottom edge.
 proc row {key top} {
-    global devices jumpUp jumpDown trackGap taps right
+    global devices jumpUp jumpDown trackGap taps right link spineY strapOdd
     set jumpUp {}
     set jumpDown {}
     set list $devices($key)
@@ -382,6 +392,8 @@ proc row {key top} {
     set tapY [expr {$y - 0.5}]
     set dT [expr {$tapY - 0.9}]
 
+    set drain [lindex $list 0 6]
+    set strapOdd [expr {[info exists link($drain)] && [lsearch -exact {na pa pb nb} $key] >= 0}]
     set x 0
     foreach d $list {
         set x [expr {[mos $d $x $dT] + 1.0}]
@@ -389,12 +401,24 @@ proc row {key top} {
     set xEnd [expr {$x - 1.0}]
     set right [expr {max($right, $xEnd)}]
 
+    # switch rows: the drains share one metal3 strap to the link
+    if {$strapOdd} {
+        set mid [expr {$dT - [lindex $list 0 2] / 2.0}]
+        set nf [lindex $list end 4]
+        set pitch [expr {[lindex $list end 3] + 0.29}]
+        set last [expr {$xEnd - 0.145 - ($nf % 2 ? 0 : $pitch)}]
+        rect metal3 [expr {$link($drain) - 0.185}] [expr {$mid - 0.15}] [expr {$last + 0.185}] [expr {$mid + 0.15}]
+        dot via2 $link($drain) $mid 0.37
+        lappend spineY($drain) $mid
+    }
+
     set below [netsOf $jumpDown {SA SB}]
     set y [expr {$dT - $tallest - 1.2}]
     foreach net $below {
         set width [netWidth $net]
         set ty($net,down) [expr {$y - $width / 2.0}]
         set y [expr {$y - $width - $trackGap}]
+        if {[info exists link($net)]} {set y [expr {$y - 1.0}]}
     }
 
     foreach {side jumpers} [list up $jumpUp down $jumpDown] {
@@ -402,13 +426,14 @@ proc row {key top} {
             lassign $j net jx jy
             set tyy $ty($net,$side)
             rect metal2 [expr {$jx - 0.15}] $jy [expr {$jx + 0.15}] $tyy
-            dot via2 $jx $tyy 0.32
-            lappend xmin($net,$side) $jx
+            dot via2 $jx $tyy 0.37
+            lappend xs($net,$side) $jx
         }
     }
-    foreach key [array names xmin] {
+    foreach key [array names xs] {
         lassign [split $key ,] net side
-        track $net $ty($key) [expr {[::tcl::mathfunc::min {*}$xmin($key)] - 0.3}]
+        track $net $ty($key) [expr {[::tcl::mathfunc::min {*}$xs($key)] - 0.3}] \
+            [expr {[::tcl::mathfunc::max {*}$xs($key)] + 0.3}]
     }
 
     # body taps
@@ -427,16 +452,17 @@ proc row {key top} {
 }
 
 set y $rowTop
-foreach key {na pa pb nb ip in op on} {
+foreach key {na pa op on pb nb ip in} {
     set y [row $key $y]
 }
 set bottom $y
 
 # SPINES
 # One metal4 spine a net on the right, joining its tracks in every row.
-set spineNets {SA SB}
+set spineNets {}
 foreach t $tracks {
-    if {[lsearch -exact $spineNets [lindex $t 0]] < 0} {lappend spineNets [lindex $t 0]}
+    set net [lindex $t 0]
+    if {[lsearch -exact $spineNets $net] < 0 && ![info exists link($net)]} {lappend spineNets $net}
 }
 foreach net {VDD VSS} {
     if {[lsearch -exact $spineNets $net] < 0} {lappend spineNets $net}
@@ -450,11 +476,21 @@ foreach net $spineNets {
 set spineEnd $x
 
 foreach t $tracks {
-    lassign $t net ty width xmin
-    set sx $spineX($net)
-    rect metal3 $xmin [expr {$ty - $width / 2.0}] [expr {$sx + $width / 2.0}] [expr {$ty + $width / 2.0}]
-    dot via3 $sx $ty [expr {min($width, 0.6)}]
+    lassign $t net ty width x1 x2
+    if {[info exists link($net)]} {
+        set sx $link($net)
+        dot via2 $sx $ty 0.37
+    } else {
+        set sx $spineX($net)
+        dot via3 $sx $ty [expr {min($width, 0.6)}]
+    }
+    rect metal3 [expr {min($x1, $sx - $width / 2.0)}] [expr {$ty - $width / 2.0}] \
+        [expr {max($x2, $sx + $width / 2.0)}] [expr {$ty + $width / 2.0}]
     lappend spineY($net) $ty
+}
+foreach net [array names link] {
+    rect metal2 [expr {$link($net) - 0.15}] [::tcl::mathfunc::min {*}$spineY($net)] \
+        [expr {$link($net) + 0.15}] [::tcl::mathfunc::max {*}$spineY($net)]
 }
 foreach t $taps {
     lassign $t net tx ty
@@ -465,7 +501,7 @@ foreach t $taps {
 }
 
 # GUARD RING
-set ringL -3.0
+set ringL -4.0
 set ringR [expr {$spineEnd + 1.0}]
 set ringB [expr {$bottom - 1.5}]
 set ringT [expr {$arrayTopY + 2.6}]
@@ -477,10 +513,10 @@ foreach {x1 y1 x2 y2} [list $ringL $ringB $ringR [expr {$ringB + 0.5}] \
     rect locali $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
     set horizontal [expr {$x2 - $x1 > $y2 - $y1}]
-    set cx1 [expr {$horizontal ? $x1 + 0.4 : $x1 + 0.165}]
-    set cx2 [expr {$horizontal ? $x2 - 0.4 : $x2 - 0.165}]
-    set cy1 [expr {$horizontal ? $y1 + 0.165 : $y1 + 0.4}]
-    set cy2 [expr {$horizontal ? $y2 - 0.165 : $y2 - 0.4}]
+    set cx1 [expr {$horizontal ? $x1 + 0.9 : $x1 + 0.165}]
+    set cx2 [expr {$horizontal ? $x2 - 0.9 : $x2 - 0.165}]
+    set cy1 [expr {$horizontal ? $y1 + 0.165 : $y1 + 0.9}]
+    set cy2 [expr {$horizontal ? $y2 - 0.165 : $y2 - 0.9}]
     rect psc $cx1 $cy1 $cx2 $cy2
     rect viali $cx1 $cy1 $cx2 $cy2
 }

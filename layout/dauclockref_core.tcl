@@ -118,7 +118,7 @@ for {set c 0} {$c < $columns} {incr c} {
 set order {}
 for {set k 0} {$k < $arrayRows} {incr k} {
     set offset [expr {($k + 1) / 2}]
-    lappend order [expr {$arrayRows / 2 + ($k % 2 ? -$offset : $offset)}]
+    lappend order [expr {1 + $arrayRows / 2 + ($k % 2 ? -$offset : $offset)}]
 }
 set cell([lindex $order 0],$centre) 0U
 set columnTag($centre) 0U
@@ -137,6 +137,14 @@ foreach tag $tags {
             incr left -1
         }
     }
+}
+
+for {set r 0} {$r < $rowsTotal} {incr r} {
+    set line {}
+    for {set c 0} {$c < $columns} {incr c} {
+        lappend line [expr {$cell($r,$c) eq "" ? "--" : $cell($r,$c)}]
+    }
+    puts "matrix [join $line { }]"
 }
 
 # ROWS OF DEVICES
@@ -226,15 +234,15 @@ set tracks {}
 set taps {}
 set right 0
 
-proc track {net y x1 x2} {
+proc track {net y x1 x2 {width 0.4}} {
     global tracks
-    lappend tracks [list $net $y [netWidth $net] $x1 $x2]
+    lappend tracks [list $net $y $width $x1 $x2]
 }
 
 # The source nodes take metal2 links just left of the rows instead of
 # spines, since every femtofarad on them adds to the timing capacitance.
-set link(SA) -1.2
-set link(SB) -2.2
+set link(SA) -2.0
+set link(SB) -3.0
 
 # MIM MATRIX
 set arrayLeft 2.5
@@ -297,7 +305,7 @@ for {set c 0} {$c < $columns} {incr c} {
     set right [expr {max($right, $cx + 1.855)}]
 }
 foreach net $busNets {
-    track $net $busY($net) [expr {[::tcl::mathfunc::min {*}$busX($net)] - 0.2}] $right
+    track $net $busY($net) [expr {[::tcl::mathfunc::min {*}$busX($net)] - 0.2}] $right [netWidth $net]
 }
 
 # DEVICE ROWS
@@ -412,10 +420,11 @@ proc row {key top} {
         lappend spineY($drain) $mid
     }
 
+    # plate tracks keep clear of the source strap
     set below [netsOf $jumpDown {SA SB}]
-    set y [expr {$dT - $tallest - 1.2}]
+    set y [expr {$dT - $tallest - ($strapOdd ? 3.0 : 1.2)}]
     foreach net $below {
-        set width [netWidth $net]
+        set width 0.4
         set ty($net,down) [expr {$y - $width / 2.0}]
         set y [expr {$y - $width - $trackGap}]
         if {[info exists link($net)]} {set y [expr {$y - 1.0}]}
@@ -501,7 +510,7 @@ foreach t $taps {
 }
 
 # GUARD RING
-set ringL -4.0
+set ringL -4.5
 set ringR [expr {$spineEnd + 1.0}]
 set ringB [expr {$bottom - 1.5}]
 set ringT [expr {$arrayTopY + 2.6}]

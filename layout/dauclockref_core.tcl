@@ -1,6 +1,3 @@
-# Draws dauclockref_core (multivibrator and trim array, flat) into the
-# current directory. Run from build/layout through `make layout`.
-
 # SIZES
 set pairW 6              ;# XM1, XM2
 set pairL 0.15
@@ -47,10 +44,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc dot {layer x y w {h ""}} {
-    if {$h eq ""} {set h $w}
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+proc dot {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Via stack between metal levels, with pads wide enough for every cut.
@@ -103,7 +99,10 @@ foreach tag [concat 0 $tags] {
 }
 
 # One tag to a column, every column's cells turned the same way, and each
-# cell mirrored through the centre into a cell turned over.
+# cell mirrored through the centre into a cell turned over. The kit's MIM
+# cell brings both plates up to metal4, so a top plate can reach only two
+# metal4 tracks without a crossing: the tag's own over the cell and the VSS
+# track in the gap to its left, which the dummies use.
 set pairColumns 0
 foreach tag $tags {
     incr pairColumns [expr {($count($tag) / 2 + $arrayRows - 1) / $arrayRows}]
@@ -148,18 +147,8 @@ for {set r 0} {$r < $rowsTotal} {incr r} {
 }
 
 # ROWS OF DEVICES
-# A device is {model name w l nf gate odd even}. Odd strips are drains in
-# the schematic sense, even strips include both ends.
 proc dev {model name w l nf gate odd even} {
     return [list $model $name $w $l $nf $gate $odd $even]
-}
-
-proc segments {model name w l split gate odd even} {
-    set out {}
-    for {set k 0} {$k < $split} {incr k} {
-        lappend out [dev $model ${name}_$k [expr {double($w) / $split}] $l 1 $gate $odd $even]
-    }
-    return $out
 }
 
 # ABBA order of two split devices with a dummy at each end.
@@ -186,7 +175,7 @@ set pmos sky130_fd_pr__pfet_01v8
 # Switch rows: one device a tag, one finger a unit cell.
 foreach {row model plate drain} {na nlvt A SA pa plvt A SA pb plvt B SB nb nlvt B SB} {
     set devices($row) {}
-    foreach tag [concat 0 [lrange $tags 0 end]] {
+    foreach tag [concat 0 $tags] {
         if {$tag eq "F"} {
             set gate [expr {$model eq "nlvt" ? "VDD" : "VSS"}]
         } else {
@@ -228,8 +217,8 @@ snap internal
 load dauclockref_core
 catch {cellname delete (UNNAMED)}
 
-# Jumpers to the metal3 tracks: {net x y} of each row side; tracks are
-# {net y width xmin}; taps are {net x1 x2 y}.
+# Tracks are metal3 {net y width x1 x2}, taps are metal1 {net x y}, and
+# every one ends on its net's spine.
 set tracks {}
 set taps {}
 set right 0
@@ -309,9 +298,10 @@ foreach net $busNets {
 }
 
 # DEVICE ROWS
-# Every device has its gate strap on top (jumper up), its even strips
-# joined by a metal1 strap below the diffusion and its odd strips by a
-# metal2 strap across the middle (jumpers down).
+# Every device has its gate strap on top (metal2 jumper up to the row's gate
+# tracks), its even strips joined by a metal1 strap below the diffusion and
+# its odd strips by a metal2 strap across the middle (jumpers down to the
+# row's lower tracks). Odd strips are the schematic's drains.
 proc mos {d x dT} {
     global jumpUp jumpDown strapOdd
     lassign $d model name w l nf gate odd even
@@ -368,12 +358,17 @@ proc mos {d x dT} {
     return [expr {$x + $nf * $pitch + 0.29}]
 }
 
+# Nets of the jumpers, the ones in first leading.
 proc netsOf {jumpers first} {
-    set nets $first
+    set nets {}
     foreach j $jumpers {
         if {[lsearch -exact $nets [lindex $j 0]] < 0} {lappend nets [lindex $j 0]}
     }
-    return [lsearch -all -inline -exact -not $nets ""]
+    set lead {}
+    foreach net $first {
+        if {[lsearch -exact $nets $net] >= 0} {lappend lead $net}
+    }
+    return [concat $lead [lmap net $nets {expr {$net in $lead ? [continue] : $net}}]]
 }
 
 # Draws one row from its top edge and returns its bottom edge.

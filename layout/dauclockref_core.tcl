@@ -340,7 +340,6 @@ proc mos {d x dT} {
     # odd strips
     for {set i 1} {$i <= $nf} {incr i 2} {
         dot via1 $xs($i) $mid 0.32
-        if {$strapOdd} {dot via2 $xs($i) $mid 0.37}
     }
     if {$strapOdd} {
         lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
@@ -404,14 +403,14 @@ proc row {key top} {
     set xEnd [expr {$x - 1.0}]
     set right [expr {max($right, $xEnd)}]
 
-    # switch rows: the drains share one metal3 strap to the link
+    # Switch rows: the drains share one minimum-width metal2 strap to the
+    # link. A wider strap, or one on metal3 or metal4, measured more.
     if {$strapOdd} {
         set mid [expr {$dT - [lindex $list 0 2] / 2.0}]
         set nf [lindex $list end 4]
         set pitch [expr {[lindex $list end 3] + 0.29}]
         set last [expr {$xEnd - 0.145 - ($nf % 2 ? 0 : $pitch)}]
-        rect metal3 [expr {$link($drain) - 0.185}] [expr {$mid - 0.15}] [expr {$last + 0.185}] [expr {$mid + 0.15}]
-        dot via2 $link($drain) $mid 0.37
+        rect metal2 [expr {$link($drain) - 0.15}] [expr {$mid - 0.07}] [expr {$last + 0.16}] [expr {$mid + 0.07}]
         lappend spineY($drain) $mid
     }
 

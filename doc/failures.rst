@@ -292,3 +292,76 @@ leakage, was tried and removed: it pulled S up too slowly and the bench read
 27 uA in the low-phase case, and it added 0.3 uA to the running current at
 ff_hot. This is still open. It needs a driven level on S and R while the
 bias is off, which the comparator's pins do not give today.
+
+Tail segments came out 7 um wide
+--------------------------------
+
+The first LVS of the drawn core (layout, `signoff extract
+signoff/dauclockref_core.toml`) read XTA and XTB at W = 14 um against 15 um
+in the schematic. The layout script split each tail into two segments with
+an integer division in Tcl, so 15/2 gave 7.
+
+Fix: segment widths are divided as real numbers, and each tail is now four
+segments of 3.75 um in ABBA order.
+
+Second layout run drew over the first
+-------------------------------------
+
+After that fix, LVS found the gate nets NB, NC, DA and DB shorted to VSS. A
+stray 3 um tail segment sat across the lower row's tap strip. Magic had
+loaded the previous run's dauclockref_core.mag from build/layout and added
+the new devices to it. The kit's device generator also put several new
+instances away from the box corner they were drawn at.
+
+Fix: `make layout` empties build/layout before it starts Magic. Every
+generated instance is moved to its corner after it is drawn, and the script
+stops if one lands anywhere else.
+
+Via enclosures failed the kit's KLayout deck
+--------------------------------------------
+
+The first DRC run (`signoff run signoff/dauclockref_core.toml --only drawn`)
+failed 10 rules, mostly via.5a, m2.5 and via2.5 (several hundred cuts each).
+Via contacts drawn at Magic's minimum size leave 0.055 um of metal on each
+side of a via1 cut and 0.04 um around a via2 cut, while the KLayout deck
+wants 0.085 um on two adjacent edges. Contact cuts also crowded at the guard
+ring corners (licon.2), and on the L = 0.15 um devices the drain jumper came
+within 0.1 um of the source via (met2.2).
+
+Fix: via1 contacts are 0.32 um and via2 contacts 0.37 um square, the ring's
+contacts stop 0.9 um short of each corner, and on a narrow pitch the drain
+jumper steps 0.12 um to the right. Both decks then reported no errors.
+
+Dummy ring had active cells in its top and bottom rows
+------------------------------------------------------
+
+The printed matrix plan of the first DRC-clean layout showed the unit cells
+shifted up by one row, so the top ring row held C0 and bit cells and the
+bottom active row was empty. The row order was counted from 0 instead of
+from the first row inside the ring.
+
+Fix: the active rows start at row 1.
+
+Source nodes carry more than 49 fF
+----------------------------------
+
+The extracted core must keep the parasitic capacitance on SA and on SB under
+about 49 fF each. The first layout that matched (layout, `signoff extract
+signoff/dauclockref_core.toml`, summed over every capacitor on the node in
+build/extracted/dauclockref_core.spice) had 121 fF on SA and 138 fF on SB.
+The source nodes ran on metal3 tracks along the full switch rows to spines
+on the far right, beside the A0 and B0 tracks and beside each other.
+
+Joining each switch row's drains with one strap to a metal2 link at the left
+edge, and keeping the plate tracks 3 um below it, gave 62 and 64 fF. A
+minimum-width metal2 strap gave 59.8 and 61.4 fF, which is where the first
+cut stands. About 44 fF of that is the switches themselves: each source
+node touches 234 drain fingers of 0.42 um (117 in the NMOS row, 117 in the
+PMOS row). A scratch Magic extraction of one 16-finger switch drawn by the
+kit's generator (outside the project, not a signoff check) gave 0.1 fF per
+finger on the drain with no wiring at all, and 0.09 fF more per finger once
+the drains were strapped. The rest is the multivibrator's links and tracks
+(about 80 um) and their neighbours.
+
+This is still open. The limit needs fewer, wider switch fingers on the
+source nodes, or an array whose switches do not all hang on SA and SB.

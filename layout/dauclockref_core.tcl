@@ -315,7 +315,12 @@ proc mos {d x dT} {
         box [q $x]um [q [expr {$dB - 0.13}]]um [q $x]um [q [expr {$dB - 0.13}]]um
     }
     set want [box values]
-    magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 topc 1 botc 0
+    # Switch fingers keep their strips on li alone, with metal1 only where
+    # they are tapped, since full metal1 strips double the drain to source
+    # coupling.
+    set metal [expr {$strapOdd ? 0 : 100}]
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        viasrc $metal viadrn $metal
     place $name $want
     for {set i 0} {$i <= $nf} {incr i} {
         set xs($i) [expr {$x + 0.145 + $i * $pitch}]
@@ -332,13 +337,19 @@ proc mos {d x dT} {
 
     # even strips
     for {set i 0} {$i <= $nf} {incr i 2} {
-        rect metal1 [expr {$xs($i) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.115}] $dB
+        if {$strapOdd} {
+            dot viali $xs($i) [expr {$dB + 0.1}] 0.17
+            rect metal1 [expr {$xs($i) - 0.145}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.145}] [expr {$dB + 0.245}]
+        } else {
+            rect metal1 [expr {$xs($i) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.115}] $dB
+        }
     }
     rect metal1 [expr {$xs(0) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($lastEven) + 0.115}] [expr {$dB - 0.3}]
     dot via1 $xs(0) [expr {$dB - 0.45}] 0.32
 
     # odd strips
     for {set i 1} {$i <= $nf} {incr i 2} {
+        if {$strapOdd} {dot viali $xs($i) $mid 0.17}
         dot via1 $xs($i) $mid 0.32
     }
     if {$strapOdd} {

@@ -354,14 +354,20 @@ on the far right, beside the A0 and B0 tracks and beside each other.
 
 Joining each switch row's drains with one strap to a metal2 link at the left
 edge, and keeping the plate tracks 3 um below it, gave 62 and 64 fF. A
-minimum-width metal2 strap gave 59.8 and 61.4 fF, which is where the first
-cut stands. About 44 fF of that is the switches themselves: each source
-node touches 234 drain fingers of 0.42 um (117 in the NMOS row, 117 in the
-PMOS row). A scratch Magic extraction of one 16-finger switch drawn by the
-kit's generator (outside the project, not a signoff check) gave 0.1 fF per
-finger on the drain with no wiring at all, and 0.09 fF more per finger once
-the drains were strapped. The rest is the multivibrator's links and tracks
-(about 80 um) and their neighbours.
+minimum-width metal2 strap gave 59.8 and 61.4 fF. Drawing the switch fingers
+with their strips on li alone (the generator's viasrc 0 and viadrn 0), with
+metal1 only where a strip is tapped, gave 55.9 and 57.5 fF, which is where
+the first cut stands. A metal4 strap (66 fF) and moving the SB link 1 um
+further out (58.4 fF on SB) measured worse.
+
+Most of it is the switches themselves: each source node touches 234 drain
+fingers of 0.42 um (117 in the NMOS row, 117 in the PMOS row). Scratch Magic
+extractions of one 16-finger switch drawn by the kit's generator (outside
+the project, not a signoff check) gave 0.1 fF per finger on the drain with
+the generator's full metal1 strips and no wiring, 0.09 fF more per finger
+once the drains were strapped, and 0.02 fF per finger less with li strips.
+The rest is the strap's own capacitance to the substrate, the multivibrator's
+links and tracks (about 80 um) and their neighbours.
 
 This is still open. The limit needs fewer, wider switch fingers on the
 source nodes, or an array whose switches do not all hang on SA and SB.

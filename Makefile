@@ -18,7 +18,9 @@ build/dauclockref_core.spice: build/dauclockref_osc.spice build/dauclockref_cmar
 	cat $^ > $@
 
 # LAYOUT
-# The drawn core, as GDS and .mag with the kit's generated devices.
+# The drawn core, as GDS and .mag with the kit's generated devices. Magic
+# would load the last run's cell and draw on top of it, so every run starts
+# from an empty folder.
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole \

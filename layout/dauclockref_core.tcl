@@ -1,6 +1,6 @@
 # SIZES
-set pairW 6              ;# XM1, XM2
-set pairL 0.15
+set pairW 12             ;# XM1, XM2
+set pairL 0.3
 set pairSplit 2          ;# segments per side, ABBA
 set tailW 15             ;# XTA, XTB
 set tailL 3

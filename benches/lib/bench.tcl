@@ -14,7 +14,7 @@ namespace eval bench {
     variable slowest 1.1e-6       ;# code 63 at ss and 27 C, with margin
     variable periods 4            ;# whole periods measured after the skipped one
     variable target 2e6
-    variable fixed 42             ;# C0 in unit cells
+    variable fixed 44             ;# C0 in unit cells
     variable tail "@m.xdut.xcore.xosc.xta.msky130_fd_pr__nfet_01v8\[id\]"
     variable tailLimit 0.5        ;# %, start against end of a window
 }

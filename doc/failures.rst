@@ -122,14 +122,14 @@ limit, 1.8303 MHz at 1 ns, 1.8311 MHz at 2 ns, 1.851 MHz at 10 ns and
 measures frequency therefore limits the step to 2 ns (0.05% high). The restart
 bench, which only compares periods to 5%, uses 10 ns.
 
-Second design pass, not landed
-------------------------------
+Second design pass
+------------------
 
-The notes below come from a second pass on the first cut (weak-inversion
-pair, cascoded sinks, unit-cell array). Its clean-clone run missed a row that
-the first cut meets, so the landed design is still the first cut, and the
-fixes named below are not in it. The pass is kept on the branch
-corners-attempt.
+The notes below come from the second pass on the first cut (weak-inversion
+pair, cascoded sinks, unit-cell array). Its first clean-clone run missed
+duty_cycle_mismatch, a row that the first cut meets, so it did not land
+then. It landed with the third pass, together with the comparator of two
+equal halves and the changes in the notes after these.
 
 Duty in mismatch fell to 43.5%
 ------------------------------
@@ -138,9 +138,12 @@ In that pass the 20 mismatch samples at tt, 27 C gave duty from 43.45 to
 50.33% (trim bench, schematic), against 47.2% worst for the first cut. The
 pass had cut the comparator followers to W = 1, L = 0.5 to lighten the
 drains, and their offset moves the crossing on the drain edges. The trimmed
-error in the same samples stayed within -0.50 to +0.47%. Fix, to come: the
-comparator with equal halves setting and resetting a latch, with followers
-sized for offset as well as load.
+error in the same samples stayed within -0.50 to +0.47%. Fix: the
+comparator of two equal halves setting and resetting a latch (below). With
+it, and the followers still at W = 1, L = 0.5, 16 samples at tt, 27 C gave
+duty from 49.3 to 51.4% in single runs at code 32 (schematic), so the
+offset that had moved the duty was in the first-cut comparator's unequal
+paths rather than in the followers.
 
 A cell per switch made the macro six times slower
 -------------------------------------------------
@@ -371,3 +374,59 @@ links and tracks (about 80 um) and their neighbours.
 
 This is still open. The limit needs fewer, wider switch fingers on the
 source nodes, or an array whose switches do not all hang on SA and SB.
+
+CLK lost whole pulses in the gate latch
+---------------------------------------
+
+In single runs at code 32 with mismatch samples (schematic), about one
+sample in sixteen at -40 C, and some at 27 C, gave a frequency 5 to 16% low
+and a duty of 40 or 56%. CLK had skipped one pulse in a few while COUT ran
+on. The gate latch's node GL, held only by gate capacitance of about 5 fF,
+fell to 0 V in the same 1 ns step in which C1 rose, and its clocked keeper
+then held it low for a period. GL stores about 9 fC, under the simulator's
+default charge tolerance of 10 fC, so the time step was never cut at the
+edge. The same run with a 0.25 ns largest step, or with chgtol = 1e-15,
+kept every pulse. Reordering the keeper's devices made it worse, and a
+gate capacitor of about 9 fF on GL only made it rarer.
+
+Fix: the gate latch is now static gates only, a set NAND and a reset NAND
+taken with C1N into a NAND latch that BG low clears, so no node of it floats
+at a clock edge. The sign-off options also set chgtol = 1e-15, which cost
+about 20% of run time on the clock bench. The 16 samples then gave no lost
+pulse at either temperature.
+
+Shortest-channel pair drifted and spread more
+---------------------------------------------
+
+With the n-diffusion Rm not yet in, the W = 6, L = 0.15 pair gave a mean
+rise of 5.0% from 27 to -40 C at code 32 and a sigma of 2.6% over 16
+mismatch samples (single runs, tt, 1.8 V, schematic). W = 12, L = 0.3 at the
+same W/L gave 3.1% and 1.7%, and W = 18, L = 0.45 gave 2.6% and 1.5%, but
+each step up in gate area adds drain capacitance and so intercept.
+
+Fix: W = 12, L = 0.3. Its larger drains raised the intercept beyond C0 to
+about 35 units at tt and 46 at ff_hot, so C0 came down from 54 to 44 cells to
+keep the span at ff_hot.
+
+C0 of 42 cells had no model bin
+-------------------------------
+
+With C0 at 42 cells, the first clean-clone run stopped every bench that
+holds the array with "could not find a valid modelname" for the C0 switches
+(W = 17.64, nf = 42). Sign-off runs ngspice in its HSPICE mode with a scale
+of 1e-6, and there W/nf for 40 and 42 fingers comes out just under 0.42 um,
+the lowest width of the low-Vt bins. Runs outside sign-off, without that
+mode, had passed. 44 and 54 fingers, and every power of two, are binned.
+
+Fix: C0 of 44 cells, noted beside the count in the generator.
+
+Low-Vt diode clamps changed the swing at ff_hot
+-----------------------------------------------
+
+At ss_cold the period grows faster than the code, because the drain that
+goes low undershoots by about 0.47 V after each flip and recovers over
+150 ns, and the kit's diode clamp does not conduct at that drop when cold.
+Low-Vt clamps left ss_cold unchanged and lowered f(63) at ff_hot from 1.98
+to 1.44 MHz (single runs, schematic), because they conduct at the normal
+swing when hot. They were taken out again. The step at code 0 at ss_cold
+stays the largest step of the range.

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {replica half circuit: the oscillator load at the on-side current I_B} 0 -440 0 0 0.4 0.4 {}
-T {R_sw reference: 18 units of the Rm unit, so w = ln(32)*18/10, about 6.2} 0 -90 0 0 0.4 0.4 {}
-T {followers shift both inputs down to where an NMOS pair has tail headroom} 0 260 0 0 0.4 0.4 {}
+T {R_sw reference: 18 high-resistance poly units, each the value of one Rm unit at 27 C, so w = ln(32)*18/10, about 6.2} 0 -90 0 0 0.4 0.4 {}
+T {followers shift both inputs down to where an NMOS pair has tail headroom; L=4 for a larger shift, so the pair keeps its Vds when VBP sits near 0.45 V at 1.62 V and 85 C} 0 260 0 0 0.4 0.4 {}
 T {OTA: VR above RD pulls VBA down, which strengthens the load} 1400 -440 0 0 0.4 0.4 {}
 T {dominant pole on the amplifier output} 1400 -90 0 0 0.4 0.4 {}
 T {loads off while EN is low} 1400 260 0 0 0.4 0.4 {}
@@ -134,8 +134,8 @@ C {devices/lab_pin.sym} 420 -10 0 1 {name=l17 sig_type=std_logic lab=KV}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 510 40 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 390 0 0 {name=F1
-W=4
-L=1
+W=1
+L=4
 nf=1
 mult=1
 model=nfet_01v8
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 100 340 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 440 0 1 {name=l22 sig_type=std_logic lab=FR}
 C {devices/lab_pin.sym} 190 390 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=F2
-W=4
-L=1
+W=1
+L=4
 nf=1
 mult=1
 model=nfet_01v8

@@ -430,3 +430,19 @@ Low-Vt clamps left ss_cold unchanged and lowered f(63) at ff_hot from 1.98
 to 1.44 MHz (single runs, schematic), because they conduct at the normal
 swing when hot. They were taken out again. The step at code 0 at ss_cold
 stays the largest step of the range.
+
+Replica amplifier ran out of headroom at 1.62 V and 85 C
+--------------------------------------------------------
+
+The clean-clone run of the third pass (schematic) gave a trimmed error of
+-5.68% at ff_hot, 85 C, 1.62 V against -2.08% at 1.98 V, and -3.88% against
+-2.34% at tt. At 1.62 V and 85 C the loads need VBP near 0.45 V, while the
+amplifier pair's common source TA sat at 0.40 V behind W = 4, L = 1
+followers, so the pair device on VBA had 50 mV of Vds. Its gain fell, and
+the replica's load node RD settled 14 mV below the R_sw node, against 5 mV
+at 1.98 V, which made the swing about 7% too small.
+
+Fix: followers of W = 1, L = 4, which shift both inputs about 0.1 V lower.
+The same single runs then gave 0.13% between 1.62 and 1.98 V at ff, 85 C,
+code 63, and 0.5% at tt, 85 C. Phase margin is 74 to 75 degrees at the
+three corners (stability bench).

@@ -8,7 +8,7 @@ T {enable inverter} 0 -440 0 0 0.4 0.4 {}
 T {1:1 PMOS mirror, long L for matching (160 um2 each)} 0 -90 0 0 0.4 0.4 {}
 T {unit NMOS diode, W/L=10 keeps weak inversion at I_B} 0 260 0 0 0.4 0.4 {}
 T {K=32 side: 32 separate units so each draws its own mismatch} 760 -440 0 0 0.4 0.4 {}
-T {Rm: 10 n-diffusion units, each the value of one R_sw unit at 27 C; I_B = n*VT*ln(32)/Rm. f rises with Rm (about +0.28 per unit of ln Rm) and falls with R_sw (-1), so the higher tc1 of n-diffusion (1.42e-3 against 0.51e-3 for high-resistance poly) cancels part of R_sw's drift} 760 -90 0 0 0.4 0.4 {}
+T {Rm: 10 units of plain poly, each the value of one R_sw unit at 27 C; I_B = n*VT*ln(32)/Rm. f rises with Rm (+0.28 per unit of ln Rm) and falls with R_sw (-1), so Rm takes the higher tc1 of plain poly (0.89e-3 against 0.51e-3 for R_sw's high-resistance poly). N-diffusion (1.42e-3) would cancel more, but its junction diodes stop the simulator when the bias shuts down} 760 -90 0 0 0.4 0.4 {}
 T {start-up: weak pull-up on ST against a mirror sink, so the kick lasts until I_B flows
 Four L=20 PMOS in series give about 0.1 uA; W=0.6 avoids the ss model bin with negative Pclm.} 760 260 0 0 0.4 0.4 {}
 T {hold capacitor: ST follows a supply ramp, so the kick starts with VDD} 2800 -440 0 0 0.4 0.4 {}
@@ -41,7 +41,6 @@ N 860 -280 860 -260 {lab=NR}
 N 860 -310 950 -310 {lab=VSS}
 N 840 -10 840 10 {lab=RM[1..9],VSS}
 N 840 70 840 90 {lab=NR,RM[1..9]}
-N 800 40 820 40 {lab=VSS}
 N 800 420 820 420 {lab=ENB}
 N 860 370 860 390 {lab=VDD}
 N 860 450 860 470 {lab=PU1}
@@ -173,15 +172,14 @@ C {devices/lab_pin.sym} 800 -310 0 0 {name=l21 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 860 -360 0 1 {name=l22 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 860 -260 0 1 {name=l23 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 950 -310 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_generic_nd.sym} 840 40 0 0 {name=RM[1..10]
-W=1
-L=184.4
-model=res_generic_nd
+C {sky130_fd_pr/res_generic_po.sym} 840 40 0 0 {name=RM[1..10]
+W=0.4
+L=155.3
+model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 -10 0 1 {name=l25 sig_type=std_logic lab=RM[1..9],VSS}
 C {devices/lab_pin.sym} 840 90 0 1 {name=l26 sig_type=std_logic lab=NR,RM[1..9]}
-C {devices/lab_pin.sym} 800 40 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=PU1
 W=0.6
 L=20

@@ -1,5 +1,4 @@
 dauclockref restart bench
-.include ../spice/dauclockref_core.spice
 .include ../spice/dauclockref.spice
 .param code=32
 

@@ -1,5 +1,4 @@
 dauclockref start-up bench
-.include ../spice/dauclockref_core.spice
 .include ../spice/dauclockref.spice
 .param code=32
 
@@ -18,8 +17,8 @@ XENDRV ENIN 0 0 VDRV VDRV EN sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) v(vdd) @m.xdut.xcore.xosc.xta.msky130_fd_pr__nfet_01v8[id]
+save v(clk) v(en) v(vdd) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 tran 2n 75u
-wrdata startup.txt v(clk) v(en) v(vdd) @m.xdut.xcore.xosc.xta.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.txt v(clk) v(en) v(vdd) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -5,14 +5,16 @@ set vdd [bench::setting vdd]
 set table [measure::read_table [file join $folder startup.txt]]
 set times [measure::column $table time]
 set clk [measure::column $table v(clk)]
-set tail [measure::column $table $bench::tail]
+set current [measure::column $table $bench::bias]
 set level [expr {$vdd / 2.0}]
 set rises [measure::crossings $times $clk $level rise]
 set falls [measure::crossings $times $clk $level fall]
 
 # FIRST START, supply ramp at 0 us, EN low again at 40 us
-set final [measure::average $times $tail 35e-6 40e-6]
-set bias [start::settled $times $tail $final 0.05 40e-6]
+# The bias diode's current stands for the tail current, which copies it
+# inside the core and is no longer a device of its own once extracted.
+set final [measure::average $times $current 35e-6 40e-6]
+set bias [start::settled $times $current $final 0.05 40e-6]
 set late [lmap time $rises {expr {$time > 30e-6 && $time < 40e-6 ? $time : [continue]}}]
 set period [expr {([lindex $late end] - [lindex $late 0]) / ([llength $late] - 1)}]
 set edge [start::first_valid $rises $period 0.05 40e-6]

@@ -7,12 +7,12 @@ source [file join [file dirname $here] benches lib bench.tcl]
 
 # HELPERS
 
-# A 2 MHz clock of 30% duty with 1 ns edges, a tail current that moves by
+# A 2 MHz clock of 30% duty with 1 ns edges, a bias current that moves by
 # drift percent across the record, and a supply current of 5 uA.
 proc clock_table {drift} {
     set times {}
     set clk {}
-    set tail {}
+    set bias {}
     set supply {}
     set stop 10e-6
     for {set index 0} {$index <= 20000} {incr index} {
@@ -29,11 +29,11 @@ proc clock_table {drift} {
         }
         lappend times $time
         lappend clk $level
-        lappend tail [expr {270e-9 * (1 + $drift / 100.0 * $time / $stop)}]
+        lappend bias [expr {270e-9 * (1 + $drift / 100.0 * $time / $stop)}]
         lappend supply -5e-6
     }
-    return [dict create names [list time v(clk) $bench::tail i(vsup)] time $times \
-        v(clk) $clk $bench::tail $tail i(vsup) $supply]
+    return [dict create names [list time v(clk) $bench::bias i(vsup)] time $times \
+        v(clk) $clk $bench::bias $bias i(vsup) $supply]
 }
 
 # SLICE
@@ -54,16 +54,16 @@ test clock-known {frequency, duty and current of a known clock} -body {
     list [format %.4f [expr {[dict get $result freq] / 1e6}]] \
         [format %.3f [dict get $result duty]] \
         [format %.2f [expr {[dict get $result current] * 1e6}]] \
-        [format %.3f [dict get $result tail_drift_pct]]
+        [format %.3f [dict get $result bias_drift_pct]]
 } -result {2.0000 0.300 5.00 0.000}
 
-test clock-tail-moves {a tail current that moves 1% fails the run} -body {
+test clock-bias-moves {a bias current that moves 1% fails the run} -body {
     bench::clock [clock_table 1.0] 1e-6 1.8
-} -returnCodes error -match glob -result {bench: tail current moved*}
+} -returnCodes error -match glob -result {bench: bias current moved*}
 
-test clock-tail-falls {a falling tail current fails as well} -body {
+test clock-bias-falls {a falling bias current fails as well} -body {
     bench::clock [clock_table -1.0] 1e-6 1.8
-} -returnCodes error -match glob -result {bench: tail current moved*}
+} -returnCodes error -match glob -result {bench: bias current moved*}
 
 test clock-too-late {a window with too few periods fails} -body {
     bench::clock [clock_table 0.0] 9e-6 1.8

@@ -15,8 +15,8 @@ namespace eval bench {
     variable periods 4            ;# whole periods measured after the skipped one
     variable target 2e6
     variable fixed 54             ;# C0 in unit cells
-    variable tail "@m.xdut.xcore.xosc.xta.msky130_fd_pr__nfet_01v8\[id\]"
-    variable tailLimit 0.5        ;# %, start against end of a window
+    variable bias "@m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8\[id\]"   ;# diode current, the tails copy it
+    variable biasLimit 0.5        ;# %, start against end of a window
 }
 
 # RUN SETTINGS
@@ -53,7 +53,6 @@ proc bench::macro_deck {path title parameters {codes ""} {enable ""}} {
     set lines [list "* $title" \
         ".include \"[setting header]\"" \
         ".include \"[setting netlist]\"" \
-        ".include \"$root/spice/dauclockref_core.spice\"" \
         ".include \"$root/spice/dauclockref.spice\"" \
         ".param ten=0.2u enlow=0 $parameters" \
         ".include \"$root/benches/supply.spice\"" \
@@ -110,8 +109,8 @@ proc bench::slice {times values from {to ""}} {
 # Clock figures from the settled part of a run: the first whole period
 # after the settle time is skipped, the rest are measured.
 proc bench::clock {table from vdd} {
-    variable tail
-    variable tailLimit
+    variable bias
+    variable biasLimit
     set times [measure::column $table time]
     lassign [slice $times [measure::column $table v(clk)] $from] window clk
     set result [measure::clock $window $clk [expr {$vdd / 2.0}] 1]
@@ -122,16 +121,16 @@ proc bench::clock {table from vdd} {
     dict set result from $first
     dict set result to $last
 
-    if {$tail in [dict get $table names]} {
-        set current [measure::column $table $tail]
+    if {$bias in [dict get $table names]} {
+        set current [measure::column $table $bias]
         set start [measure::average $times $current $first [lindex $rises 1]]
         set end [measure::average $times $current [lindex $rises end-1] $last]
         set drift [measure::percent_change $start $end]
-        dict set result tail_start $start
-        dict set result tail_end $end
-        dict set result tail_drift_pct $drift
-        if {abs($drift) > $tailLimit} {
-            error "bench: tail current moved by [format %.3f $drift]% across the window"
+        dict set result bias_start $start
+        dict set result bias_end $end
+        dict set result bias_drift_pct $drift
+        if {abs($drift) > $biasLimit} {
+            error "bench: bias current moved by [format %.3f $drift]% across the window"
         }
     }
     if {"i(vsup)" in [dict get $table names]} {

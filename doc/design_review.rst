@@ -92,8 +92,9 @@ Anything not yet built is on ``signoff/pending``.
      - A failed operating point silently becomes a transient one.
      - margin
      - ``optran 1 1 1 0 10u 0`` (the form that turns the transient operating
-       point off), and every measuring bench compares the tail current over
-       its first and last period and fails beyond 0.5%.
+       point off), and every measuring bench compares the bias diode's
+       current, which the tails copy, over its first and last period and
+       fails beyond 0.5%.
      - every transient bench
    * - R13
      - EN gates CLK asynchronously; CLK passes the unsettled start.

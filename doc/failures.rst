@@ -371,3 +371,26 @@ links and tracks (about 80 um) and their neighbours.
 
 This is still open. The limit needs fewer, wider switch fingers on the
 source nodes, or an array whose switches do not all hang on SA and SB.
+
+Extracted core ran at half the frequency
+----------------------------------------
+
+The first run of the clock bench on the extracted core (tt, code 32,
+`signoff sim signoff/dauclockref.toml clock --corner tt`) gave 0.828 MHz,
+where the schematics of the same commit give 1.755 MHz. The drain swing fell
+from 394 to 169 mV and the estimated drain fall time rose from 57 to 216 ns.
+The extraction puts 130.7 fF of wiring capacitance on DA and 122.0 fF on DB,
+55.6 fF of it between the two, where the schematic has none. DA and DB move
+in opposite directions, so the capacitance between them counts twice. Their
+gate and drain tracks run side by side on metal3 along the pair and load
+rows to neighbouring metal4 spines at the right edge of the 160 um wide cell,
+which is the likely source, although it has not been broken down.
+
+Two scratch runs of the same deck with capacitors taken out of the extracted
+netlist (outside the project, not signoff checks) split the loss. Without the
+DA to DB capacitor the clock ran at 1.152 MHz, and with only that capacitor
+left on the drains at 0.970 MHz, so both the coupling and the load to the
+other nets must come down.
+
+This is still open. The drains need short tracks that do not run beside each
+other.

@@ -394,3 +394,34 @@ other nets must come down.
 
 This is still open. The drains need short tracks that do not run beside each
 other.
+
+Sweep slots too short for the extracted core
+--------------------------------------------
+
+The sweep bench sizes each code's slot as six of the slowest periods, taken
+as 1.1 us (code 63 at ss and 27 C on the schematics). On the extracted core
+at tt (`signoff sim signoff/dauclockref.toml sweep --corner tt --samples 0`,
+1574 s) the period is already 1.37 us at code 46, and at code 47 the slot
+held only one whole period after the two skipped ones, so the bench stopped
+with an error and gave no figures. The codes it did measure ran from
+1.072 MHz at code 0 to 0.731 MHz at code 46, and rose by up to 5.8% at every
+carry out of bits 0 and 1 (3 to 4, 7 to 8, and so on), although each code
+was measured over only two periods.
+
+This is still open. The slowest period in the benches' timing must follow
+the extracted core, and the sweep's carries need a run with longer slots
+before they are put down to the layout.
+
+Startup bench did not finish
+----------------------------
+
+The startup bench at tt ran into signoff's 30 minute limit on the extracted
+core, on the schematics, and on the schematics of the commit before the core
+was extracted, so it is not caused by the extraction. The same deck cut
+short at 15 us (a scratch run outside the project) finished in 12 s, and at
+42 us it had not finished after 600 s, so the simulation stalls between the
+end of the supply ramp and the first EN toggle at 40 us. The machine was
+loaded with other runs at the time.
+
+This is still open, and startup_bias, startup_clock, startup_runts and
+startup_clk_low have no figure on the extracted core yet.

@@ -10,7 +10,9 @@ A 6-bit MIM array trims the timing capacitance once, at 27 C and 1.8 V. A
 comparator and a buffer turn the drain swing into a rail-to-rail CLK.
 
 This is the first cut: every block is a transistor schematic, and the whole
-macro runs at every corner. Several rows are not met yet (see Status).
+macro runs at every corner. The core (osc and cmarray) is also drawn in
+Magic, and the benches simulate its extracted netlist. Several rows are not
+met yet (see Status).
 
 ## Block diagram
 
@@ -86,6 +88,37 @@ The clock bench of the same run prints w = 6.88 and an estimated t_sw (the
 macro takes about 3 s in one ngspice thread (`make run`: 21 s for 35 us,
 including netlisting). The model, trim logic and flow rows are not built
 yet; the sign-off verdict is SIGNOFF OPEN, which is not signed off.
+
+### Extracted core
+
+Since that run the core has been drawn (layout/dauclockref_core.tcl). Both
+configurations now simulate its extracted netlist (capacitance only)
+wherever a bench holds the core, and the other blocks from their
+schematics. The whole of signoff/dauclockref.toml has not been run again on
+it. Single-bench runs at tt, code 32, with `signoff sim ... --corner tt
+-j 1` (wall times on a shared, loaded machine):
+
+| bench | core netlist | figures | wall time |
+|---|---|---|---|
+| clock | schematic (`--schematic`) | 1.755 MHz, swing 99.997%, drain swing 394 mV, t_sw 57 ns | 41 s |
+| clock | extracted | 0.828 MHz, swing 99.997%, drain swing 169 mV, t_sw 216 ns | 137 s |
+| trim, 27 C, 1.8 V | extracted | search ends at code 0: 1.072 MHz, -46.4%; duty 50.6%, 4.87 uA | 396 s |
+| sweep | extracted | 1.072 MHz at code 0 to 0.731 MHz at code 46, then stopped | 1574 s |
+| startup | schematic or extracted | did not finish | 1800 s (time-out) |
+
+The extracted drains DA and DB carry 130.7 and 122.0 fF of wiring, 55.6 fF
+of it between them, which halves the frequency. On the extracted core
+function_typical and trimmed_frequency are therefore missed at tt, and both
+are on the pending list. The sweep bench stopped at code 47 on the extracted
+core, because its slots are sized for the schematic's slowest period, and
+the startup bench did not finish within its 30 minutes at tt, on the
+schematics or on the extracted core (see Design failures).
+
+signoff/dauclockref_core.toml passes whole (SIGNOFF PASS in 512 s on one
+core): DRC, LVS, and core_function, whose worst settled swing is 99.993% at
+ff_hot. Its clock runs give 0.828 MHz at tt, 0.752 MHz at ss_cold and
+0.943 MHz at ff_hot. The row judges the swing alone, so it passes although
+the frequency is half the target.
 
 ## Commands
 

@@ -446,3 +446,57 @@ Fix: followers of W = 1, L = 4, which shift both inputs about 0.1 V lower.
 The same single runs then gave 0.13% between 1.62 and 1.98 V at ff, 85 C,
 code 63, and 0.5% at tt, 85 C. Phase margin is 74 to 75 degrees at the
 three corners (stability bench).
+
+Extracted core ran at half the frequency
+----------------------------------------
+
+The first run of the clock bench on the extracted core (tt, code 32,
+`signoff sim signoff/dauclockref.toml clock --corner tt`) gave 0.828 MHz,
+where the schematics of the same commit give 1.755 MHz. The drain swing fell
+from 394 to 169 mV and the estimated drain fall time rose from 57 to 216 ns.
+The extraction puts 130.7 fF of wiring capacitance on DA and 122.0 fF on DB,
+55.6 fF of it between the two, where the schematic has none. DA and DB move
+in opposite directions, so the capacitance between them counts twice. Their
+gate and drain tracks run side by side on metal3 along the pair and load
+rows to neighbouring metal4 spines at the right edge of the 160 um wide cell,
+which is the likely source, although it has not been broken down.
+
+Two scratch runs of the same deck with capacitors taken out of the extracted
+netlist (outside the project, not signoff checks) split the loss. Without the
+DA to DB capacitor the clock ran at 1.152 MHz, and with only that capacitor
+left on the drains at 0.970 MHz, so both the coupling and the load to the
+other nets must come down.
+
+This is still open. The drains need short tracks that do not run beside each
+other.
+
+Sweep slots too short for the extracted core
+--------------------------------------------
+
+The sweep bench sizes each code's slot as six of the slowest periods, taken
+as 1.1 us (code 63 at ss and 27 C on the schematics). On the extracted core
+at tt (`signoff sim signoff/dauclockref.toml sweep --corner tt --samples 0`,
+1574 s) the period is already 1.37 us at code 46, and at code 47 the slot
+held only one whole period after the two skipped ones, so the bench stopped
+with an error and gave no figures. The codes it did measure ran from
+1.072 MHz at code 0 to 0.731 MHz at code 46, and rose by up to 5.8% at every
+carry out of bits 0 and 1 (3 to 4, 7 to 8, and so on), although each code
+was measured over only two periods.
+
+This is still open. The slowest period in the benches' timing must follow
+the extracted core, and the sweep's carries need a run with longer slots
+before they are put down to the layout.
+
+Startup bench did not finish
+----------------------------
+
+The startup bench at tt ran into signoff's 30 minute limit on the extracted
+core, on the schematics, and on the schematics of the commit before the core
+was extracted, so it is not caused by the extraction. The same deck cut
+short at 15 us (a scratch run outside the project) finished in 12 s, and at
+42 us it had not finished after 600 s, so the simulation stalls between the
+end of the supply ramp and the first EN toggle at 40 us. The machine was
+loaded with other runs at the time.
+
+This is still open, and startup_bias, startup_clock, startup_runts and
+startup_clk_low have no figure on the extracted core yet.

@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias replica osc cmarray comp buf
 NETLISTS := $(BLOCKS:%=build/dauclockref_%.spice)
 
-.PHONY: netlists layout run test signoff clean FORCE
+.PHONY: netlists layout run test signoff crossings clean FORCE
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS) build/dauclockref_core.spice
@@ -40,6 +40,14 @@ test:
 
 signoff: netlists
 	signoff run signoff/dauclockref.toml
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's
+# ranges. It is run by hand before the corners are closed, never in CI,
+# and writes to a folder of its own so that it leaves the sign-off run's
+# reports alone.
+crossings: netlists
+	signoff run -j 2 --out build/crossings crossings/dauclockref.toml
 
 # NETLISTS
 # Netlists are always rewritten, so a copy left in build/ by hand is never

@@ -97,7 +97,9 @@ Two commands do everything on a fresh machine, from the project's root:
 `make run` netlists the schematics into build/ and runs the clock bench
 through `signoff`, the sign-off command that this project needs
 (`signoff help`). `make signoff` runs the whole sign-off. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. `bash .ci/run` is what CI
+the verdict, and only SIGNOFF PASS is signed off. `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges, by
+hand and outside CI (`doc/crossings.rst`). `bash .ci/run` is what CI
 runs: netlists, the tests, the whole sign-off, and the pending list.
 
 The tools come with the machine: ngspice, xschem, signoff and the

@@ -371,3 +371,23 @@ links and tracks (about 80 um) and their neighbours.
 
 This is still open. The limit needs fewer, wider switch fingers on the
 source nodes, or an array whose switches do not all hang on SA and SB.
+
+Start-up bench stopped while the bias shut down
+-----------------------------------------------
+
+In the first crossings run (``make crossings``, schematic) the start-up bench
+gave no figure at ss_cold_lowv, ss_rc_low and ff_rc_high. ngspice stopped
+with "Timestep too small" between 40.30 and 40.40 us, on ``xdut.xbias.rm1``
+or ``xdut.xbias.nr``. Up to then the waveforms were normal: the clock ran
+with a steady tail current, EN fell at 40 us, CLK went low at the end of its
+high phase, and the tail current fell below 1 nA. The stop came within
+0.1 us after that. ff_hot_lowv ran through (bias 14.68 us, first edge
+12.10 us, no runts).
+
+Both nodes sit at the top of Rm, which is now built of n-diffusion units
+whose kit model puts a diode to VSS at each end of every unit. Every run
+warns that the diodes' IKR is too small. The likely cause is that ngspice
+cannot converge on those diodes as Rm falls to VSS with almost no current. A
+start-up run at tt with the sign-off configuration, made afterwards, had not
+finished after 20 min and was stopped, so the sign-off corners may be
+affected as well. This is still open, and no circuit change was made for it.

@@ -158,3 +158,29 @@ configuration (``signoff sim signoff/dauclockref.toml startup --corner tt
 --schematic``). It had not finished after 20 min, against 90 s for the whole
 ff_hot_lowv run, and we stopped it. It writes its waveform only at the end,
 so where it slowed down is not known.
+
+Second run, Rm of plain poly
+----------------------------
+
+The start-up failures above came with the n-diffusion Rm. Rm is now built of
+plain poly, whose model has no junction diodes, and the replica followers
+are W = 1, L = 4. ``make crossings`` was run again, whole, on 2026-12-24
+(schematic, 5 min 29 s of wall time on two cores, with a sign-off run
+sharing the machine). Every row was met at every crossing:
+
+=================  ==============  ===============  ===================  =================
+row                limit           worst            where                range over the four
+=================  ==============  ===============  ===================  =================
+function_swing     at least 90%    99.993%          ff_hot_lowv          99.993 to 99.998%
+duty               45 to 55%       50.13%           ss_cold_lowv         49.94 to 50.13%
+comparator_skew    at most 10 ns   6.19 ns          ss_cold_lowv         0.65 to 6.19 ns
+replica_stability  at least 45     63.3 deg         ff_rc_high           63.3 to 80.9 deg
+startup_bias       at most 50 us   17.3 us          ss_cold_lowv         13.7 to 17.3 us
+startup_clock      at most 50 us   15.6 us          ss_cold_lowv         11.2 to 15.6 us
+startup_runts      0               0                every crossing       0
+=================  ==============  ===============  ===================  =================
+
+The verdict is still SIGNOFF FAIL. The lock check fails as before, and the
+pending check fails because the pending rows of signoff/dauclockref.toml,
+which has the same name, have no row to stand under in this configuration.
+Neither is a figure of the circuit.

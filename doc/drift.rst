@@ -61,24 +61,33 @@ Rm type
 
 Every kit resistor that can be used here has a positive tc1, and R_sw must
 keep the lowest one (res_high_po) because it enters with a sensitivity of
--1. Rm enters with +0.28, so its tc1 should be as high as possible. Among
-the kit's resistors with a symbol, n-diffusion has the highest
-(1.42e-3 /K), and at 120 ohm/sq an Rm of 218 kOhm is 1,844 squares, ten units
-of W = 1, L = 184.4 um. No mix with poly helps, because the wanted tc1 of
-Rm (about 2e-3 /K) is above every type, so Rm is all n-diffusion.
+-1. Rm enters with +0.28, so its tc1 should be as high as possible, about
+2e-3 /K to cancel R_sw alone. No kit resistor reaches that, so the mix is
+R_sw of high-resistance poly and Rm of the highest-tc1 type that the
+simulator can carry:
 
-=====================  ============  ============
-Rm                     f at -40 C    f at 85 C
-=====================  ============  ============
-res_high_po            +2.98%        -3.42%
-res_generic_nd         +0.98%        -2.01%
-=====================  ============  ============
+- n-diffusion (tc1 1.42e-3 /K, 120 ohm/sq): ten units of W = 1, L = 184.4 um
+  gave the flattest curve, but the model's junction diodes at each end of
+  every unit stopped ngspice ("timestep too small" on the first Rm node)
+  whenever the bias shut down, at ss_cold and at two crossings, and the
+  startup bench did not finish at tt. It was taken out (see Design
+  failures).
+- plain poly, res_generic_po (tc1 0.89e-3 /K, 48 ohm/sq, no junction): ten
+  units of W = 0.4, L = 155.3 um, each 21.8 kOhm like one R_sw unit at
+  27 C. This is the Rm now built.
 
-(against 27 C, tt, 1.8 V, code 32, no mismatch). The resistor corners move
-n-diffusion by 10% and high-resistance poly by 14%, in the same direction,
-so w moves by about 4% between res high and res low. The trim points that
-the trim bench finds at ss_cold (res high) and ff_hot (res low) are in the
-README, inside the code range.
+=====================  ============  ============  =====================
+Rm                     f at -40 C    f at 85 C     run
+=====================  ============  ============  =====================
+res_high_po            +2.58%        -3.12%        code 27, C0 of 44
+res_generic_po         +1.98%        -2.54%        code 27, C0 of 44
+res_high_po            +2.98%        -3.42%        code 32, C0 of 54
+res_generic_nd         +0.98%        -2.01%        code 32, C0 of 54
+=====================  ============  ============  =====================
+
+(single runs against 27 C, tt, 1.8 V, no mismatch, schematic). The trim
+points that the trim bench finds at ss_cold (res high) and ff_hot (res low)
+are in the README.
 
 Budget
 ------
@@ -88,20 +97,22 @@ Over -40 to 85 C at 1.8 V, from the runs above and the mismatch runs below:
 ====================================  =============  ===========
 part                                  -40 C          85 C
 ====================================  =============  ===========
-resistors (nd Rm, poly R_sw)          +0.2%          -1.0%
-intercept and devices                 +0.8%          -1.0%
+resistors (poly Rm, high-po R_sw)     +1.3%          -1.9%
+intercept and devices                 +0.7%          -0.7%
 supply, 1.62 to 1.98 V                see README (trim bench, trimmed_drift rows)
 mismatch, sigma of 16 samples         1.3%           not run
 ====================================  =============  ===========
 
-The first two lines are the split of the measured +0.98/-2.01% by the
-sensitivities above; the curvature left is the difference between the two
-ends, about 1% over the range. The mismatch spread comes mostly from the
+The first two lines split the measured +1.98/-2.54% (plain-poly Rm, code
+27) by the sensitivities above. The curvature left is the difference
+between the two ends, about 0.6% over the range, and the device part is
+nearly linear. The mismatch spread comes mostly from the
 loads and the pair: at 1.8 V and tt, 16 samples of the kit's mismatch
 models (seeds 1 to 16 of these runs, not the sign-off run's draws) gave a sigma of the
 frequency ratio f(-40 C)/f(27 C) of 2.6% with the W = 6, L = 0.15 pair,
 1.7% with W = 12, L = 0.3, and 1.3% with W = 12, L = 0.3 and the
-n-diffusion Rm (mean +0.9%, worst -2.0 and +2.8%). Loads of four times the
+n-diffusion Rm (mean +0.9%, worst -2.0 and +2.8%). The sign-off run's 20
+samples with the plain-poly Rm are in the README. Loads of four times the
 area (W = 1, L = 6) did not narrow it (1.35%) and cost 12% of frequency.
 Replica followers and amplifier pair of 100 um2 were tried once, in runs
 still disturbed by the gate latch's lost pulses (see Design failures), and

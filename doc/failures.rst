@@ -483,9 +483,10 @@ with an error and gave no figures. The codes it did measure ran from
 carry out of bits 0 and 1 (3 to 4, 7 to 8, and so on), although each code
 was measured over only two periods.
 
-This is still open. The slowest period in the benches' timing must follow
-the extracted core, and the sweep's carries need a run with longer slots
-before they are put down to the layout.
+The benches' slowest period is now 1.3 us, for code 63 at ss_cold on the
+schematic (1.07 us). The models configuration simulates the schematic core
+until the drawn core's drains are cut down, so the sweep's carries on the
+extracted core have not been run again.
 
 Startup bench did not finish
 ----------------------------
@@ -498,8 +499,11 @@ short at 15 us (a scratch run outside the project) finished in 12 s, and at
 end of the supply ramp and the first EN toggle at 40 us. The machine was
 loaded with other runs at the time.
 
-This is still open, and startup_bias, startup_clock, startup_runts and
-startup_clk_low have no figure on the extracted core yet.
+Cause and fix: the same stall as in the next note, from the n-diffusion Rm.
+With Rm of plain poly the startup bench ran in about a minute at each
+corner (`signoff sim ... startup`, schematic core): bias 13.9, 17.3 and
+12.3 us and first edge 12.1, 15.6 and 10.5 us at tt, ss_cold and ff_hot,
+with no runts.
 
 Start-up bench stopped while the bias shut down
 -----------------------------------------------
@@ -518,5 +522,10 @@ whose kit model puts a diode to VSS at each end of every unit. Every run
 warns that the diodes' IKR is too small. The likely cause is that ngspice
 cannot converge on those diodes as Rm falls to VSS with almost no current. A
 start-up run at tt with the sign-off configuration, made afterwards, had not
-finished after 20 min and was stopped, so the sign-off corners may be
-affected as well. This is still open, and no circuit change was made for it.
+finished after 20 min and was stopped. The startup bench at ss_cold stopped
+the same way in the sign-off configuration, and neither rshunt = 1e12 nor
+gmin = 1e-11 in the options got past it.
+
+Fix: Rm is built of plain poly (res_generic_po), whose model is a bare
+resistor, at some cost in drift (see the Trimmed drift note). The second
+crossings run then met every row at every crossing.

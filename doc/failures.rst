@@ -529,3 +529,18 @@ gmin = 1e-11 in the options got past it.
 Fix: Rm is built of plain poly (res_generic_po), whose model is a bare
 resistor, at some cost in drift (see the Trimmed drift note). The second
 crossings run then met every row at every crossing.
+
+Static gate latch still lost pulses at a 1 ns step
+--------------------------------------------------
+
+The clean-clone run of the static gate latch (schematic) gave a duty of 43.0%
+at tt, -40 C, 1.98 V, where the frequency was right. CLK had lost one pulse
+and given two pulses of 1 ns. BG and ENL stayed high, and GL fell to 0 V in
+the same 0.8 ns step in which COUT rose from 0 to 1.9 V, so the whole chain
+from COUT to the latch was solved in one step and Newton landed on the
+latch's other state. chgtol = 1e-15 alone did not stop it, because the
+default truncation tolerance (trtol = 7) still accepted the step.
+
+Fix: trtol = 1 in the sign-off options. The same trim run then gave 50.08%
+and the same frequency. It costs about 1.7 times the run time of the trim
+bench (3 min 42 s against 2 min 11 s for one point).

@@ -20,7 +20,7 @@ set invL 0.15
 set switchW 0.42         ;# per finger, one finger a unit cell
 set switchL 0.35
 set unit 1.85            ;# MIM side
-set fixed 44             ;# C0 units
+set fixed 46             ;# C0 units
 set bits 6
 set arrayRows 8          ;# active rows of the MIM matrix
 

@@ -14,7 +14,7 @@ namespace eval bench {
     variable slowest 1.3e-6       ;# code 63 at ss_cold is 1.07 us, with margin
     variable periods 4            ;# whole periods measured after the skipped one
     variable target 2e6
-    variable fixed 44             ;# C0 in unit cells
+    variable fixed 46             ;# C0 in unit cells
     variable bias "@m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8\[id\]"   ;# diode current, the tails copy it
     variable biasLimit 0.5        ;# %, start against end of a window
 }

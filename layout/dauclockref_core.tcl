@@ -195,15 +195,16 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 }
 
 # Multivibrator
+# Each load sits next to its own clamp, so the drain tracks stay short.
 set devices(op) [concat \
-    [list [dev $pmos CDL $clampW $clampL 1 VDD VDD VDD]] \
     [list [dev $pmos SS $startW $startL 1 BG SA VDD]] \
     [list [dev $pmos SD $startW $startL 1 VDD SB VDD]] \
+    [list [dev $pmos LDL $loadW $loadL 1 VDD VDD VDD]] \
+    [list [dev $pmos LA $loadW $loadL 1 VBP DA VDD]] \
+    [list [dev $pmos CDL $clampW $clampL 1 VDD VDD VDD]] \
     [list [dev $pmos DA $clampW $clampL 1 DA DA VDD]] \
     [list [dev $pmos DB $clampW $clampL 1 DB DB VDD]] \
     [list [dev $pmos CDR $clampW $clampL 1 VDD VDD VDD]] \
-    [list [dev $pmos LDL $loadW $loadL 1 VDD VDD VDD]] \
-    [list [dev $pmos LA $loadW $loadL 1 VBP DA VDD]] \
     [list [dev $pmos LB $loadW $loadL 1 VBP DB VDD]] \
     [list [dev $pmos LDR $loadW $loadL 1 VDD VDD VDD]]]
 set devices(on) [concat \
@@ -232,6 +233,12 @@ proc track {net y x1 x2 {width 0.4}} {
 # spines, since every femtofarad on them adds to the timing capacitance.
 set link(SA) -2.0
 set link(SB) -3.0
+
+# The drains take metal4 links over the multivibrator rows, between the
+# pair's drain jumpers and the clamps and loads above, and never reach the
+# spines. Each one carries the comparator's input port.
+set local(DA) 10.3
+set local(DB) 14.5
 
 # MIM MATRIX
 set arrayLeft 2.5
@@ -381,6 +388,15 @@ proc netsOf {jumpers first} {
     return [concat $lead [lmap net $nets {expr {$net in $lead ? [continue] : $net}}]]
 }
 
+# Track order with DA and DB apart: DA after the leads, DB last, so the
+# other nets of the row lie between them.
+proc apart {nets lead} {
+    if {"DA" ni $nets || "DB" ni $nets} {return $nets}
+    set rest [lmap net $nets {expr {$net in {DA DB} ? [continue] : $net}}]
+    set count [llength [lmap net $rest {expr {$net in $lead ? $net : [continue]}}]]
+    return [concat [lrange $rest 0 [expr {$count - 1}]] DA [lrange $rest $count end] DB]
+}
+
 # Draws one row from its top edge and returns its bottom edge.
 proc row {key top} {
     global devices jumpUp jumpDown trackGap taps right link spineY strapOdd
@@ -396,6 +412,7 @@ proc row {key top} {
     foreach d $list {
         if {[lsearch -exact $above [lindex $d 5]] < 0} {lappend above [lindex $d 5]}
     }
+    set above [apart $above {}]
     set y $top
     foreach net $above {
         set width [netWidth $net]
@@ -426,7 +443,7 @@ proc row {key top} {
     }
 
     # plate tracks keep clear of the source strap
-    set below [netsOf $jumpDown {SA SB}]
+    set below [apart [netsOf $jumpDown {SA SB}] {SA SB}]
     set y [expr {$dT - $tallest - ($strapOdd ? 3.0 : 1.2)}]
     foreach net $below {
         set width 0.4
@@ -476,7 +493,9 @@ set bottom $y
 set spineNets {}
 foreach t $tracks {
     set net [lindex $t 0]
-    if {[lsearch -exact $spineNets $net] < 0 && ![info exists link($net)]} {lappend spineNets $net}
+    if {[lsearch -exact $spineNets $net] < 0 && ![info exists link($net)] && ![info exists local($net)]} {
+        lappend spineNets $net
+    }
 }
 foreach net {VDD VSS} {
     if {[lsearch -exact $spineNets $net] < 0} {lappend spineNets $net}
@@ -494,6 +513,9 @@ foreach t $tracks {
     if {[info exists link($net)]} {
         set sx $link($net)
         dot via2 $sx $ty 0.37
+    } elseif {[info exists local($net)]} {
+        set sx $local($net)
+        dot via3 $sx $ty 0.4
     } else {
         set sx $spineX($net)
         dot via3 $sx $ty [expr {min($width, 0.6)}]
@@ -505,6 +527,11 @@ foreach t $tracks {
 foreach net [array names link] {
     rect metal2 [expr {$link($net) - 0.15}] [::tcl::mathfunc::min {*}$spineY($net)] \
         [expr {$link($net) + 0.15}] [::tcl::mathfunc::max {*}$spineY($net)]
+}
+foreach net [array names local] {
+    set localBottom($net) [expr {[::tcl::mathfunc::min {*}$spineY($net)] - 0.2}]
+    set localTop($net) [expr {[::tcl::mathfunc::max {*}$spineY($net)] + 0.2}]
+    rect metal4 [expr {$local($net) - 0.2}] $localBottom($net) [expr {$local($net) + 0.2}] $localTop($net)
 }
 foreach t $taps {
     lassign $t net tx ty
@@ -551,8 +578,14 @@ foreach net $spineNets {
 set index 0
 foreach net {VDD VSS NB NC VBP BG CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] DA DB} {
     incr index
-    set width [netWidth $net]
-    set sx $spineX($net)
+    if {[info exists local($net)]} {
+        set sx $local($net)
+        set spineTop($net) $localTop($net)
+        set width 0.4
+    } else {
+        set sx $spineX($net)
+        set width [netWidth $net]
+    }
     box [q [expr {$sx - $width / 2.0}]]um [q [expr {$spineTop($net) - 0.6}]]um \
         [q [expr {$sx + $width / 2.0}]]um [q $spineTop($net)]um
     label $net c metal4

@@ -467,8 +467,16 @@ DA to DB capacitor the clock ran at 1.152 MHz, and with only that capacitor
 left on the drains at 0.970 MHz, so both the coupling and the load to the
 other nets must come down.
 
-This is still open. The drains need short tracks that do not run beside each
-other.
+Fix: the drains no longer reach the spines. Each has a metal4 link of its
+own over the multivibrator rows, between the pair's drain jumpers and the
+clamps and loads above, with its port label on the link. Each load now sits
+beside its own clamp, and in every row the DA and DB tracks are split by the
+row's other tracks, with DA after the source tracks and DB last. On the
+commit before the change the extraction gave 122.4 fF on DA and 114.2 fF on
+DB, 51.7 fF of it between the two. After it, DA carries 16.9 fF, DB 17.5 fF
+and the coupling 2.4 fF, while SA and SB stay at 54.1 and 55.5 fF. DRC in
+both decks and LVS pass (`signoff run signoff/dauclockref_core.toml --only
+drawn -j 2`).
 
 Sweep slots too short for the extracted core
 --------------------------------------------

@@ -478,6 +478,11 @@ and the coupling 2.4 fF, while SA and SB stay at 54.1 and 55.5 fF. DRC in
 both decks and LVS pass (`signoff run signoff/dauclockref_core.toml --only
 drawn -j 2`).
 
+The clock bench on the new extraction (tt, code 32, `signoff sim
+signoff/dauclockref_core.toml clock --corner tt`) gave 1.616 MHz with a drain
+swing of 223 mV. The rest of the gap to the schematic has not been broken
+down, and SA and SB are still above their 49 fF.
+
 Sweep slots too short for the extracted core
 --------------------------------------------
 

@@ -139,11 +139,11 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed from its netlists, its waveforms at tt and one
-clean-clone CI run. A second design pass took on D1 to D5 but did not land,
-because its clean-clone run missed duty_cycle_mismatch (see Design
-failures), so every row below is still open on the landed design. Figures
-are from the schematic in that pass's clean-clone run, which the session's
-time stopped after the trim, clock, startup and stability benches.
+clean-clone CI run. The fixes below are on the schematic, and figures are
+from the clean-clone CI run named in the README unless a row names a
+single run. The drawn core is judged in its own configuration; the rows
+marked core extracted are still judged on the schematic core (see Status in
+the README).
 
 .. list-table::
    :header-rows: 1
@@ -159,46 +159,48 @@ time stopped after the trim, clock, startup and stability benches.
        unit fell 11% from 27 to -40 C, and 72 to 82 ns of intercept beyond
        C0 scaled with nothing.
      - blocks
-     - Open. The pass ran the pair at W = 6, L = 0.15 (W/L = 40) with
-       comparator followers of W = 1, L = 0.5, which cost duty in mismatch. The sweep prints the slope per
-       unit and the intercept beyond the array in ns, in units and as a
-       share of the code-0 half period.
+     - Partly fixed. The pair is W = 12, L = 0.3 (W/L = 40), at gm/I_D
+       times VT of 0.66 to 0.71 (Trimmed drift note). The shortest-channel
+       W = 6, L = 0.15 drifted and spread more. The sweep prints slope and
+       intercept per corner; the intercept beyond C0 is still about 35
+       units at tt, well above 10% of the code-0 half period, because the
+       larger gate loads the drains.
      - sweep.slope_ns, sweep.intercept_*; trimmed_drift; range_span
    * - D2
      - The un-cascoded sinks copied I_B with up to 20% error that followed
        the supply, 4% of frequency at ss, -40 C.
      - blocks
-     - Open. In the pass the tails, the replica sinks and the K side of the
-       beta multiplier were cascoded from a new bias line NC, and the
-       trimmed frequency moved 0.38% (tt) and 0.78% (ss_cold) between 1.62
-       and 1.98 V at 27 C. The PMOS
-       mirror of the beta multiplier is not, because a cascode there
-       starved it of Vds (see Design failures).
+     - Fixed. Tails, replica sinks and the K side of the beta multiplier are
+       cascoded from the bias line NC, and the replica followers are
+       W = 1, L = 4 so that the amplifier keeps its Vds at 1.62 V and 85 C.
+       The supply term left is largest at ss_cold, -40 C (about 0.6%).
      - trimmed_drift at 1.62 and 1.98 V
    * - D3
      - Offsets of 4 um2 replica devices against PTAT drops gave a sigma of
        1.31% at -40 C after trim.
      - blocks
-     - Open. In the pass the bias mirror was 160 um2 and the replica sinks
-       cascoded, but 100 um2 replica followers and amplifier pair made the loop ring
-       or, compensated, start slowly (see Design failures), so the
-       amplifier keeps its first-cut sizes for now.
+     - Open. Single-run mismatch studies put most of the spread in the
+       loads and the pair, not in the replica amplifier; larger loads did
+       not narrow it and 100 um2 replica devices made the loop ring or start
+       slowly. The spread at -40 C is still above 0.5% sigma.
      - trimmed_drift_mismatch (pending)
    * - D4
      - C0 plates and unit cells moved apart across cap corners, and
        switches of different widths fell into different model bins.
      - blocks
-     - Open. In the pass C0 was 54 unit cells and bit k 2^k cells, each
-       cell with its own low-Vt switch finger, the fingers of a bit one
-       device binned per finger (wnflag=1). Trim codes were 25, 5 and 53
-       at tt, ss_cold and ff_hot.
+     - Fixed. C0 is 46 unit cells and bit k is 2^k cells, every cell with
+       its own low-Vt switch finger, the fingers of a bit one device binned
+       per finger (wnflag = 1). 40 and 42 fingers fall outside every bin in
+       the simulator's HSPICE mode, so the count is noted beside C0.
      - range_span, step_size, monotonic
    * - D5
      - Every bottom plate sat on the SB side.
      - margin
-     - Open. In the pass each bit of two or more cells, and C0, had half
-       its cells turned over. The layout is not drawn yet.
-     - duty_cycle (schematic); core extracted (pending)
+     - Fixed in the schematic and the layout: each bit of two or more cells,
+       and C0, has half its cells turned over, and the drawn matrix mirrors
+       each bit through its centre. The source nodes still carry about
+       55 fF each in the extraction, above the 49 fF aim.
+     - duty_cycle; lvs of the drawn core; core_layout (pending)
    * - D6
      - Duty at ss, -40 C, 1.62 V passes by only 0.75%, because COUT rises and
        falls through different paths, and mismatch is sampled only at 27 C.
@@ -214,9 +216,9 @@ time stopped after the trim, clock, startup and stability benches.
      - On a slow supply ramp, bias good releases CLK in the middle of a high
        phase.
      - blocks
-     - Fixed. BG and ENL reach the CLK gate through a latch that is open only
-       while the internal clock is low, and BG low clears it at once, so CLK
-       starts and stops with whole high phases.
+     - Fixed. BG and ENL reach the CLK gate through a latch of static gates
+       that is set or reset only while the internal clock is low, and BG low
+       clears it at once, so CLK starts and stops with whole high phases.
      - slowramp_runts, startup_runts, enable_runts
    * - D8
      - The swing figure counts overshoot.

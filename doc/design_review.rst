@@ -170,10 +170,12 @@ the README).
      - The un-cascoded sinks copied I_B with up to 20% error that followed
        the supply, 4% of frequency at ss, -40 C.
      - blocks
-     - Fixed. Tails, replica sinks and the K side of the beta multiplier are
-       cascoded from the bias line NC, and the replica followers are
-       W = 1, L = 4 so that the amplifier keeps its Vds at 1.62 V and 85 C.
-       The supply term left is largest at ss_cold, -40 C (about 0.6%).
+     - Partly fixed. Tails, replica sinks and the K side of the beta
+       multiplier are cascoded from the bias line NC, and the replica
+       followers are W = 1, L = 4 so that the amplifier keeps its Vds at
+       1.62 V and 85 C. Between 1.62 and 1.98 V the trimmed frequency still
+       moves up to 1.1% at 27 and 85 C and up to 1.8% at -40 C (ff_hot),
+       against the 0.5% aim.
      - trimmed_drift at 1.62 and 1.98 V
    * - D3
      - Offsets of 4 um2 replica devices against PTAT drops gave a sigma of

@@ -5,12 +5,16 @@ microcontroller, built as one hard macro from the kit's 1.8 V devices. A
 source-coupled multivibrator with symmetrical loads sets the period. A
 subthreshold PTAT beta multiplier sets its tail current, and a replica loop
 holds the load's drop at the bias current times a res_high_po reference, so
-the swing is a resistor ratio times n·VT and the frequency follows 1/(Rm·C).
+the swing is a resistor ratio times n·VT and the frequency follows
+1/(R_sw·C). Rm is plain poly, whose higher temperature coefficient cancels
+part of R_sw's.
 A 6-bit MIM array trims the timing capacitance once, at 27 C and 1.8 V. A
 comparator and a buffer turn the drain swing into a rail-to-rail CLK.
 
-This is the first cut: every block is a transistor schematic, and the whole
-macro runs at every corner. Several rows are not met yet (see Status).
+Every block is a transistor schematic, and the whole macro runs at every
+corner. The core (multivibrator and trim array) is also drawn in Magic by a
+Tcl script; it passes DRC and LVS, and its extraction runs the clock bench
+in its own configuration. Several rows are not met yet (see Status).
 
 ## Block diagram
 
@@ -30,13 +34,13 @@ macro runs at every corner. Several rows are not met yet (see Status).
 
 | block | file | contents |
 |---|---|---|
-| dauclockref_bias | xschem/dauclockref_bias.sch | beta multiplier, K = 32 as separate units, Rm of 10 res_high_po units, sensing start-up with a MIM hold capacitor, EN shutdown, bias-good flag |
-| dauclockref_replica | xschem/dauclockref_replica.sch | replica load at I_B, R_sw of 17 Rm units, followers and OTA driving VBP |
-| dauclockref_osc | xschem/dauclockref_osc.sch | cross-coupled pair, symmetrical loads, tails of I_B/2, start switch on SA with its dummy on SB |
-| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 as antiparallel plates, six bits of 8 fF floating units switched by a transmission gate on each plate |
+| dauclockref_bias | xschem/dauclockref_bias.sch | beta multiplier, K = 32 as separate units with a cascode, Rm of 10 plain-poly units, sensing start-up with a MIM hold capacitor, EN shutdown, bias-good flag, cascode bias NC |
+| dauclockref_replica | xschem/dauclockref_replica.sch | replica load at I_B, R_sw of 18 res_high_po units, followers and OTA driving VBP, cascoded sinks |
+| dauclockref_osc | xschem/dauclockref_osc.sch | cross-coupled pair (W = 12, L = 0.3), symmetrical loads, cascoded tails of I_B/2, start switch on SA with its dummy on SB |
+| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 of 46 and bit k of 2^k unit cells (1.85 um MIM), half of each group turned over, one low-Vt switch finger a cell on each plate; typed out by tools/cmarray_sch.tcl |
 | dauclockref_comp | xschem/dauclockref_comp.sch | NMOS followers, two equal halves (DA above DB, DB above DA) setting and resetting a NOR latch |
-| dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, gate latch on BG and ENL that is open only while the internal clock is low, CLK gate, EN hold (ENL = EN + ENL·CLK) |
-| dauclockref_core | spice/dauclockref_core.spice | osc and cmarray |
+| dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, gate latch of static gates on BG and ENL, set or reset only while the internal clock is low, CLK gate, EN hold (ENL = EN + ENL·CLK) |
+| dauclockref_core | spice/dauclockref_core.spice, layout/dauclockref_core.tcl | osc and cmarray; drawn in Magic (`make layout`) |
 | dauclockref | spice/dauclockref.spice | the macro: VDD VSS EN CODE[5:0] CLK |
 
 ## Pins

@@ -56,8 +56,10 @@ in its own configuration. Several rows are not met yet (see Status).
 
 The figures below are from the schematic core, from the clean-clone run of
 `.ci/run` on 2026-12-24 (commit e6ef123, 8 cores shared with other work)
-unless a row names a single-bench run (`signoff sim`, same commit's
-netlists). Rows marked missed are on `signoff/pending`. The corners are tt
+unless a row names a single-bench run (`signoff sim` on the netlists of
+the commits just before, C0 of 44) or scratch transients (the whole macro
+in the clock bench's fixture, run by hand outside signoff, which the sweep
+rows will replace). Rows marked missed are on `signoff/pending`. The corners are tt
 (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, res and cap high) and
 ff_hot (ff devices, 85 C, 1.98 V, res and cap low); trimmed rows find the
 code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
@@ -73,14 +75,15 @@ code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
 | replica_stability | at least 45 deg | 73.9 to 74.7 deg | every corner (single runs) | met, schematic |
 | startup_bias, startup_clock | at most 50 us | 17.3 us, 15.6 us | ss_cold (single runs) | met, schematic |
 | startup_runts, startup_clk_low (project) | 0 | 0, 0 | every corner (single runs) | met, schematic |
-| range_span | at least 25% | 26.8% at ff_hot, 28.4% at tt, 29.9% at ss_cold | single runs at codes 0 and 63, C0 of 46 | met in single runs, schematic |
-| step_size | at most 1.5% | 1.29% at code 0 | single runs, every corner | met in single runs, schematic |
-| range_high, range_low | 2.5 MHz, 1.5 MHz | 2.621 and 1.480 MHz | tt, single runs | met in single runs, schematic |
+| range_span | at least 25% | 26.8% at ff_hot, 28.4% at tt, 29.9% at ss_cold | scratch transients at codes 0 and 63 (outside signoff) | met there, schematic |
+| step_size | at most 1.5% | 1.29% at code 0 | the same scratch transients, every corner | met there, schematic |
+| range_high, range_low | 2.5 MHz, 1.5 MHz | 2.621 and 1.480 MHz | tt, the same scratch transients | met there, schematic |
 | trimmed_drift_mismatch | ±5% | see the CI log; the run before the last changes gave -6.9 to +5.6% at -40 C over 20 samples | tt | missed, schematic |
 | core_function (drawn core) | at least 90% | 99.997% at tt, clock at 1.62 MHz (code 32) | extracted core, single run | met |
 
-The drawn core (layout/dauclockref_core.tcl) measures 27,993 um2 with C0 of
-44 cells (the area goal is reported, not judged). Its extraction carries
+The drawn core (layout/dauclockref_core.tcl) measured 27,993 um2 with C0 of
+42 cells (signoff's dauclockref_core.area_um2; the area goal is reported,
+not judged). Its extraction carries
 about 17 fF on each drain and about 55 fF on each source node, so it runs
 at 1.62 MHz at tt and code 32 where the schematic runs at 1.91 MHz; the
 rows that the specification marks core extracted are therefore still judged

@@ -100,20 +100,31 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make run` netlists the schematics into build/ and runs the clock bench
 through `signoff`, the sign-off command that this project needs
-(`signoff help`). `make signoff` runs the whole sign-off. Its last line is
+(`signoff help`). `make signoff` runs the macro's sign-off
+(signoff/dauclockref.toml), and `make layout` draws the core into
+build/layout for signoff/dauclockref_core.toml. The last line of each run is
 the verdict, and only SIGNOFF PASS is signed off. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, by
 hand and outside CI (`doc/crossings.rst`). `bash .ci/run` is what CI
-runs: netlists, the tests, the whole sign-off, and the pending list.
+runs: netlists, the layout, the tests, both configurations whole, and the
+pending list.
 
-The tools come with the machine: ngspice, xschem, signoff and the
-sky130A kit under $PDK_ROOT. `.ci/run` installs tcl and make from Debian's
+The tools come with the machine: ngspice, xschem, Magic, KLayout, netgen,
+signoff and the sky130A kit under $PDK_ROOT. `.ci/run` installs tcl and make from Debian's
 packages where they are missing.
 
 ## Status
 
 Rows not met and parts not built yet are listed, with their best figures and
 reasons, in `signoff/pending`, which CI prints. The review of the plan and
-the cases found since are in `doc/design_review.rst`, and the design failures
-met so far in `doc/failures.rst`, including a second design pass on the
-corners that did not land because it lost duty in mismatch.
+the cases found since are in `doc/design_review.rst`, the design failures
+met so far in `doc/failures.rst`, the drift sensitivities and budget in
+`doc/drift.rst`, and the crossings in `doc/crossings.rst`.
+
+Still open on the analog side: the drift over mismatch samples at -40 C,
+the intercept beyond C0 (about 35 units at tt against 10% of the code-0 half
+period), the supply term at -40 C (up to 1.8%), the source nodes of the
+drawn core (about 55 fF against 49 fF) and the gap between its extraction
+and the schematic (1.62 against 1.91 MHz), which keeps the rows marked core
+extracted on the schematic core. The real-number model, the trim logic and
+its flow, READY and the datasheet are not built yet.

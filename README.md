@@ -78,7 +78,7 @@ code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
 | range_span | at least 25% | 26.8% at ff_hot, 28.4% at tt, 29.9% at ss_cold | scratch transients at codes 0 and 63 (outside signoff) | met there, schematic |
 | step_size | at most 1.5% | 1.29% at code 0 | the same scratch transients, every corner | met there, schematic |
 | range_high, range_low | 2.5 MHz, 1.5 MHz | 2.621 and 1.480 MHz | tt, the same scratch transients | met there, schematic |
-| trimmed_drift_mismatch | ±5% | see the CI log; the run before the last changes gave -6.9 to +5.6% at -40 C over 20 samples | tt | missed, schematic |
+| trimmed_drift_mismatch | ±5% | -0.24 to +5.59% at -40 C, -3.83 to -1.71% at 85 C, over 20 samples | tt | missed, schematic |
 | core_function (drawn core) | at least 90% | 99.997% at tt, clock at 1.62 MHz (code 32) | extracted core, single run | met |
 
 The drawn core (layout/dauclockref_core.tcl) measured 27,993 um2 with C0 of

@@ -72,9 +72,13 @@ code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
 | duty_cycle | 45 to 55% | 49.98 to 50.17% | every corner and point | met, schematic |
 | duty_cycle_mismatch | 45 to 55% | 46.8 to 52.2% | tt | met, schematic |
 | supply_current | at most 12 uA | 5.18 uA | tt, code 25 | met, schematic |
-| replica_stability | at least 45 deg | 73.9 to 74.7 deg | every corner (single runs) | met, schematic |
-| startup_bias, startup_clock | at most 50 us | 17.3 us, 15.6 us | ss_cold (single runs) | met, schematic |
-| startup_runts, startup_clk_low (project) | 0 | 0, 0 | every corner (single runs) | met, schematic |
+| function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.881 MHz (ss_cold 1.559, ff_hot 2.320) | tt | met, schematic |
+| function_swing | at least 90% | 99.992% (worst) | ff_hot | met, schematic |
+| replica_stability | at least 45 deg | 68.1 deg (tt 73.9, ss_cold 79.6) | ff_hot | met, schematic |
+| startup_bias, startup_clock | at most 50 us | 17.3 us, 15.7 us | ss_cold | met, schematic |
+| startup_runts (project) | 0 | 0 | every corner | met, schematic |
+| restart_after_dip (project) | at most 50 us | 13.7 us | ss_cold | met, schematic |
+| cycle_jitter (stretch, estimate) | at most 5 ns | 4.03 ns | ss_cold | met, schematic |
 | range_span | at least 25% | 26.8% at ff_hot, 28.4% at tt, 29.9% at ss_cold | scratch transients at codes 0 and 63 (outside signoff) | met there, schematic |
 | step_size | at most 1.5% | 1.29% at code 0 | the same scratch transients, every corner | met there, schematic |
 | range_high, range_low | 2.5 MHz, 1.5 MHz | 2.621 and 1.480 MHz | tt, the same scratch transients | met there, schematic |

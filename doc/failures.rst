@@ -556,4 +556,5 @@ default truncation tolerance (trtol = 7) still accepted the step.
 
 Fix: trtol = 1 in the sign-off options. The same trim run then gave 50.08%
 and the same frequency. It costs about 1.7 times the run time of the trim
-bench (3 min 42 s against 2 min 11 s for one point).
+bench (3 min 42 s against 2 min 11 s for one point), so the sweep and
+slow-ramp benches, one long transient each, are allowed an hour.

@@ -57,9 +57,8 @@ in its own configuration. Several rows are not met yet (see Status).
 The figures below are from the schematic core, from the clean-clone run of
 `.ci/run` on 2026-12-24 (commit e6ef123, 8 cores shared with other work)
 unless a row names a single-bench run (`signoff sim` on the netlists of
-the commits just before, C0 of 44) or scratch transients (the whole macro
-in the clock bench's fixture, run by hand outside signoff, which the sweep
-rows will replace). Rows marked missed are on `signoff/pending`. The corners are tt
+the commits just before). The sweep prints an intercept beyond C0 of 36.5,
+27.9 and 41.5 units at tt, ss_cold and ff_hot. Rows marked missed are on `signoff/pending`. The corners are tt
 (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, res and cap high) and
 ff_hot (ff devices, 85 C, 1.98 V, res and cap low); trimmed rows find the
 code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
@@ -79,9 +78,11 @@ code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
 | startup_runts (project) | 0 | 0 | every corner | met, schematic |
 | restart_after_dip (project) | at most 50 us | 13.7 us | ss_cold | met, schematic |
 | cycle_jitter (stretch, estimate) | at most 5 ns | 4.03 ns | ss_cold | met, schematic |
-| range_span | at least 25% | 26.8% at ff_hot, 28.4% at tt, 29.9% at ss_cold | scratch transients at codes 0 and 63 (outside signoff) | met there, schematic |
-| step_size | at most 1.5% | 1.29% at code 0 | the same scratch transients, every corner | met there, schematic |
-| range_high, range_low | 2.5 MHz, 1.5 MHz | 2.621 and 1.480 MHz | tt, the same scratch transients | met there, schematic |
+| range_span | at least 25% | 26.77% (tt 27.83%, ss_cold 29.89%) | ff_hot | met, schematic |
+| step_size | at most 1.5% | 1.30% at code 0 (tt 1.27%, ff_hot 1.27%) | ss_cold | met, schematic |
+| monotonic | 0 reversals | 0 | every corner | met, schematic |
+| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.621 and 1.480 MHz | tt | met, schematic |
+| slowramp_runts (project) | 0 | 0 | every corner | met, schematic |
 | trimmed_drift_mismatch | ±5% | -0.24 to +5.59% at -40 C, -3.83 to -1.71% at 85 C, over 20 samples | tt | missed, schematic |
 | core_function (drawn core) | at least 90% | 99.997% at tt, clock at 1.62 MHz (code 32) | extracted core, single run | met |
 

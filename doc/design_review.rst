@@ -162,7 +162,7 @@ the README).
      - Partly fixed. The pair is W = 12, L = 0.3 (W/L = 40), at gm/I_D
        times VT of 0.66 to 0.71 (Trimmed drift note). The shortest-channel
        W = 6, L = 0.15 drifted and spread more. The sweep prints slope and
-       intercept per corner; the intercept beyond C0 is still about 35
+       intercept per corner; the intercept beyond C0 is still 36.5
        units at tt, well above 10% of the code-0 half period, because the
        larger gate loads the drains.
      - sweep.slope_ns, sweep.intercept_*; trimmed_drift; range_span

@@ -127,7 +127,7 @@ met so far in `doc/failures.rst`, the drift sensitivities and budget in
 `doc/drift.rst`, and the crossings in `doc/crossings.rst`.
 
 Still open on the analog side: the drift over mismatch samples at -40 C,
-the intercept beyond C0 (about 35 units at tt against 10% of the code-0 half
+the intercept beyond C0 (36.5 units at tt against 10% of the code-0 half
 period), the supply term at -40 C (up to 1.8%), the source nodes of the
 drawn core (about 55 fF against 49 fF) and the gap between its extraction
 and the schematic (1.62 against 1.91 MHz), which keeps the rows marked core

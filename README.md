@@ -70,6 +70,7 @@ code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
 | trimmed_drift | ±5% | +3.54% (ff_hot, -40 C, 1.62 V); -2.98% (ss_cold, 85 C, 1.98 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, schematic |
 | duty_cycle | 45 to 55% | 49.98 to 50.17% | every corner and point | met, schematic |
 | duty_cycle_mismatch | 45 to 55% | 46.8 to 52.2% | tt | met, schematic |
+| duty_cycle_mismatch_cold (project) | 45 to 55% | 43.72 to 53.91% (one sample of 20 outside) | ss_cold, -40 C, 1.62 V | missed, schematic |
 | supply_current | at most 12 uA | 5.18 uA | tt, code 25 | met, schematic |
 | function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.881 MHz (ss_cold 1.559, ff_hot 2.320) | tt | met, schematic |
 | function_swing | at least 90% | 99.992% (worst) | ff_hot | met, schematic |

@@ -55,7 +55,7 @@ in its own configuration. Several rows are not met yet (see Status).
 ## Results
 
 The figures below are from the schematic core, from the clean-clone run of
-`.ci/run` on 2026-12-24 (commit e6ef123, 8 cores shared with other work)
+`.ci/run` on 2026-12-24 (commit e6ef123, 3782 s wall on 8 cores shared with other work; the verdict of signoff/dauclockref.toml was FAIL only on the cold duty row in mismatch, which is now on the pending list, and signoff/dauclockref_core.toml gave SIGNOFF PASS)
 unless a row names a single-bench run (`signoff sim` on the netlists of
 the commits just before). The sweep prints an intercept beyond C0 of 36.5,
 27.9 and 41.5 units at tt, ss_cold and ff_hot. Rows marked missed are on `signoff/pending`. The corners are tt
@@ -85,13 +85,13 @@ code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
 | range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.621 and 1.480 MHz | tt | met, schematic |
 | slowramp_runts (project) | 0 | 0 | every corner | met, schematic |
 | trimmed_drift_mismatch | ±5% | -0.24 to +5.59% at -40 C, -3.83 to -1.71% at 85 C, over 20 samples | tt | missed, schematic |
-| core_function (drawn core) | at least 90% | 99.997% at tt, clock at 1.62 MHz (code 32) | extracted core, single run | met |
+| core_function (drawn core, signoff/dauclockref_core.toml) | at least 90% | 99.992% worst (clock at 1.595, 1.403 and 1.845 MHz at code 32 at tt, ss_cold, ff_hot) | every corner, extracted core | met, extracted; SIGNOFF PASS |
 
-The drawn core (layout/dauclockref_core.tcl) measured 27,993 um2 with C0 of
-42 cells (signoff's dauclockref_core.area_um2; the area goal is reported,
-not judged). Its extraction carries
+The drawn core (layout/dauclockref_core.tcl) measures 27,737 um2
+(dauclockref_core.area_um2 in the same run; the area goal is reported, not
+judged). Its extraction carries
 about 17 fF on each drain and about 55 fF on each source node, so it runs
-at 1.62 MHz at tt and code 32 where the schematic runs at 1.91 MHz; the
+at 1.595 MHz at tt and code 32 where the schematic runs at 1.881 MHz; the
 rows that the specification marks core extracted are therefore still judged
 on the schematic core in signoff/dauclockref.toml, and this is on the
 pending list. The crossings (`make crossings`, outside CI) met every row at
@@ -131,6 +131,6 @@ Still open on the analog side: the drift over mismatch samples at -40 C,
 the intercept beyond C0 (36.5 units at tt against 10% of the code-0 half
 period), the supply term at -40 C (up to 1.8%), the source nodes of the
 drawn core (about 55 fF against 49 fF) and the gap between its extraction
-and the schematic (1.62 against 1.91 MHz), which keeps the rows marked core
+and the schematic (1.595 against 1.881 MHz at tt, code 32), which keeps the rows marked core
 extracted on the schematic core. The real-number model, the trim logic and
 its flow, READY and the datasheet are not built yet.

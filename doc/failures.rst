@@ -558,3 +558,27 @@ Fix: trtol = 1 in the sign-off options. The same trim run then gave 50.08%
 and the same frequency. It costs about 1.7 times the run time of the trim
 bench (3 min 42 s against 2 min 11 s for one point), so the sweep and
 slow-ramp benches, one long transient each, are allowed an hour.
+
+C0 of 44 cells left f(63) on the range_low limit
+------------------------------------------------
+
+With C0 at 44 cells, the pair at W = 12, L = 0.3, plain-poly Rm and the
+longer replica followers, scratch transients at tt, 27 C gave f(63) of
+1.5003 MHz against the specification's 1.5 MHz, and the clean-clone run of
+the commit before (trim at 27 C, ff_hot) had already trimmed to code 63 of
+63. The longer followers had also made the ss_cold curve linear, so the
+span no longer needed so small a C0.
+
+Fix: C0 of 46 cells. The clean-clone run of e6ef123 gave f(63) of
+1.480 MHz at tt, trim codes 25, 6 and 56, and a span of 26.77% at ff_hot.
+
+Cold duty in mismatch missed in one sample
+------------------------------------------
+
+The first clean-clone run of the project row duty_cycle_mismatch_cold
+(e6ef123, schematic) gave 43.72% in sample 11 of 20 at ss_cold, -40 C,
+1.62 V, with the other samples between 45.5 and 53.9%. The same sample
+gives 47.6% at tt, -40 C, 1.8 V, so its offset is large at every corner and
+grows where the comparator's edges are slowest. The comparator's followers
+are still W = 1, L = 0.5. This is not analysed further yet, and the row is
+on the pending list.

@@ -566,7 +566,7 @@ With C0 at 44 cells, the pair at W = 12, L = 0.3, plain-poly Rm and the
 longer replica followers, scratch transients at tt, 27 C gave f(63) of
 1.5003 MHz against the specification's 1.5 MHz, and the clean-clone run of
 the commit before (trim at 27 C, ff_hot) had already trimmed to code 63 of
-63. The longer followers had also made the ss_cold curve linear, so the
+63. After the longer followers went in, the ss_cold curve was also close to linear (f(63) 1.20 against 0.94 MHz before), so the
 span no longer needed so small a C0.
 
 Fix: C0 of 46 cells. The clean-clone run of e6ef123 gave f(63) of

@@ -3,18 +3,45 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
 
+# SLOT LENGTHS
+# Codes 0 and 63 run alone first. The half period is close to a line in
+# the code, so each code's slot is sized from the line through those two
+# periods: six periods with 10% to spare, two to settle after the step,
+# three to measure, one to spare. Slots sized for the slowest code of the
+# slowest corner took twice as long.
+set deck [bench::macro_deck [file join $folder ends.sp] "dauclockref sweep bench, end codes" code=0]
+set session [bench::open_session $deck]
+set ends {}
+foreach code {0 63} {
+    bench::set_point $session $code $vdd
+    set table [bench::transient $session [file join $folder end_$code.txt] [list v(clk)] [bench::stop_time]]
+    lappend ends [dict get [bench::clock $table $bench::settle $vdd] period]
+}
+spice::stop $session
+lassign $ends period0 period63
+puts [format "end codes: period %.4f us at code 0, %.4f us at code 63" \
+    [expr {$period0 * 1e6}] [expr {$period63 * 1e6}]]
+
+set starts {}
+set slots {}
+set time $bench::settle
+for {set code 0} {$code < 64} {incr code} {
+    set slot [expr {6 * 1.1 * ($period0 + ($period63 - $period0) * $code / 63.0)}]
+    lappend starts $time
+    lappend slots $slot
+    set time [expr {$time + $slot}]
+}
+set stop $time
+
 # CODE SEQUENCE
-# All 64 codes run in one transient, stepping up every slot as the trim
-# logic would drive them. Each slot holds six of the slowest periods: two
-# to settle after the step, three to measure, one to spare.
-set slot [expr {6 * $bench::slowest}]
-set start $bench::settle
+# All 64 codes run in one transient, stepping up at the start of each
+# slot as the trim logic would drive them.
 set edge 2e-9
 set sources {}
 for {set bit 0} {$bit < 6} {incr bit} {
     set points [list 0 $vdd]
     for {set code 1} {$code < 64} {incr code} {
-        set time [expr {$start + $code * $slot}]
+        set time [lindex $starts $code]
         set before [expr {(($code - 1) >> $bit) & 1 ? 0 : $vdd}]
         set after [expr {($code >> $bit) & 1 ? 0 : $vdd}]
         if {$before != $after} {
@@ -23,7 +50,6 @@ for {set bit 0} {$bit < 6} {incr bit} {
     }
     lappend sources "VCIN$bit CIN$bit 0 pwl($points)"
 }
-set stop [expr {$start + 64 * $slot}]
 
 set deck [bench::macro_deck [file join $folder sweep.sp] "dauclockref sweep bench" code=0 [join $sources \n]]
 set session [bench::open_session $deck]
@@ -35,8 +61,8 @@ set times [measure::column $table time]
 set clk [measure::column $table v(clk)]
 set freqs {}
 for {set code 0} {$code < 64} {incr code} {
-    set from [expr {$start + $code * $slot}]
-    lassign [bench::slice $times $clk $from [expr {$from + $slot}]] window values
+    set from [lindex $starts $code]
+    lassign [bench::slice $times $clk $from [expr {$from + [lindex $slots $code]}]] window values
     set result [measure::clock $window $values [expr {$vdd / 2.0}] 2]
     lappend freqs [dict get $result freq]
     puts [format "code %2d  %.6f MHz" $code [expr {[dict get $result freq] / 1e6}]]

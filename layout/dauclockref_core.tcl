@@ -524,9 +524,14 @@ foreach t $tracks {
         [expr {max($x2, $sx + $width / 2.0)}] [expr {$ty + $width / 2.0}]
     lappend spineY($net) $ty
 }
+# The links carry plain labels, no ports, so that an extraction names the
+# source nodes as the schematic does (benches start the oscillator there).
 foreach net [array names link] {
-    rect metal2 [expr {$link($net) - 0.15}] [::tcl::mathfunc::min {*}$spineY($net)] \
-        [expr {$link($net) + 0.15}] [::tcl::mathfunc::max {*}$spineY($net)]
+    set y1 [::tcl::mathfunc::min {*}$spineY($net)]
+    set y2 [::tcl::mathfunc::max {*}$spineY($net)]
+    rect metal2 [expr {$link($net) - 0.15}] $y1 [expr {$link($net) + 0.15}] $y2
+    box [q [expr {$link($net) - 0.15}]]um [q $y1]um [q [expr {$link($net) + 0.15}]]um [q [expr {$y1 + 0.3}]]um
+    label $net c metal2
 }
 foreach net [array names local] {
     set localBottom($net) [expr {[::tcl::mathfunc::min {*}$spineY($net)] - 0.2}]

@@ -47,31 +47,31 @@ proc search_summary {command target {bits 6}} {
 
 test search-1.1 {target on a code} -body {
     search_summary linear_freq 2.0e6
-} -result {30 2000000.0 6}
+} -result {30 2000000.0 3}
 
 test search-1.2 {target above code 0} -body {
     search_summary linear_freq 3.0e6
-} -result {0 2600000.0 7}
+} -result {0 2600000.0 2}
 
 test search-1.3 {target below code 63} -body {
     search_summary linear_freq 1.0e6
-} -result {63 1340000.0 6}
+} -result {63 1340000.0 2}
 
 test search-1.4 {nearer neighbour is the code above the search result} -body {
     search_summary linear_freq 2.006e6
-} -result {30 2000000.0 6}
+} -result {30 2000000.0 3}
 
 test search-1.5 {nearer neighbour is the search result itself} -body {
     search_summary linear_freq 2.014e6
-} -result {29 2020000.0 6}
+} -result {29 2020000.0 3}
 
 test search-1.6 {tie between neighbours keeps the lower code} -body {
     search_summary linear_freq 2.01e6
-} -result {29 2020000.0 6}
+} -result {29 2020000.0 3}
 
-test search-1.7 {measurements in order, first the MSB} -body {
+test search-1.7 {measurements in order: middle code, prediction, the neighbour above} -body {
     dict get [trim::search linear_freq 2.0e6] measured
-} -result {{32 1960000.0} {16 2280000.0} {24 2120000.0} {28 2040000.0} {30 2000000.0} {31 1980000.0}}
+} -result {{32 1960000.0} {30 2000000.0} {31 1980000.0}}
 
 test search-1.8 {every target on an uneven table finds the nearest code} -body {
     set misses {}
@@ -79,7 +79,7 @@ test search-1.8 {every target on an uneven table finds the nearest code} -body {
         set ::calls {}
         set code [dict get [trim::search curved_freq $target] code]
         set distinct [llength [lsort -unique $::calls]]
-        if {$distinct != [llength $::calls] || $distinct > 7} {
+        if {$distinct != [llength $::calls] || $distinct > 5} {
             lappend misses "$target measured $::calls"
         }
         set best [nearest_code curved_freq $target 64]
@@ -99,6 +99,51 @@ test search-1.10 {nearest by a hair, upper and lower} -body {
         [dict get [trim::search {table_freq {9 8 7 6 5 4 3 2}} 4.51 3] code]
 } -result {5 4}
 
+# Half period on the law b (offset + code), as the oscillator gives it,
+# for an oscillator with less and with more fixed capacitance than the
+# search's first guess assumes.
+proc law_freq {offset code} {
+    lappend ::calls $code
+    expr {1.0 / (2 * 3.2e-9 * ($offset + $code))}
+}
+
+test search-1.11 {law tables: nearest code in at most four runs} -body {
+    set misses {}
+    foreach offset {40 60 110} {
+        for {set target 1.0e6} {$target < 4.0e6} {set target [expr {$target + 3e3}]} {
+            set ::calls {}
+            set code [dict get [trim::search [list law_freq $offset] $target] code]
+            set best [nearest_code [list law_freq $offset] $target 64]
+            if {$code != $best} {
+                lappend misses "offset $offset, $target gave $code, nearest $best"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test search-1.12 {law tables: runs per search} -body {
+    set worst 0
+    foreach offset {40 60 110} {
+        for {set target 1.0e6} {$target < 4.0e6} {set target [expr {$target + 3e3}]} {
+            set ::calls {}
+            trim::search [list law_freq $offset] $target
+            set worst [expr {max($worst, [llength $::calls])}]
+        }
+    }
+    set worst
+} -result 4
+
+test search-1.13 {a table that rises where it should fall ends on a code of the range} -body {
+    set code [dict get [trim::search {table_freq {2 3 4 5 6 7 8 9}} 5.5 3] code]
+    expr {$code >= 0 && $code <= 7}
+} -result 1
+
+test search-1.14 {prediction beyond either end is held inside the range} -body {
+    list [dict get [trim::search [list law_freq 82] 9e6] code] \
+        [dict get [trim::search [list law_freq 82] 0.5e6] code]
+} -result {0 63}
+
 test search-2.1 {failing measurement fails the search} -body {
     trim::search {error "no oscillation"} 2e6
 } -returnCodes error -result {search: measuring code 32 failed: no oscillation}
@@ -114,6 +159,10 @@ test search-2.3 {text from the measurement fails} -body {
 test search-2.4 {non-number target fails} -body {
     trim::search linear_freq 2MHz
 } -returnCodes error -match glob -result {*target "2MHz"*}
+
+test search-2.5 {non-number offset fails} -body {
+    trim::search linear_freq 2e6 6 lots
+} -returnCodes error -match glob -result {*offset must be a number of units*}
 
 # ERROR_PCT
 

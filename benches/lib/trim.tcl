@@ -14,40 +14,94 @@ proc trim::is_frequency {value} {
     return $valid
 }
 
-proc trim::search {command target {bits 6}} {
+# NEAREST CODE
+# The half period is close to a line in the code, b (offset + code), where
+# offset is C0 and the oscillator's own capacitance in units of one code.
+# The search measures the middle code, lets that law predict the next code,
+# then lets the line through the two measured codes nearest the target
+# predict again, until a prediction lands on a code already measured. It
+# then walks to the two neighbours that bracket the target and keeps the
+# nearer (the lower one on a tie). On a falling table that is the nearest
+# code, in three to five runs where a binary search with its neighbour
+# takes seven. The offset only sets how good the first guess is.
+proc trim::search {command target {bits 6} {offset 82}} {
     if {![is_frequency $target]} {
         error "search: target \"$target\" is not a positive frequency"
     }
     if {![string is integer -strict $bits] || $bits < 1} {
         error "search: bits must be a positive whole number, not \"$bits\""
     }
+    if {![string is double -strict $offset] || $offset < 0} {
+        error "search: offset must be a number of units, not \"$offset\""
+    }
+    set last [expr {(1 << $bits) - 1}]
     set cache [dict create]
     set measured {}
 
-    # SUCCESSIVE APPROXIMATION
-    set code 0
-    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        if {[measure_code $command $trial cache measured] >= $target} {
-            set code $trial
+    # PREDICTION
+    set code [expr {1 << ($bits - 1)}]
+    set freq [measure_code $command $code cache measured]
+    set next [clamp [expr {($offset + $code) * $freq / $target - $offset}] $last]
+    for {set round 0} {$round < $bits && ![dict exists $cache $next]} {incr round} {
+        measure_code $command $next cache measured
+        lassign [nearest_two $cache $target] low high
+        set periodLow [expr {1.0 / [dict get $cache $low]}]
+        set periodHigh [expr {1.0 / [dict get $cache $high]}]
+        if {$periodHigh == $periodLow} {
+            break
         }
+        set next [clamp [expr {$low + (1.0 / $target - $periodLow) \
+            * ($high - $low) / ($periodHigh - $periodLow)}] $last]
     }
 
-    # NEARER NEIGHBOUR
-    set best $code
-    set bestError [expr {abs([measure_code $command $code cache measured] \
-        - $target)}]
-    set upper [expr {$code + 1}]
-    if {$upper < (1 << $bits)} {
-        set upperError [expr {abs([measure_code $command $upper cache \
-            measured] - $target)}]
-        if {$upperError < $bestError} {
+    # BRACKET
+    set code [lindex [nearest_two $cache $target] 0]
+    if {[dict get $cache $code] >= $target} {
+        while {$code < $last
+               && [measure_code $command [expr {$code + 1}] cache measured] >= $target} {
+            incr code
+        }
+        set lower $code
+    } else {
+        while {$code > 0
+               && [measure_code $command [expr {$code - 1}] cache measured] < $target} {
+            incr code -1
+        }
+        set lower [expr {max($code - 1, 0)}]
+    }
+    set best $lower
+    set upper [expr {$lower + 1}]
+    if {$upper <= $last && [dict exists $cache $upper]} {
+        set lowerError [expr {abs([dict get $cache $lower] - $target)}]
+        set upperError [expr {abs([dict get $cache $upper] - $target)}]
+        if {$upperError < $lowerError} {
             set best $upper
         }
     }
 
     return [dict create code $best freq [dict get $cache $best] \
         measured $measured]
+}
+
+# A predicted code, rounded and held inside the range.
+proc trim::clamp {value last} {
+    return [expr {min(max(round($value), 0), $last)}]
+}
+
+# The two measured codes whose frequencies are nearest the target, nearest
+# first. With one code measured, both are that code.
+proc trim::nearest_two {cache target} {
+    set ranked {}
+    dict for {code freq} $cache {
+        lappend ranked [list $code [expr {abs($freq - $target)}]]
+    }
+    set ranked [lsort -real -index 1 [lsort -integer -index 0 $ranked]]
+    set first [lindex $ranked 0 0]
+    set second [lindex $ranked end 0]
+    if {[llength $ranked] > 1} {
+        set second [lindex $ranked 1 0]
+    }
+    return [list $first $second]
 }
 
 proc trim::measure_code {command code cacheName measuredName} {

@@ -63,6 +63,37 @@ test spice-1.2 {alterparam and reset double the time constant} -setup {
     spice::stop $handle
 } -result ok
 
+test spice-1.5 {a transient halted at its own breakpoint resumes after a change} -setup {
+    set handle [spice::start $deck]
+} -body {
+    set allowed {{^doAnalyses: }}
+    spice::do $handle "stop when time > 2u\ntran 10n 5u" $allowed
+    set halted [spice::do $handle "print time\[length(time)-1\]"]
+    regexp {= *(\S+)} $halted -> first
+    spice::do $handle "alterparam rval=2k\ndelete all\nresume" $allowed
+    set done [spice::do $handle "print time\[length(time)-1\]"]
+    regexp {= *(\S+)} $done -> last
+    list [within $first 2e-6 2e-8] [within $last 5e-6 1e-9]
+} -cleanup {
+    spice::stop $handle
+} -result {ok ok}
+
+test spice-1.6 {a doAnalyses line voids the run unless allowed} -setup {
+    set handle [spice::start $deck]
+} -body {
+    spice::do $handle "echo doAnalyses: TRAN: no convergence"
+} -cleanup {
+    spice::stop $handle
+} -returnCodes error -match glob -result {*reported "*doAnalyses: TRAN: no convergence"*}
+
+test spice-1.7 {an allowed line leaves the other patterns judged} -setup {
+    set handle [spice::start $deck]
+} -body {
+    spice::do $handle "echo doAnalyses: paused\necho Error: real" {{doAnalyses: paused}}
+} -cleanup {
+    spice::stop $handle
+} -returnCodes error -match glob -result {*reported "*Error: real"*}
+
 test spice-1.3 {output comes back without the marker} -setup {
     set handle [spice::start $deck]
 } -body {

@@ -1,18 +1,3 @@
-# merge_fingers.tcl: one instance with m for the parallel fingers of a
-# flat extracted netlist.
-#
-#   tclsh tools/merge_fingers.tcl IN OUT
-#
-# Magic extracts every finger of a multi-finger MOSFET as its own device,
-# and the trim array's switches have one finger a unit cell, so the drawn
-# core holds 480 MOSFETs where its schematic holds 52, and simulates about
-# 3.3 times slower. Fingers with the same gate, bulk, model, w and l and
-# the same two channel nodes (in either order: source and drain are
-# interchangeable) are one device: this writes them as one instance with
-# m = their count and their junction areas and perimeters shared out per
-# finger, so that m times each is the sum that Magic gave. Capacitors and
-# every other line pass through unchanged.
-
 package require Tcl 8.6
 
 namespace eval merge {}
@@ -47,6 +32,11 @@ proc merge::parameters {words line} {
     return $params
 }
 
+# Magic writes every finger as a device of its own, which slows ngspice
+# about threefold on the trim array. Fingers with the same gate, bulk,
+# model, w and l between the same two nodes (either way round) become one
+# instance with m, their junction areas shared out so that m times each is
+# Magic's sum.
 proc merge::netlist {text} {
     set order {}
     set groups [dict create]

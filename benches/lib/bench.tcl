@@ -13,8 +13,11 @@ namespace eval bench {
     variable settle 4.5e-6        ;# from a start at the operating point
     variable slowest 1.3e-6       ;# code 63 at ss_cold is 1.07 us, with margin
     variable periods 4            ;# whole periods measured after the skipped one
+    variable stepped 2            ;# periods skipped after a code step
+    variable running 500e-6       ;# end of a stepped transient, never reached
     variable target 2e6
     variable fixed 46             ;# C0 in unit cells
+    variable offset 82            ;# C0 and the oscillator's own capacitance, in units of one code
     variable bias "@m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8\[id\]"   ;# diode current, the tails copy it
     variable biasLimit 0.5        ;# %, start against end of a window
 }
@@ -92,6 +95,28 @@ proc bench::transient {session file vectors stop} {
     return [measure::read_table $file]
 }
 
+# A transient that the bench steps while it runs: the first call starts
+# it, later ones resume it, and each halts at the first step after STOP,
+# so that sources can be altered in between.
+# ngspice reports the halt through doAnalyses, with a text that varies
+# (a pause, or too many iterations), so that line is let through only
+# when the breakpoint was met.
+proc bench::run_to {session stop {first 0}} {
+    variable running
+    set start [expr {$first ? "tran 2n $running" : "resume"}]
+    set output [spice::do $session "delete all\nstop when time > $stop\n$start" {{^doAnalyses: }}]
+    if {![regexp -line {condition met: stop +when time > } $output]} {
+        error "bench: the transient ended before its breakpoint at $stop s"
+    }
+}
+
+# The table of a transient so far.
+proc bench::table {session file vectors} {
+    file delete -force $file
+    spice::do $session "wrdata $file [join $vectors]"
+    return [measure::read_table $file]
+}
+
 # MEASUREMENTS
 
 proc bench::slice {times values from {to ""}} {
@@ -106,16 +131,16 @@ proc bench::slice {times values from {to ""}} {
     return [list [lrange $times $first $last] [lrange $values $first $last]]
 }
 
-# Clock figures from the settled part of a run: the first whole period
-# after the settle time is skipped, the rest are measured.
-proc bench::clock {table from vdd} {
+# Clock figures from the settled part of a run: the first whole periods
+# after FROM are skipped, the rest are measured.
+proc bench::clock {table from vdd {skip 1}} {
     variable bias
     variable biasLimit
     set times [measure::column $table time]
     lassign [slice $times [measure::column $table v(clk)] $from] window clk
-    set result [measure::clock $window $clk [expr {$vdd / 2.0}] 1]
+    set result [measure::clock $window $clk [expr {$vdd / 2.0}] $skip]
 
-    set rises [lrange [measure::crossings $window $clk [expr {$vdd / 2.0}] rise] 1 end]
+    set rises [lrange [measure::crossings $window $clk [expr {$vdd / 2.0}] rise] $skip end]
     set first [lindex $rises 0]
     set last [lindex $rises end]
     dict set result from $first

@@ -75,7 +75,8 @@ proc spice::pipe {handle} {
     return $channel($handle)
 }
 
-proc spice::do {handle commands} {
+# Lines matching a pattern of ALLOWED are not judged.
+proc spice::do {handle commands {allowed {}}} {
     variable log
     variable logPath
     variable marks
@@ -127,7 +128,13 @@ proc spice::do {handle commands} {
         if {$line eq "echo $mark"} {
             continue
         }
-        if {$problem eq ""} {
+        set judged 1
+        foreach pattern $allowed {
+            if {[regexp -- $pattern [string trimleft $line]]} {
+                set judged 0
+            }
+        }
+        if {$problem eq "" && $judged} {
             foreach pattern $voiding {
                 if {[regexp -- $pattern [string trimleft $line]]} {
                     set problem [string trim $line]

@@ -43,13 +43,13 @@ extract: netlists
 # MAIN JOB
 # The whole macro at tt, code 32, enabled from cold: prints its frequency
 # and output swing.
-run: netlists
+run: netlists layout extract
 	signoff sim signoff/dauclockref.toml clock --corner tt
 
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout extract
 	signoff run signoff/dauclockref.toml
 
 # CROSSINGS

@@ -582,3 +582,20 @@ gives 47.6% at tt, -40 C, 1.8 V, so its offset is large at every corner and
 grows where the comparator's edges are slowest. The comparator's followers
 are still W = 1, L = 0.5. This is not analysed further yet, and the row is
 on the pending list.
+
+The extracted core simulated three times slower
+-----------------------------------------------
+
+Magic writes every finger of a device as a device of its own, and the trim
+array has one switch finger a unit cell, so the extraction of the drawn
+core holds 480 MOSFETs where its schematic holds 52. The clock bench at tt
+(35 us) took about 200 s on it against 61 s on the schematic, which would
+have put the trim and sweep benches of a whole run far beyond the CI time.
+
+Fix: `make extract` takes signoff's extraction and writes each group of
+parallel fingers (same gate, bulk, model, w and l, same two nodes either
+way round) as one instance with m, its junction areas shared out so that
+m times each is Magic's sum (tools/merge_fingers.tcl). The models
+configuration simulates that netlist. On the same layout the clock bench at
+tt gave 1.59546 MHz and 50.1658% duty in 74 s, against 1.59546 MHz and
+50.1657% unmerged.

@@ -69,4 +69,48 @@ test clock-too-late {a window with too few periods fails} -body {
     bench::clock [clock_table 0.0] 9e-6 1.8
 } -returnCodes error -match glob -result {*whole periods*}
 
+test clock-skip {skipping two periods measures from the third rise} -body {
+    set result [bench::clock [clock_table 0.0] 1e-6 1.8 2]
+    list [dict get $result periods] [format %.4f [expr {[dict get $result from] * 1e6}]]
+} -result {15 2.0005}
+
+# STEPPED TRANSIENT
+# The RC deck of the spice tests, halted twice and then run past its end.
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    bench_test_[pid]]
+file mkdir $scratch
+file copy -force [file join $here cases rc_charge.cir] $scratch
+
+proc last_time {handle} {
+    lindex [measure::column [bench::table $handle [file join $::scratch steps.txt] \
+        [list v(out)]] time] end
+}
+
+test stepped-halts {each call halts just after its breakpoint} -setup {
+    set handle [bench::open_session [file join $scratch rc_charge.cir]]
+} -body {
+    bench::run_to $handle 2e-6 1
+    set first [last_time $handle]
+    spice::do $handle "alterparam rval=2k"
+    bench::run_to $handle 3e-6
+    set second [last_time $handle]
+    list [expr {$first > 2e-6 && $first < 2.05e-6}] [expr {$second > 3e-6 && $second < 3.05e-6}]
+} -cleanup {
+    spice::stop $handle
+} -result {1 1}
+
+test stepped-past-end {a breakpoint beyond the transient's end fails} -setup {
+    set handle [bench::open_session [file join $scratch rc_charge.cir]]
+    set saved $bench::running
+    set bench::running 1e-6
+} -body {
+    bench::run_to $handle 2e-6 1
+} -cleanup {
+    set bench::running $saved
+    spice::stop $handle
+} -returnCodes error -match glob -result {bench: the transient ended before its breakpoint*}
+
+file delete -force $scratch
+
 cleanupTests

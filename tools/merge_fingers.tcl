@@ -36,7 +36,8 @@ proc merge::parameters {words line} {
 # about threefold on the trim array. Fingers with the same gate, bulk,
 # model, w and l between the same two nodes (either way round) become one
 # instance with m, their junction areas shared out so that m times each is
-# Magic's sum.
+# Magic's sum. The kit's mismatch scales with 1/sqrt(l w mult) and m does
+# not reach it, so mult is set to the same count.
 proc merge::netlist {text} {
     set order {}
     set groups [dict create]
@@ -62,10 +63,12 @@ proc merge::netlist {text} {
                 error "merge: $key is not a number in: $line"
             }
         }
-        if {[dict exists $params m] && [dict get $params m] != 1} {
-            error "merge: an instance with m already set: $line"
+        foreach key {m mult} {
+            if {[dict exists $params $key] && [dict get $params $key] != 1} {
+                error "merge: an instance with $key already set: $line"
+            }
         }
-        set others [dict remove $params ad pd as ps w l m]
+        set others [dict remove $params ad pd as ps w l m mult]
         set ends [lsort [list $drain $source]]
         set key [list $model $gate $bulk $ends [dict get $params w] [dict get $params l] $others]
         if {![dict exists $groups $key]} {
@@ -110,7 +113,7 @@ proc merge::netlist {text} {
         dict for {key val} $others {
             lappend words "$key=$val"
         }
-        lappend words w=$w l=$l m=$count
+        lappend words w=$w l=$l m=$count mult=$count
         lappend lines [join $words]
     }
     return [list [join $lines \n] $merged]

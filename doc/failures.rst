@@ -599,3 +599,16 @@ m times each is Magic's sum (tools/merge_fingers.tcl). The models
 configuration simulates that netlist. On the same layout the clock bench at
 tt gave 1.59546 MHz and 50.1658% duty in 74 s, against 1.59546 MHz and
 50.1657% unmerged.
+
+Merged fingers with m alone carried a single finger's mismatch
+--------------------------------------------------------------
+
+The first merged netlist wrote each group of fingers with m alone. The
+kit's mismatch scales with 1/sqrt(l w mult), and m does not reach it, so a
+merged instance took the mismatch of one finger. Twenty mismatch samples of
+the trim bench at ss_cold, -40 C, 1.62 V (the layout before the array was
+replanned) gave duty cycles from 40.3 to 70.3%, against 45.5 to 53.9% on
+the schematic. Nominal runs were not affected.
+
+Fix: every merged instance also carries mult equal to its count. The clock
+bench at tt gives the same 1.5955 MHz with it.

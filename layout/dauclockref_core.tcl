@@ -22,15 +22,14 @@ set switchL 0.35
 set unit 1.85            ;# MIM side
 set fixed 46             ;# C0 units
 set bits 6
-set arrayRows 8          ;# active rows of the MIM matrix
+set arrayRows 8          ;# active rows of the MIM matrix, cells in a full column
 
 # PITCHES
 set grid 0.005
-set cellPitchX 4.95      ;# MIM plates 1.2 apart, with a VSS track between pads
+set cellPitchX 5.75      ;# a column's eight-finger switch fits under it
 set cellPitchY 3.45
 set trackGap 0.4         ;# metal3 track spacing in the rows
-set plateBase 0.4        ;# plate net width, plus plateStep per unit cell
-set plateStep 0.03
+set bandPitch 3.2        ;# switch rows
 
 # HELPERS
 proc q {v} {
@@ -74,8 +73,6 @@ proc place {name corner} {
 }
 
 proc netWidth {net} {
-    global plateWidth
-    if {[info exists plateWidth($net)]} {return $plateWidth($net)}
     return 0.4
 }
 
@@ -92,56 +89,55 @@ set count(F) $fixed
 if {$fixed % 2} {
     error "C0 must be an even number of units to stay point symmetric"
 }
-foreach tag [concat 0 $tags] {
-    set width [expr {$plateBase + $plateStep * $count($tag)}]
-    set plateWidth(A$tag) $width
-    set plateWidth(B$tag) $width
-}
 
-# One tag to a column, every column's cells turned the same way, and each
-# cell mirrored through the centre into a cell turned over. The kit's MIM
-# cell brings both plates up to metal4, so a top plate can reach only two
-# metal4 tracks without a crossing: the tag's own over the cell and the VSS
-# track in the gap to its left, which the dummies use.
-set pairColumns 0
+# Every column holds one group: up to arrayRows cells of one half of a tag,
+# with its own plate nets and its own switches in the band on its side.
+# Upright columns (U) take the left half with their band below the array,
+# and each of their cells is mirrored through the centre into a turned-over
+# column (D) with its band above. Cells fill a column from its band, so a
+# plate's straps end at its last cell. Bit 0 has its one cell in the centre
+# column and no mirror.
+set groups {}
 foreach tag $tags {
-    incr pairColumns [expr {($count($tag) / 2 + $arrayRows - 1) / $arrayRows}]
+    set left [expr {$count($tag) / 2}]
+    set index 0
+    while {$left > 0} {
+        set cells [expr {min($left, $arrayRows)}]
+        lappend groups [list $tag $index $cells]
+        incr left -$cells
+        incr index
+    }
 }
-set columns [expr {2 * $pairColumns + 3}]
+set columns [expr {2 * [llength $groups] + 3}]
 set rowsTotal [expr {$arrayRows + 2}]
 set centre [expr {($columns - 1) / 2}]
 for {set c 0} {$c < $columns} {incr c} {
-    set columnTag($c) ""
+    set columnGroup($c) ""
     for {set r 0} {$r < $rowsTotal} {incr r} {set cell($r,$c) ""}
 }
-set order {}
-for {set k 0} {$k < $arrayRows} {incr k} {
-    set offset [expr {($k + 1) / 2}]
-    lappend order [expr {1 + $arrayRows / 2 + ($k % 2 ? -$offset : $offset)}]
-}
-set cell([lindex $order 0],$centre) 0U
-set columnTag($centre) 0U
+set columnGroup($centre) 0U0
+set groupCells(0U0) 1
+set cell($arrayRows,$centre) 0U0
 set c $centre
-foreach tag $tags {
-    set left [expr {$count($tag) / 2}]
-    while {$left > 0} {
-        incr c -1
-        set mirror [expr {$columns - 1 - $c}]
-        set columnTag($c) ${tag}U
-        set columnTag($mirror) ${tag}D
-        foreach r $order {
-            if {$left == 0} break
-            set cell($r,$c) ${tag}U
-            set cell([expr {$rowsTotal - 1 - $r}],$mirror) ${tag}D
-            incr left -1
-        }
+foreach g $groups {
+    lassign $g tag index cells
+    incr c -1
+    set mirror [expr {$columns - 1 - $c}]
+    set columnGroup($c) ${tag}U$index
+    set columnGroup($mirror) ${tag}D$index
+    set groupCells(${tag}U$index) $cells
+    set groupCells(${tag}D$index) $cells
+    for {set k 0} {$k < $cells} {incr k} {
+        set r [expr {$arrayRows - $k}]
+        set cell($r,$c) ${tag}U$index
+        set cell([expr {$rowsTotal - 1 - $r}],$mirror) ${tag}D$index
     }
 }
 
 for {set r 0} {$r < $rowsTotal} {incr r} {
     set line {}
     for {set c 0} {$c < $columns} {incr c} {
-        lappend line [expr {$cell($r,$c) eq "" ? "--" : $cell($r,$c)}]
+        lappend line [expr {$cell($r,$c) eq "" ? "---" : $cell($r,$c)}]
     }
     puts "matrix [join $line { }]"
 }
@@ -171,20 +167,6 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set nmos sky130_fd_pr__nfet_01v8
 set pmos sky130_fd_pr__pfet_01v8
-
-# Switch rows: one device a tag, one finger a unit cell.
-foreach {row model plate drain} {na nlvt A SA pa plvt A SA pb plvt B SB nb nlvt B SB} {
-    set devices($row) {}
-    foreach tag [concat 0 $tags] {
-        if {$tag eq "F"} {
-            set gate [expr {$model eq "nlvt" ? "VDD" : "VSS"}]
-        } else {
-            set gate [expr {$model eq "nlvt" ? "CODE\[$tag\]" : "CB$tag"}]
-        }
-        lappend devices($row) [dev [set $model] [string toupper $row]$tag $switchW \
-            $switchL $count($tag) $gate $drain $plate$tag]
-    }
-}
 
 # Bit inverters
 set devices(ip) {}
@@ -241,46 +223,36 @@ set local(DA) 10.3
 set local(DB) 14.5
 
 # MIM MATRIX
+# A column's straps run from its last cell to its band: the top plate on
+# metal4 beside the cells' top contacts, the bottom plate on metal2 under
+# the cells, which jogs left below the array and steps up to metal4. The
+# dummies tie to a metal4 track in the gap and a metal2 strap under each
+# column, which leave the array on the side away from the column's band.
 set arrayLeft 2.5
 set bottomY 1.125
 set gapTrack [expr {($cellPitchX - 3.295) / 2.0 + 1.46}]   ;# pad to VSS track
-set busTop -1.6
-set busNets VSS
-foreach tag [concat 0 $tags] {lappend busNets A$tag B$tag}
-set y $busTop
-foreach net $busNets {
-    set width [netWidth $net]
-    set busY($net) [expr {$y - $width / 2.0}]
-    set y [expr {$y - $width - $trackGap}]
-}
-set rowTop [expr {$y - 1.0}]
-
 set arrayTopY [expr {$bottomY + ($rowsTotal - 1) * $cellPitchY}]
+# Metal3 keeps 1.34 um from the MIM plates.
+set jog(U) [expr {$bottomY - 2.725}]
+set jog(D) [expr {$arrayTopY + 2.725}]
+set landTop 0.65         ;# plate straps in the band, from the column centre
+set landBottom -0.63
+
 for {set c 0} {$c < $columns} {incr c} {
     set cx [expr {$arrayLeft + $c * $cellPitchX}]
-    set tag $columnTag($c)
+    set group $columnGroup($c)
+    set side [expr {$c <= $centre ? "U" : "D"}]
+    set other [expr {$side eq "U" ? "D" : "U"}]
     set vssX [expr {$cx - $gapTrack}]
-    rect metal4 [expr {$vssX - 0.2}] $arrayTopY [expr {$vssX + 0.2}] $busY(VSS)
-    stack $vssX $busY(VSS) 3 4
-    rect metal2 [expr {$cx + 0.95}] $arrayTopY [expr {$cx + 1.25}] $busY(VSS)
-    stack [expr {$cx + 1.1}] $busY(VSS) 2 3
-    if {$tag ne ""} {
-        set t [string range $tag 0 end-1]
-        if {[string index $tag end] eq "U"} {
-            set top A$t
-            set bottom B$t
-        } else {
-            set top B$t
-            set bottom A$t
-        }
-        rect metal4 [expr {$cx + 0.3}] $arrayTopY [expr {$cx + 1.0}] $busY($top)
-        stack [expr {$cx + 0.65}] $busY($top) 3 4
-        rect metal2 [expr {$cx + 0.4}] $arrayTopY [expr {$cx + 0.7}] $busY($bottom)
-        stack [expr {$cx + 0.55}] $busY($bottom) 2 3
-        lappend busX($top) [expr {$cx + 0.3}]
-        lappend busX($bottom) [expr {$cx + 0.4}]
-    }
-    lappend busX(VSS) [expr {$vssX - 0.2}]
+    set edge [expr {$side eq "U" ? $bottomY : $arrayTopY}]
+    rect metal4 [expr {$vssX - 0.2}] [expr {$edge + ($side eq "U" ? -0.5 : 0.5)}] \
+        [expr {$vssX + 0.2}] $jog($other)
+    stack $vssX $jog($other) 3 4
+    rect metal2 [expr {$cx + 0.95}] [expr {$edge + ($side eq "U" ? -0.2 : 0.2)}] \
+        [expr {$cx + 1.25}] $jog($other)
+    stack [expr {$cx + 1.1}] $jog($other) 2 3
+    lappend tieX($other) [expr {$vssX - 0.2}] [expr {$cx + 1.25}]
+
     for {set r 0} {$r < $rowsTotal} {incr r} {
         set cy [expr {$arrayTopY - $r * $cellPitchY}]
         set name [expr {$cell($r,$c) eq "" ? "CX" : "C$cell($r,$c)"}]_${r}_$c
@@ -294,15 +266,229 @@ for {set c 0} {$c < $columns} {incr c} {
             rect metal4 [expr {$vssX - 0.2}] [expr {$cy - 0.5}] [expr {$cx - 1.4}] [expr {$cy + 0.5}]
             dot via2 [expr {$cx + 1.1}] $cy 0.37
         } else {
-            rect metal4 [expr {$cx - 0.1}] [expr {$cy - 0.5}] [expr {$cx + 0.35}] [expr {$cy + 0.5}]
+            rect metal4 [expr {$cx - 0.1}] [expr {$cy - 0.5}] [expr {$cx + 0.5}] [expr {$cy + 0.5}]
             dot via2 [expr {$cx + 0.55}] $cy 0.37
+            lappend cellY($c) $cy
         }
+    }
+    if {$group ne ""} {
+        set far [expr {$side eq "U" ? [::tcl::mathfunc::max {*}$cellY($c)] : [::tcl::mathfunc::min {*}$cellY($c)]}]
+        set sign [expr {$side eq "U" ? 1 : -1}]
+        rect metal4 [expr {$cx + $landTop - 0.2}] [expr {$far + 0.5 * $sign}] \
+            [expr {$cx + $landTop + 0.2}] $jog($side)
+        rect metal2 [expr {$cx + 0.4}] [expr {$far + 0.2 * $sign}] [expr {$cx + 0.7}] $jog($side)
+        rect metal2 [expr {$cx + $landBottom - 0.15}] [expr {$jog($side) - 0.15}] \
+            [expr {$cx + 0.7}] [expr {$jog($side) + 0.15}]
+        stack [expr {$cx + $landBottom}] $jog($side) 2 4
+        lappend bandColumns($side) $c
     }
     set right [expr {max($right, $cx + 1.855)}]
 }
-foreach net $busNets {
-    track $net $busY($net) [expr {[::tcl::mathfunc::min {*}$busX($net)] - 0.2}] $right [netWidth $net]
+
+# Dummy ties: the lower one ends on the VSS spine, the upper one on the
+# guard ring at the left.
+track VSS $jog(U) [::tcl::mathfunc::min {*}$tieX(U)] $right 0.5
+
+# SWITCH BANDS
+# One switch device of a band: the plate on the odd strips, joined by a
+# metal2 strap and landed from metal4 at landX, the source node on the even
+# strips, taken down on metal1 to the row strap, and the gate strap carried
+# out to gateX, where the column's gate line comes down on metal3.
+proc switchDevice {d x dT gateX landX} {
+    lassign $d model name w l nf gate odd even
+    set pitch [expr {$l + 0.29}]
+    set dB [expr {$dT - $w}]
+    set mid [expr {$dB + $w / 2.0}]
+    if {[string match *pfet* $model]} {
+        box [q [expr {$x - 0.18}]]um [q [expr {$dB - 0.31}]]um [q [expr {$x - 0.18}]]um [q [expr {$dB - 0.31}]]um
+    } else {
+        box [q $x]um [q [expr {$dB - 0.13}]]um [q $x]um [q [expr {$dB - 0.13}]]um
+    }
+    set want [box values]
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0
+    place $name $want
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs($i) [expr {$x + 0.145 + $i * $pitch}]
+    }
+    set lastOdd [expr {$nf % 2 ? $nf : $nf - 1}]
+
+    set g0 [expr {$xs(0) + $pitch / 2.0}]
+    set gN [expr {$xs(0) + ($nf - 0.5) * $pitch}]
+    rect metal1 [expr {min($g0 - 0.155, $gateX - 0.16)}] [expr {$dT + 0.205}] \
+        [expr {max($gN + 0.155, $gateX + 0.16)}] [expr {$dT + 0.55}]
+    stack $gateX [expr {$dT + 0.375}] 1 3
+
+    for {set i 0} {$i <= $nf} {incr i 2} {
+        dot viali $xs($i) [expr {$dB + 0.1}] 0.17
+        rect metal1 [expr {$xs($i) - 0.145}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.145}] [expr {$dB + 0.245}]
+    }
+
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        dot viali $xs($i) $mid 0.17
+        dot via1 $xs($i) $mid 0.32
+    }
+    rect metal2 [expr {$xs(1) - 0.16}] [expr {$mid - 0.07}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.07}]
+    stack $landX $mid 2 4
+    return [expr {$x + $nf * $pitch + 0.29}]
 }
+
+# Left edge of a switch that puts one of its plate strips under landX and
+# sits nearest the column centre.
+proc switchX {nf cx landX} {
+    global switchL cellPitchX
+    set pitch [expr {$switchL + 0.29}]
+    set width [expr {$nf * $pitch + 0.29}]
+    set room [expr {$cellPitchX / 2.0 - 0.135}]
+    set best ""
+    for {set j 1} {$j <= $nf} {incr j 2} {
+        set x [expr {$landX - 0.145 - $j * $pitch}]
+        if {$x < $cx - $room || $x + $width > $cx + $room} continue
+        set miss [expr {abs($x + $width / 2.0 - $cx)}]
+        if {$best eq "" || $miss < [lindex $best 1]} {set best [list $x $miss]}
+    }
+    if {$best eq ""} {error "no place for a switch of $nf fingers at $landX"}
+    return [lindex $best 0]
+}
+
+# Four switch rows of one half, from the array outward: the top plate's
+# NMOS and PMOS, then the bottom plate's PMOS and NMOS. Every row is drawn
+# from its top edge (tap, gate strap, diffusion, source strap); dir is -1
+# below the array and 1 above it. Returns the outer edge of the band's gate
+# tracks.
+proc band {side first dir} {
+    global bandColumns columnGroup groupCells arrayLeft cellPitchX landTop landBottom
+    global switchW switchL bandPitch link spineY taps right jog
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set plvt sky130_fd_pr__pfet_01v8_lvt
+    set plates [expr {$side eq "U" ? {A B} : {B A}}]
+    set rows [list [list $nlvt 0] [list $plvt 0] [list $plvt 1] [list $nlvt 1]]
+    set gateNets {}
+    set rowTops {}
+    for {set k 0} {$k < 4} {incr k} {
+        lassign [lindex $rows $k] model which
+        set top [expr {$first + $dir * $k * $bandPitch}]
+        lappend rowTops $top
+        set dT [expr {$top - 1.4}]
+        set dB [expr {$dT - $switchW}]
+        set plate [lindex $plates $which]
+        set source S$plate
+        set nmos [expr {$model eq $nlvt}]
+        set xStart ""
+        set xEnd ""
+        foreach c $bandColumns($side) {
+            set cx [expr {$arrayLeft + $c * $cellPitchX}]
+            set group $columnGroup($c)
+            set tag [string index $group 0]
+            if {$tag eq "F"} {
+                set gate [expr {$nmos ? "VDD" : "VSS"}]
+            } else {
+                set gate [expr {$nmos ? "CODE\[$tag\]" : "CB$tag"}]
+            }
+            set gateX [expr {$nmos ? $cx - 2.23 : $cx + 2.25}]
+            set landX [expr {$cx + ($which ? $landBottom : $landTop)}]
+            set nf $groupCells($group)
+            set x [switchX $nf $cx $landX]
+            set end [switchDevice [list $model [expr {$nmos ? "N" : "P"}]$plate$group $switchW $switchL $nf \
+                $gate $plate$group $source] $x $dT $gateX $landX]
+            set xStart [expr {$xStart eq "" ? $x : min($xStart, $x)}]
+            set xEnd [expr {$xEnd eq "" ? $end : max($xEnd, $end)}]
+            lappend gateY($c,$nmos) [expr {$dT + 0.375}]
+            set gateNet($c,$nmos) $gate
+            if {$gate ni $gateNets} {lappend gateNets $gate}
+            lappend landY($c,$which) [expr {$dB + $switchW / 2.0}]
+        }
+
+        set sy [expr {$dB - 0.45}]
+        rect metal1 [expr {$xStart - 0.16}] [expr {$sy - 0.15}] $xEnd [expr {$sy + 0.15}]
+        lappend sourceY($source) $sy
+        lappend sourceX($source) $xStart
+
+        # body tap
+        set tapY [expr {$top - 0.5}]
+        set pmos [expr {!$nmos}]
+        set diff [expr {$pmos ? "nsubdiff" : "psubdiff"}]
+        set cont [expr {$pmos ? "nsc" : "psc"}]
+        rect $diff [expr {$xStart - 0.3}] [expr {$tapY - 0.25}] [expr {$xEnd + 0.3}] [expr {$tapY + 0.25}]
+        rect $cont [expr {$xStart - 0.2}] [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
+        rect locali [expr {$xStart - 0.25}] [expr {$tapY - 0.17}] [expr {$xEnd + 0.25}] [expr {$tapY + 0.17}]
+        rect viali [expr {$xStart - 0.2}] [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
+        lappend taps [list [expr {$pmos ? "VDD" : "VSS"}] [expr {$xStart - 0.3}] $tapY]
+        if {!$nmos} {
+            lappend wellX $xStart $xEnd
+        }
+        set right [expr {max($right, $xEnd)}]
+    }
+
+    # Source straps: each pair of rows meets at a local link left of the
+    # band, which runs to the source link on metal3 alone. The metal3 keeps
+    # away from the MIM plates.
+    set firstX [expr {$arrayLeft + [lindex $bandColumns($side) 0] * $cellPitchX - 2.7}]
+    set sourceStart [::tcl::mathfunc::min $firstX {*}$sourceX(SA) {*}$sourceX(SB)]
+    foreach source {SA SB} offset {1.0 1.6} {
+        set x [expr {$sourceStart - $offset}]
+        foreach sy $sourceY($source) start $sourceX($source) {
+            rect metal1 [expr {$x - 0.16}] [expr {$sy - 0.15}] $start [expr {$sy + 0.15}]
+            dot via1 $x $sy 0.32
+        }
+        set ys $sourceY($source)
+        set y1 [::tcl::mathfunc::min {*}$ys]
+        set y2 [::tcl::mathfunc::max {*}$ys]
+        rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        set ly [expr {$dir < 0 ? $y1 : $y2}]
+        stack $x $ly 2 3
+        rect metal3 [expr {$link($source) - 0.2}] [expr {$ly - 0.15}] $x [expr {$ly + 0.15}]
+        dot via2 $link($source) $ly 0.37
+        lappend spineY($source) $ly
+    }
+
+    # one well for both PMOS rows
+    set wellTop [expr {max([lindex $rowTops 1], [lindex $rowTops 2]) + 0.1}]
+    set wellBottom [expr {min([lindex $rowTops 1], [lindex $rowTops 2]) - 2.72}]
+    rect nwell [expr {[::tcl::mathfunc::min {*}$wellX] - 1.0}] $wellBottom \
+        [expr {[::tcl::mathfunc::max {*}$wellX] + 1.0}] $wellTop
+
+    # plate straps
+    foreach c $bandColumns($side) {
+        set cx [expr {$arrayLeft + $c * $cellPitchX}]
+        foreach which {0 1} offset [list $landTop $landBottom] {
+            set x [expr {$cx + $offset}]
+            set ys [concat $landY($c,$which) [list $jog($side)]]
+            rect metal4 [expr {$x - 0.2}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}] \
+                [expr {$x + 0.2}] [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
+        }
+    }
+
+    # gate lines down to the band's tracks
+    set outer [expr {[lindex $rowTops 3] + ($dir < 0 ? -3.0 : 0.4)}]
+    set y [expr {$outer + $dir * 1.0}]
+    foreach net $gateNets {
+        set trackY($net) $y
+        set y [expr {$y + $dir * 0.8}]
+    }
+    foreach c $bandColumns($side) {
+        set cx [expr {$arrayLeft + $c * $cellPitchX}]
+        foreach nmos {1 0} x [list [expr {$cx - 2.23}] [expr {$cx + 2.25}]] {
+            set net $gateNet($c,$nmos)
+            set ys [concat $gateY($c,$nmos) [list $outer]]
+            rect metal3 [expr {$x - 0.2}] [::tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [::tcl::mathfunc::max {*}$ys]
+            dot via2 $x $outer 0.37
+            rect metal2 [expr {$x - 0.15}] [expr {min($outer, $trackY($net))}] \
+                [expr {$x + 0.15}] [expr {max($outer, $trackY($net))}]
+            dot via2 $x $trackY($net) 0.37
+            lappend trackX($net) $x
+        }
+    }
+    foreach net $gateNets {
+        track $net $trackY($net) [expr {[::tcl::mathfunc::min {*}$trackX($net)] - 0.3}] \
+            [expr {[::tcl::mathfunc::max {*}$trackX($net)] + 0.3}]
+    }
+    return [expr {$y - $dir * 0.4}]
+}
+
+set bandBottom [band U [expr {$jog(U) - 0.5}] -1]
+set bandTop [band D [expr {$jog(D) + 2.82}] 1]
+set rowTop [expr {$bandBottom - 1.0}]
 
 # DEVICE ROWS
 # Every device has its gate strap on top (metal2 jumper up to the row's gate
@@ -310,7 +496,7 @@ foreach net $busNets {
 # its odd strips by a metal2 strap across the middle (jumpers down to the
 # row's lower tracks). Odd strips are the schematic's drains.
 proc mos {d x dT} {
-    global jumpUp jumpDown strapOdd
+    global jumpUp jumpDown
     lassign $d model name w l nf gate odd even
     set pitch [expr {$l + 0.29}]
     set dB [expr {$dT - $w}]
@@ -322,12 +508,8 @@ proc mos {d x dT} {
         box [q $x]um [q [expr {$dB - 0.13}]]um [q $x]um [q [expr {$dB - 0.13}]]um
     }
     set want [box values]
-    # Switch fingers keep their strips on li alone, with metal1 only where
-    # they are tapped, since full metal1 strips double the drain to source
-    # coupling.
-    set metal [expr {$strapOdd ? 0 : 100}]
     magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 topc 1 botc 0 \
-        viasrc $metal viadrn $metal
+        viasrc 100 viadrn 100
     place $name $want
     for {set i 0} {$i <= $nf} {incr i} {
         set xs($i) [expr {$x + 0.145 + $i * $pitch}]
@@ -344,24 +526,16 @@ proc mos {d x dT} {
 
     # even strips
     for {set i 0} {$i <= $nf} {incr i 2} {
-        if {$strapOdd} {
-            dot viali $xs($i) [expr {$dB + 0.1}] 0.17
-            rect metal1 [expr {$xs($i) - 0.145}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.145}] [expr {$dB + 0.245}]
-        } else {
-            rect metal1 [expr {$xs($i) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.115}] $dB
-        }
+        rect metal1 [expr {$xs($i) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.115}] $dB
     }
     rect metal1 [expr {$xs(0) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($lastEven) + 0.115}] [expr {$dB - 0.3}]
     dot via1 $xs(0) [expr {$dB - 0.45}] 0.32
 
     # odd strips
     for {set i 1} {$i <= $nf} {incr i 2} {
-        if {$strapOdd} {dot viali $xs($i) $mid 0.17}
         dot via1 $xs($i) $mid 0.32
     }
-    if {$strapOdd} {
-        lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
-    } elseif {$odd eq $even} {
+    if {$odd eq $even} {
         rect metal2 [expr {$xs(0) - 0.15}] [expr {$mid - 0.16}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.16}]
         rect metal2 [expr {$xs(0) - 0.15}] [expr {$dB - 0.45}] [expr {$xs(0) + 0.15}] $mid
         lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
@@ -399,7 +573,7 @@ proc apart {nets lead} {
 
 # Draws one row from its top edge and returns its bottom edge.
 proc row {key top} {
-    global devices jumpUp jumpDown trackGap taps right link spineY strapOdd
+    global devices jumpUp jumpDown trackGap taps right link
     set jumpUp {}
     set jumpDown {}
     set list $devices($key)
@@ -422,8 +596,6 @@ proc row {key top} {
     set tapY [expr {$y - 0.5}]
     set dT [expr {$tapY - 0.9}]
 
-    set drain [lindex $list 0 6]
-    set strapOdd [expr {[info exists link($drain)] && [lsearch -exact {na pa pb nb} $key] >= 0}]
     set x 0
     foreach d $list {
         set x [expr {[mos $d $x $dT] + 1.0}]
@@ -431,20 +603,9 @@ proc row {key top} {
     set xEnd [expr {$x - 1.0}]
     set right [expr {max($right, $xEnd)}]
 
-    # Switch rows: the drains share one minimum-width metal2 strap to the
-    # link. A wider strap, or one on metal3 or metal4, measured more.
-    if {$strapOdd} {
-        set mid [expr {$dT - [lindex $list 0 2] / 2.0}]
-        set nf [lindex $list end 4]
-        set pitch [expr {[lindex $list end 3] + 0.29}]
-        set last [expr {$xEnd - 0.145 - ($nf % 2 ? 0 : $pitch)}]
-        rect metal2 [expr {$link($drain) - 0.15}] [expr {$mid - 0.07}] [expr {$last + 0.16}] [expr {$mid + 0.07}]
-        lappend spineY($drain) $mid
-    }
-
-    # plate tracks keep clear of the source strap
+    # jumper tracks below
     set below [apart [netsOf $jumpDown {SA SB}] {SA SB}]
-    set y [expr {$dT - $tallest - ($strapOdd ? 3.0 : 1.2)}]
+    set y [expr {$dT - $tallest - 1.2}]
     foreach net $below {
         set width 0.4
         set ty($net,down) [expr {$y - $width / 2.0}]
@@ -483,7 +644,7 @@ proc row {key top} {
 }
 
 set y $rowTop
-foreach key {na pa op on pb nb ip in} {
+foreach key {op on ip in} {
     set y [row $key $y]
 }
 set bottom $y
@@ -550,7 +711,7 @@ foreach t $taps {
 set ringL -4.5
 set ringR [expr {$spineEnd + 1.0}]
 set ringB [expr {$bottom - 1.5}]
-set ringT [expr {$arrayTopY + 2.6}]
+set ringT [expr {$bandTop + 1.5}]
 foreach {x1 y1 x2 y2} [list $ringL $ringB $ringR [expr {$ringB + 0.5}] \
         $ringL [expr {$ringT - 0.5}] $ringR $ringT \
         $ringL $ringB [expr {$ringL + 0.5}] $ringT \
@@ -566,6 +727,10 @@ foreach {x1 y1 x2 y2} [list $ringL $ringB $ringR [expr {$ringB + 0.5}] \
     rect psc $cx1 $cy1 $cx2 $cy2
     rect viali $cx1 $cy1 $cx2 $cy2
 }
+rect metal3 $ringL [expr {$jog(D) - 0.25}] [expr {[::tcl::mathfunc::max {*}$tieX(D)] + 0.1}] \
+    [expr {$jog(D) + 0.25}]
+stack [expr {$ringL + 0.25}] $jog(D) 1 3
+
 foreach ty [list [expr {$ringB + 0.25}] [expr {$ringT - 0.25}]] {
     stack $spineX(VSS) $ty 1 4
     lappend spineY(VSS) $ty

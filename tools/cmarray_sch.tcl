@@ -7,8 +7,9 @@ set unit 1.85            ;# um, MIM side, about 8 fF
 set switchW 0.42         ;# um, both devices of each plate's transmission gate, low Vt
                          ;# since SA sits near 0.8 V at ss, -40 C, 1.62 V
 set switchL 0.35
-set fixed 46             ;# units of C0, always on; 40 or 42 fingers of 0.42 um fall outside every model bin in HSPICE mode
+set fixed 46             ;# units of C0, always on
 set bits 6
+set arrayRows 8          ;# cells in a full array column
 
 set label 0
 set lines {}
@@ -40,23 +41,34 @@ proc mim {name px py top bottom} {
     pin $px [expr {$py + 30}] $bottom
 }
 
-# One row of cells: a bit, or C0. Its switches are one finger a cell, and
-# its capacitors are separate units, half of them turned over so that the
-# bottom plates sit equally on both sides.
-proc row {py tag count on off} {
+# One group of cells: the cells of one array column, which is one half of
+# a bit (or of C0) with its own switches and its own plate nets. Its
+# switches are one finger a cell, and a turned-over group (D) has its top
+# plate on B.
+proc group {py tag count on off} {
     global switchW switchL
     set width [expr {$count * $switchW}]
     mos nfet NA$tag 0 $py $width $switchL $count SA $on A$tag VSS _lvt
     mos pfet PA$tag 320 $py $width $switchL $count SA $off A$tag VDD _lvt
     mos nfet NB$tag 640 $py $width $switchL $count SB $on B$tag VSS _lvt
     mos pfet PB$tag 960 $py $width $switchL $count SB $off B$tag VDD _lvt
-    if {$count == 1} {
-        mim C${tag}U\[0..0\] 1280 $py A$tag B$tag
-        return
+    set last [expr {$count - 1}]
+    if {[string match *U* $tag]} {
+        mim C$tag\[0..$last\] 1280 $py A$tag B$tag
+    } else {
+        mim C$tag\[0..$last\] 1280 $py B$tag A$tag
     }
-    set half [expr {$count / 2}]
-    mim C${tag}U\[0..[expr {$half - 1}]\] 1280 $py A$tag B$tag
-    mim C${tag}D\[$half..[expr {$count - 1}]\] 1600 $py B$tag A$tag
+}
+
+# Column counts of one half: full columns of arrayRows cells, then the rest.
+proc columns {cells} {
+    global arrayRows
+    set out {}
+    while {$cells > 0} {
+        lappend out [expr {min($cells, $arrayRows)}]
+        incr cells -$arrayRows
+    }
+    return $out
 }
 
 # HEADER AND PORTS
@@ -77,12 +89,29 @@ mos pfet IP\[0..5\] -360 0 0.84 0.15 1 CB\[0..5\] CODE\[0:5\] VDD VDD
 mos nfet IN\[0..5\] -360 240 0.42 0.15 1 CB\[0..5\] CODE\[0:5\] VSS VSS
 
 # CELLS
-# Every capacitor is the same unit with its own switches. C0 is a row of
-# them switched on for good, so that C0 and the bits track over the cap
-# corners and the switches' own capacitance.
+# Every capacitor is the same unit with its own switches. C0 is made of
+# groups like the bits' and switched on for good, so that C0 and the bits
+# track over the cap corners and the switches' own capacitance.
 out "T {unit cells: $unit um MIM with a low-Vt transmission gate on each plate; C0 is $fixed cells held on, bit k is 2^k cells} 0 -480 0 0 0.4 0.4 {}"
-row -360 F $fixed VDD VSS
-for {set bit 0} {$bit < $bits} {incr bit} {
-    row [expr {-120 + 240 * $bit}] $bit [expr {1 << $bit}] CODE\[$bit\] CB$bit
+set py -360
+foreach tag [list F 5 4 3 2 1 0] {
+    if {$tag eq "F"} {
+        set cells $fixed
+        set on VDD
+        set off VSS
+    } else {
+        set cells [expr {1 << $tag}]
+        set on CODE\[$tag\]
+        set off CB$tag
+    }
+    set halves [expr {$cells == 1 ? "U" : "U D"}]
+    foreach half $halves {
+        set index 0
+        foreach count [columns [expr {$cells == 1 ? 1 : $cells / 2}]] {
+            group $py $tag$half$index $count $on $off
+            incr index
+            incr py 240
+        }
+    }
 }
 puts [join $lines \n]

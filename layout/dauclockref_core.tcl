@@ -29,7 +29,6 @@ set grid 0.005
 set cellPitchX 5.75      ;# a column's eight-finger switch fits under it
 set cellPitchY 3.45
 set trackGap 0.4         ;# metal3 track spacing in the rows
-set bandPitch 3.2        ;# switch rows
 
 # HELPERS
 proc q {v} {
@@ -214,7 +213,7 @@ proc track {net y x1 x2 {width 0.4}} {
 # The source nodes take metal2 links just left of the rows instead of
 # spines, since every femtofarad on them adds to the timing capacitance.
 set link(SA) -2.0
-set link(SB) -3.0
+set link(SB) -3.6
 
 # The drains take metal4 links over the multivibrator rows, between the
 # pair's drain jumpers and the clamps and loads above, and never reach the
@@ -292,36 +291,44 @@ track VSS $jog(U) [::tcl::mathfunc::min {*}$tieX(U)] $right 0.5
 # SWITCH BANDS
 # One switch device of a band: the plate on the odd strips, joined by a
 # metal2 strap and landed from metal4 at landX, the source node on the even
-# strips, taken down on metal1 to the row strap, and the gate strap carried
-# out to gateX, where the column's gate line comes down on metal3.
-proc switchDevice {d x dT gateX landX} {
+# strips, taken on metal1 to the row strap, and the gate strap carried out
+# to gateX, where the column's gate line runs on metal3. A flipped device
+# has its gate below the diffusion and its source strap above.
+proc switchDevice {d x dB flip gateX landX} {
     lassign $d model name w l nf gate odd even
     set pitch [expr {$l + 0.29}]
-    set dB [expr {$dT - $w}]
+    set dT [expr {$dB + $w}]
     set mid [expr {$dB + $w / 2.0}]
-    if {[string match *pfet* $model]} {
-        box [q [expr {$x - 0.18}]]um [q [expr {$dB - 0.31}]]um [q [expr {$x - 0.18}]]um [q [expr {$dB - 0.31}]]um
-    } else {
-        box [q $x]um [q [expr {$dB - 0.13}]]um [q $x]um [q [expr {$dB - 0.13}]]um
-    }
-    set want [box values]
-    magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 topc 1 botc 0 \
-        viasrc 0 viadrn 0
-    place $name $want
+    set pmos [string match *pfet* $model]
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 \
+        topc [expr {!$flip}] botc $flip viasrc 0 viadrn 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set margin [expr {$pmos ? 0.31 : 0.13}]
+    set left [expr {$pmos ? $x - 0.18 : $x}]
+    set bottom [expr {$flip ? $dT + $margin - ($y2 - $y1) : $dB - $margin}]
+    box [q $left]um [q $bottom]um [q $left]um [q $bottom]um
+    place $name [lrange [box values] 0 1]
     for {set i 0} {$i <= $nf} {incr i} {
         set xs($i) [expr {$x + 0.145 + $i * $pitch}]
     }
     set lastOdd [expr {$nf % 2 ? $nf : $nf - 1}]
+    set side [expr {$flip ? -1 : 1}]
+    set edge [expr {$flip ? $dB : $dT}]
+    set far [expr {$flip ? $dT : $dB}]
 
     set g0 [expr {$xs(0) + $pitch / 2.0}]
     set gN [expr {$xs(0) + ($nf - 0.5) * $pitch}]
-    rect metal1 [expr {min($g0 - 0.155, $gateX - 0.16)}] [expr {$dT + 0.205}] \
-        [expr {max($gN + 0.155, $gateX + 0.16)}] [expr {$dT + 0.55}]
-    stack $gateX [expr {$dT + 0.375}] 1 3
+    set gateY [expr {$edge + 0.375 * $side}]
+    rect metal1 [expr {min($g0 - 0.155, $gateX - 0.16)}] [expr {$edge + 0.205 * $side}] \
+        [expr {max($gN + 0.155, $gateX + 0.16)}] [expr {$edge + 0.55 * $side}]
+    stack $gateX $gateY 1 3
 
     for {set i 0} {$i <= $nf} {incr i 2} {
-        dot viali $xs($i) [expr {$dB + 0.1}] 0.17
-        rect metal1 [expr {$xs($i) - 0.145}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.145}] [expr {$dB + 0.245}]
+        dot viali $xs($i) [expr {$far + 0.1 * $side}] 0.17
+        rect metal1 [expr {$xs($i) - 0.145}] [expr {$far - 0.6 * $side}] \
+            [expr {$xs($i) + 0.145}] [expr {$far + 0.245 * $side}]
     }
 
     for {set i 1} {$i <= $nf} {incr i 2} {
@@ -330,7 +337,7 @@ proc switchDevice {d x dT gateX landX} {
     }
     rect metal2 [expr {$xs(1) - 0.16}] [expr {$mid - 0.07}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.07}]
     stack $landX $mid 2 4
-    return [expr {$x + $nf * $pitch + 0.29}]
+    return [list [expr {$x + $nf * $pitch + 0.29}] $gateY $mid]
 }
 
 # Left edge of a switch that puts one of its plate strips under landX and
@@ -352,30 +359,35 @@ proc switchX {nf cx landX} {
 }
 
 # Four switch rows of one half, from the array outward: the top plate's
-# NMOS and PMOS, then the bottom plate's PMOS and NMOS. Every row is drawn
-# from its top edge (tap, gate strap, diffusion, source strap); dir is -1
-# below the array and 1 above it. Returns the outer edge of the band's gate
-# tracks.
+# NMOS and PMOS, then the bottom plate's PMOS and NMOS. Offsets are taken
+# from the array's side of the band, which runs the way of dir (-1 below
+# the array, 1 above it). The two rows of a source node face each other
+# across one source strap, and the PMOS rows share one well and one tap.
+# Returns the outer edge of the band's gate tracks.
 proc band {side first dir} {
     global bandColumns columnGroup groupCells arrayLeft cellPitchX landTop landBottom
-    global switchW switchL bandPitch link spineY taps right jog
+    global switchW switchL link spineY taps right jog
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set plates [expr {$side eq "U" ? {A B} : {B A}}]
-    set rows [list [list $nlvt 0] [list $plvt 0] [list $plvt 1] [list $nlvt 1]]
+
+    # model, plate (0 top, 1 bottom), offset of the diffusion's near edge,
+    # 1 if the gate lies beyond the diffusion
+    set rows [list [list $nlvt 0 1.4 0] [list $plvt 0 2.72 1] [list $plvt 1 4.94 0] [list $nlvt 1 6.26 1]]
+    set tapOffsets {0.5 4.04 7.58}
+    set sourceOffsets {2.27 5.81}
+    set wellOffsets {2.27 5.81}
     set gateNets {}
-    set rowTops {}
-    for {set k 0} {$k < 4} {incr k} {
-        lassign [lindex $rows $k] model which
-        set top [expr {$first + $dir * $k * $bandPitch}]
-        lappend rowTops $top
-        set dT [expr {$top - 1.4}]
-        set dB [expr {$dT - $switchW}]
+    set xStart ""
+    set xEnd ""
+    foreach row $rows {
+        lassign $row model which near beyond
+        set y1 [expr {$first + $dir * $near}]
+        set y2 [expr {$first + $dir * ($near + $switchW)}]
+        set dB [expr {min($y1, $y2)}]
+        set flip [expr {($beyond ? $dir : -$dir) < 0}]
         set plate [lindex $plates $which]
-        set source S$plate
         set nmos [expr {$model eq $nlvt}]
-        set xStart ""
-        set xEnd ""
         foreach c $bandColumns($side) {
             set cx [expr {$arrayLeft + $c * $cellPitchX}]
             set group $columnGroup($c)
@@ -389,24 +401,21 @@ proc band {side first dir} {
             set landX [expr {$cx + ($which ? $landBottom : $landTop)}]
             set nf $groupCells($group)
             set x [switchX $nf $cx $landX]
-            set end [switchDevice [list $model [expr {$nmos ? "N" : "P"}]$plate$group $switchW $switchL $nf \
-                $gate $plate$group $source] $x $dT $gateX $landX]
+            lassign [switchDevice [list $model [expr {$nmos ? "N" : "P"}]$plate$group $switchW \
+                $switchL $nf $gate $plate$group S$plate] $x $dB $flip $gateX $landX] end gateY mid
             set xStart [expr {$xStart eq "" ? $x : min($xStart, $x)}]
             set xEnd [expr {$xEnd eq "" ? $end : max($xEnd, $end)}]
-            lappend gateY($c,$nmos) [expr {$dT + 0.375}]
+            lappend gateYs($c,$nmos) $gateY
             set gateNet($c,$nmos) $gate
             if {$gate ni $gateNets} {lappend gateNets $gate}
-            lappend landY($c,$which) [expr {$dB + $switchW / 2.0}]
+            lappend landY($c,$which) $mid
         }
+    }
+    set right [expr {max($right, $xEnd)}]
 
-        set sy [expr {$dB - 0.45}]
-        rect metal1 [expr {$xStart - 0.16}] [expr {$sy - 0.15}] $xEnd [expr {$sy + 0.15}]
-        lappend sourceY($source) $sy
-        lappend sourceX($source) $xStart
-
-        # body tap
-        set tapY [expr {$top - 0.5}]
-        set pmos [expr {!$nmos}]
+    # body taps
+    foreach offset $tapOffsets pmos {0 1 0} {
+        set tapY [expr {$first + $dir * $offset}]
         set diff [expr {$pmos ? "nsubdiff" : "psubdiff"}]
         set cont [expr {$pmos ? "nsc" : "psc"}]
         rect $diff [expr {$xStart - 0.3}] [expr {$tapY - 0.25}] [expr {$xEnd + 0.3}] [expr {$tapY + 0.25}]
@@ -414,39 +423,23 @@ proc band {side first dir} {
         rect locali [expr {$xStart - 0.25}] [expr {$tapY - 0.17}] [expr {$xEnd + 0.25}] [expr {$tapY + 0.17}]
         rect viali [expr {$xStart - 0.2}] [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
         lappend taps [list [expr {$pmos ? "VDD" : "VSS"}] [expr {$xStart - 0.3}] $tapY]
-        if {!$nmos} {
-            lappend wellX $xStart $xEnd
-        }
-        set right [expr {max($right, $xEnd)}]
     }
+    rect nwell [expr {$xStart - 1.0}] [expr {$first + $dir * [lindex $wellOffsets 0]}] \
+        [expr {$xEnd + 1.0}] [expr {$first + $dir * [lindex $wellOffsets 1]}]
 
-    # Source straps: each pair of rows meets at a local link left of the
-    # band, which runs to the source link on metal3 alone. The metal3 keeps
-    # away from the MIM plates.
+    # Source straps: each runs to the source link on metal3 alone, which
+    # keeps away from the MIM plates.
     set firstX [expr {$arrayLeft + [lindex $bandColumns($side) 0] * $cellPitchX - 2.7}]
-    set sourceStart [::tcl::mathfunc::min $firstX {*}$sourceX(SA) {*}$sourceX(SB)]
-    foreach source {SA SB} offset {1.0 1.6} {
-        set x [expr {$sourceStart - $offset}]
-        foreach sy $sourceY($source) start $sourceX($source) {
-            rect metal1 [expr {$x - 0.16}] [expr {$sy - 0.15}] $start [expr {$sy + 0.15}]
-            dot via1 $x $sy 0.32
-        }
-        set ys $sourceY($source)
-        set y1 [::tcl::mathfunc::min {*}$ys]
-        set y2 [::tcl::mathfunc::max {*}$ys]
-        rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-        set ly [expr {$dir < 0 ? $y1 : $y2}]
-        stack $x $ly 2 3
-        rect metal3 [expr {$link($source) - 0.2}] [expr {$ly - 0.15}] $x [expr {$ly + 0.15}]
-        dot via2 $link($source) $ly 0.37
-        lappend spineY($source) $ly
+    set x [expr {min($firstX, $xStart) - 1.0}]
+    foreach offset $sourceOffsets which {0 1} {
+        set source S[lindex $plates $which]
+        set sy [expr {$first + $dir * $offset}]
+        rect metal1 [expr {$x - 0.16}] [expr {$sy - 0.15}] $xEnd [expr {$sy + 0.15}]
+        stack $x $sy 1 3
+        rect metal3 [expr {$link($source) - 0.2}] [expr {$sy - 0.15}] $x [expr {$sy + 0.15}]
+        dot via2 $link($source) $sy 0.37
+        lappend spineY($source) $sy
     }
-
-    # one well for both PMOS rows
-    set wellTop [expr {max([lindex $rowTops 1], [lindex $rowTops 2]) + 0.1}]
-    set wellBottom [expr {min([lindex $rowTops 1], [lindex $rowTops 2]) - 2.72}]
-    rect nwell [expr {[::tcl::mathfunc::min {*}$wellX] - 1.0}] $wellBottom \
-        [expr {[::tcl::mathfunc::max {*}$wellX] + 1.0}] $wellTop
 
     # plate straps
     foreach c $bandColumns($side) {
@@ -459,8 +452,8 @@ proc band {side first dir} {
         }
     }
 
-    # gate lines down to the band's tracks
-    set outer [expr {[lindex $rowTops 3] + ($dir < 0 ? -3.0 : 0.4)}]
+    # gate lines out to the band's tracks
+    set outer [expr {$first + $dir * ([lindex $tapOffsets end] + 0.85)}]
     set y [expr {$outer + $dir * 1.0}]
     foreach net $gateNets {
         set trackY($net) $y
@@ -470,7 +463,7 @@ proc band {side first dir} {
         set cx [expr {$arrayLeft + $c * $cellPitchX}]
         foreach nmos {1 0} x [list [expr {$cx - 2.23}] [expr {$cx + 2.25}]] {
             set net $gateNet($c,$nmos)
-            set ys [concat $gateY($c,$nmos) [list $outer]]
+            set ys [concat $gateYs($c,$nmos) [list $outer]]
             rect metal3 [expr {$x - 0.2}] [::tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [::tcl::mathfunc::max {*}$ys]
             dot via2 $x $outer 0.37
             rect metal2 [expr {$x - 0.15}] [expr {min($outer, $trackY($net))}] \
@@ -487,7 +480,7 @@ proc band {side first dir} {
 }
 
 set bandBottom [band U [expr {$jog(U) - 0.5}] -1]
-set bandTop [band D [expr {$jog(D) + 2.82}] 1]
+set bandTop [band D [expr {$jog(D) + 0.5}] 1]
 set rowTop [expr {$bandBottom - 1.0}]
 
 # DEVICE ROWS
@@ -708,7 +701,7 @@ foreach t $taps {
 }
 
 # GUARD RING
-set ringL -4.5
+set ringL -5.2
 set ringR [expr {$spineEnd + 1.0}]
 set ringB [expr {$bottom - 1.5}]
 set ringT [expr {$bandTop + 1.5}]

@@ -273,11 +273,11 @@ for {set c 0} {$c < $columns} {incr c} {
     if {$group ne ""} {
         set far [expr {$side eq "U" ? [::tcl::mathfunc::max {*}$cellY($c)] : [::tcl::mathfunc::min {*}$cellY($c)]}]
         set sign [expr {$side eq "U" ? 1 : -1}]
-        rect metal4 [expr {$cx + $landTop - 0.2}] [expr {$far + 0.5 * $sign}] \
-            [expr {$cx + $landTop + 0.2}] $jog($side)
-        rect metal2 [expr {$cx + 0.4}] [expr {$far + 0.2 * $sign}] [expr {$cx + 0.7}] $jog($side)
-        rect metal2 [expr {$cx + $landBottom - 0.15}] [expr {$jog($side) - 0.15}] \
-            [expr {$cx + 0.7}] [expr {$jog($side) + 0.15}]
+        rect metal4 [expr {$cx + $landTop - 0.15}] [expr {$far + 0.5 * $sign}] \
+            [expr {$cx + $landTop + 0.15}] $jog($side)
+        rect metal2 [expr {$cx + 0.48}] [expr {$far + 0.2 * $sign}] [expr {$cx + 0.62}] $jog($side)
+        rect metal2 [expr {$cx + $landBottom - 0.07}] [expr {$jog($side) - 0.07}] \
+            [expr {$cx + 0.62}] [expr {$jog($side) + 0.07}]
         stack [expr {$cx + $landBottom}] $jog($side) 2 4
         lappend bandColumns($side) $c
     }
@@ -447,8 +447,8 @@ proc band {side first dir} {
         foreach which {0 1} offset [list $landTop $landBottom] {
             set x [expr {$cx + $offset}]
             set ys [concat $landY($c,$which) [list $jog($side)]]
-            rect metal4 [expr {$x - 0.2}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}] \
-                [expr {$x + 0.2}] [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
+            rect metal4 [expr {$x - 0.15}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}] \
+                [expr {$x + 0.15}] [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
         }
     }
 

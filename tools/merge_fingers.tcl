@@ -5,13 +5,12 @@
 #
 # Magic extracts every finger of a multi-finger MOSFET as its own device,
 # and the trim array's switches have one finger a unit cell, so the drawn
-# core holds 480 MOSFETs where its schematic holds 52, and simulates about
-# 3.3 times slower. Fingers with the same gate, bulk, model, w and l and
-# the same two channel nodes (in either order: source and drain are
-# interchangeable) are one device: this writes them as one instance with
-# m = their count and their junction areas and perimeters shared out per
-# finger, so that m times each is the sum that Magic gave. Capacitors and
-# every other line pass through unchanged.
+# core holds 480 MOSFETs where its schematic holds 100. Fingers with the
+# same gate, bulk, model, w and l and the same two channel nodes (in either
+# order: source and drain are interchangeable) are one device: this writes
+# them as one instance with m = their count and their junction areas and
+# perimeters shared out per finger, so that m times each is the sum that
+# Magic gave. Capacitors and every other line pass through unchanged.
 
 package require Tcl 8.6
 

@@ -29,6 +29,7 @@ set grid 0.005
 set cellPitchX 5.75      ;# a column's eight-finger switch fits under it
 set cellPitchY 3.45
 set trackGap 0.4         ;# metal3 track spacing in the rows
+set trackWidth 0.4
 
 # HELPERS
 proc q {v} {
@@ -69,10 +70,6 @@ proc place {name corner} {
         error "$name landed at [box values], not at $x $y"
     }
     select clear
-}
-
-proc netWidth {net} {
-    return 0.4
 }
 
 # TRIM ARRAY PLAN
@@ -566,7 +563,7 @@ proc apart {nets lead} {
 
 # Draws one row from its top edge and returns its bottom edge.
 proc row {key top} {
-    global devices jumpUp jumpDown trackGap taps right link
+    global devices jumpUp jumpDown trackGap trackWidth taps right link
     set jumpUp {}
     set jumpDown {}
     set list $devices($key)
@@ -582,7 +579,7 @@ proc row {key top} {
     set above [apart $above {}]
     set y $top
     foreach net $above {
-        set width [netWidth $net]
+        set width $trackWidth
         set ty($net,up) [expr {$y - $width / 2.0}]
         set y [expr {$y - $width - $trackGap}]
     }
@@ -656,7 +653,7 @@ foreach net {VDD VSS} {
 }
 set x [expr {$right + 2.0}]
 foreach net $spineNets {
-    set width [netWidth $net]
+    set width $trackWidth
     set spineX($net) [expr {$x + $width / 2.0}]
     set x [expr {$x + $width + 0.5}]
 }
@@ -730,7 +727,7 @@ foreach ty [list [expr {$ringB + 0.25}] [expr {$ringT - 0.25}]] {
 }
 
 foreach net $spineNets {
-    set width [netWidth $net]
+    set width $trackWidth
     set ys $spineY($net)
     set spineTop($net) [expr {[::tcl::mathfunc::max {*}$ys] + 0.3}]
     rect metal4 [expr {$spineX($net) - $width / 2.0}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.3}] \
@@ -747,7 +744,7 @@ foreach net {VDD VSS NB NC VBP BG CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0
         set width 0.4
     } else {
         set sx $spineX($net)
-        set width [netWidth $net]
+        set width $trackWidth
     }
     box [q [expr {$sx - $width / 2.0}]]um [q [expr {$spineTop($net) - 0.6}]]um \
         [q [expr {$sx + $width / 2.0}]]um [q $spineTop($net)]um

@@ -612,3 +612,37 @@ the schematic. Nominal runs were not affected.
 
 Fix: every merged instance also carries mult equal to its count. The clock
 bench at tt gives the same 1.5955 MHz with it.
+
+Plate wiring outweighed the low bits of the drawn array
+-------------------------------------------------------
+
+The first drawn array brought every plate net to its switches through a
+metal3 bus under the matrix, a metal4 spine on the right and tracks under
+the switch rows, all of about the same length whatever the bit. In the
+extraction bit 0's plates carried 28.8 and 25.1 fF to ground-like nets and
+10.1 fF to each other, where the unit cell is about 8.3 fF. The sweep on
+that extraction (signoff sim, sweep bench, tt, merged netlist) gave 15
+reversals, a step of 4.2% from code 0 to 1 and a rise of 6.2% from code 31
+to 32.
+
+Fix: no plate buses or spines. Each column holds the cells of one half of
+a bit and has its own band of switches beside it, upright halves below the
+matrix and turned-over halves above it, and each strap stops at the last
+cell of its column. Bit 0 now carries 3.3 fF of wiring in all, and bits 4
+and 5 are within 0.5 fF of their share of C0's wiring per cell. The sweep
+on the new extraction has no reversal and a largest step of 1.18, 1.18 and
+1.21% at tt, ss_cold and ff_hot (code 0 to 1). Bits 1 and 2 still carry
+2.9 and 2.1 fF more than their share, from about 1.6 fF of each column's
+band straps and landings that does not scale with its cells.
+
+The extracted core ran 15% slow from its drains
+-----------------------------------------------
+
+With the drawn core the clock at tt and code 32 was 1.595 MHz against
+1.881 MHz on the schematic, and the sweep's intercept beyond C0 grew from
+36.5 to 63 units, which cut the span to 21 to 23%. Two schematic clock runs
+at tt showed where it comes from: 60 fF from each source node to ground
+moved the frequency by +0.6%, but 20 fF from each drain to ground moved it
+by -17% (1.561 MHz, drain swing 318 mV against 379 mV, t_sw 67 against
+55 ns). The drains sit behind loads of about 760 kOhm, so their wiring,
+17 fF each in the extraction, sets most of the fixed delay.

@@ -164,27 +164,27 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set nmos sky130_fd_pr__nfet_01v8
 set pmos sky130_fd_pr__pfet_01v8
 
-# Bit inverters
+# Bit inverters and the start devices
 set devices(ip) {}
 set devices(in) {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend devices(ip) [dev $pmos IP$bit $invPW $invL 1 CODE\[$bit\] CB$bit VDD]
     lappend devices(in) [dev $nmos IN$bit $invNW $invL 1 CODE\[$bit\] CB$bit VSS]
 }
+lappend devices(ip) [dev $pmos SS $startW $startL 1 BG SA VDD] [dev $pmos SD $startW $startL 1 VDD SB VDD]
 
 # Multivibrator
-# Each load sits next to its own clamp, so the drain tracks stay short.
-set devices(op) [concat \
-    [list [dev $pmos SS $startW $startL 1 BG SA VDD]] \
-    [list [dev $pmos SD $startW $startL 1 VDD SB VDD]] \
-    [list [dev $pmos LDL $loadW $loadL 1 VDD VDD VDD]] \
-    [list [dev $pmos LA $loadW $loadL 1 VBP DA VDD]] \
-    [list [dev $pmos CDL $clampW $clampL 1 VDD VDD VDD]] \
-    [list [dev $pmos DA $clampW $clampL 1 DA DA VDD]] \
-    [list [dev $pmos DB $clampW $clampL 1 DB DB VDD]] \
-    [list [dev $pmos CDR $clampW $clampL 1 VDD VDD VDD]] \
-    [list [dev $pmos LB $loadW $loadL 1 VBP DB VDD]] \
-    [list [dev $pmos LDR $loadW $loadL 1 VDD VDD VDD]]]
+# The B side's load and clamp sit left of the clamps' centre line and the A
+# side's right of it, so that the drain tracks below need not cross.
+set devices(op) [list \
+    [dev $pmos CDL $clampW $clampL 1 VDD VDD VDD] \
+    [dev $pmos LDL $loadW $loadL 1 VDD VDD VDD] \
+    [dev $pmos LB $loadW $loadL 1 VBP DB VDD] \
+    [dev $pmos DB $clampW $clampL 1 DB DB VDD] \
+    [dev $pmos DA $clampW $clampL 1 DA DA VDD] \
+    [dev $pmos LA $loadW $loadL 1 VBP DA VDD] \
+    [dev $pmos LDR $loadW $loadL 1 VDD VDD VDD] \
+    [dev $pmos CDR $clampW $clampL 1 VDD VDD VDD]]
 set devices(on) [concat \
     [abba $nmos $pairW $pairL $pairSplit VSS M1 {DB DA SA} M2 {DA DB SB}] \
     [abba $nmos $cascW $cascL $cascSplit VSS CA {NC SA KA} CB {NC SB KB}] \
@@ -212,11 +212,11 @@ proc track {net y x1 x2 {width 0.4}} {
 set link(SA) -2.0
 set link(SB) -3.6
 
-# The drains take metal4 links over the multivibrator rows, between the
-# pair's drain jumpers and the clamps and loads above, and never reach the
-# spines. Each one carries the comparator's input port.
-set local(DA) 10.3
-set local(DB) 14.5
+# The drains are high-impedance nodes that set the oscillator's delay, so
+# each keeps to one metal3 track in the channel between the load row and the
+# pair and never reaches the spines. The track carries its port on a pad.
+set local(DA) 1.2        ;# extra clearance below the track
+set local(DB) 0
 
 # MIM MATRIX
 # A column's straps run from its last cell to its band: the top plate on
@@ -484,9 +484,12 @@ set rowTop [expr {$bandBottom - 1.0}]
 # Every device has its gate strap on top (metal2 jumper up to the row's gate
 # tracks), its even strips joined by a metal1 strap below the diffusion and
 # its odd strips by a metal2 strap across the middle (jumpers down to the
-# row's lower tracks). Odd strips are the schematic's drains.
+# row's lower tracks). Odd strips are the schematic's drains. A gate on the
+# device's own odd net is tied to it on metal2 over the device, an odd net
+# listed in drainsUp leaves from the top of its strip for the gate tracks,
+# and even strips on the row's rail run down into it.
 proc mos {d x dT} {
-    global jumpUp jumpDown
+    global jumpUp jumpDown drainsUp rail railY
     lassign $d model name w l nf gate odd even
     set pitch [expr {$l + 0.29}]
     set dB [expr {$dT - $w}]
@@ -506,37 +509,65 @@ proc mos {d x dT} {
     }
     set lastEven [expr {$nf - $nf % 2}]
     set lastOdd [expr {$nf % 2 ? $nf : $nf - 1}]
+    set end [expr {$x + $nf * $pitch + 0.29}]
+    set onRail [expr {$even eq $rail}]
+    set up [expr {$odd ne $even && $odd in $drainsUp}]
 
     # gate
     set g0 [expr {$xs(0) + $pitch / 2.0}]
     set gN [expr {$xs(0) + ($nf - 0.5) * $pitch}]
     rect metal1 [expr {$g0 - 0.155}] [expr {$dT + 0.205}] [expr {$gN + 0.155}] [expr {$dT + 0.55}]
     dot via1 $g0 [expr {$dT + 0.375}] 0.32
-    lappend jumpUp [list $gate $g0 [expr {$dT + 0.375}]]
+    if {$gate eq $odd && !$up} {
+        rect metal2 [expr {$g0 - 0.15}] $mid [expr {$g0 + 0.15}] [expr {$dT + 0.375}]
+    } else {
+        lappend jumpUp [list $gate $g0 [expr {$dT + 0.375}]]
+    }
 
     # even strips
+    set low [expr {$onRail ? $railY - 0.2 : $dB - 0.6}]
     for {set i 0} {$i <= $nf} {incr i 2} {
-        rect metal1 [expr {$xs($i) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($i) + 0.115}] $dB
+        rect metal1 [expr {$xs($i) - 0.115}] $low [expr {$xs($i) + 0.115}] $dB
     }
     rect metal1 [expr {$xs(0) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($lastEven) + 0.115}] [expr {$dB - 0.3}]
-    dot via1 $xs(0) [expr {$dB - 0.45}] 0.32
+    if {!$onRail || $odd eq $even} {
+        dot via1 $xs(0) [expr {$dB - 0.45}] 0.32
+    }
 
     # odd strips
+    if {$up} {
+        # A drain that leaves upward clears its own gate jumper by taking the
+        # middle of the gap to the next device.
+        set viaY [expr {$dT - 0.3}]
+        set jx [expr {$end + 0.5}]
+        for {set i 1} {$i <= $nf} {incr i 2} {
+            dot via1 $xs($i) $viaY 0.32
+        }
+        rect metal2 [expr {$xs(1) - 0.16}] [expr {$viaY - 0.16}] [expr {$jx + 0.15}] [expr {$viaY + 0.16}]
+        lappend jumpUp [list $odd $jx $viaY]
+        lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+        return $end
+    }
     for {set i 1} {$i <= $nf} {incr i 2} {
         dot via1 $xs($i) $mid 0.32
     }
     if {$odd eq $even} {
         rect metal2 [expr {$xs(0) - 0.15}] [expr {$mid - 0.16}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.16}]
         rect metal2 [expr {$xs(0) - 0.15}] [expr {$dB - 0.45}] [expr {$xs(0) + 0.15}] $mid
-        lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+        if {!$onRail} {
+            lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+        }
     } else {
-        rect metal2 [expr {$xs(1) - 0.16}] [expr {$mid - 0.16}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.16}]
-        lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+        set left [expr {$gate eq $odd ? $g0 - 0.15 : $xs(1) - 0.16}]
+        rect metal2 $left [expr {$mid - 0.16}] [expr {$xs($lastOdd) + 0.16}] [expr {$mid + 0.16}]
+        if {!$onRail} {
+            lappend jumpDown [list $even $xs(0) [expr {$dB - 0.45}]]
+        }
         # narrow pitch: the drain jumper steps right to clear the source's vias
         set jx [expr {$pitch < 0.6 ? $xs(1) + 0.12 : $xs(1)}]
         lappend jumpDown [list $odd $jx [expr {$mid + 0.16}]]
     }
-    return [expr {$x + $nf * $pitch + 0.29}]
+    return $end
 }
 
 # Nets of the jumpers, the ones in first leading.
@@ -561,32 +592,49 @@ proc apart {nets lead} {
     return [concat [lrange $rest 0 [expr {$count - 1}]] DA [lrange $rest $count end] DB]
 }
 
-# Draws one row from its top edge and returns its bottom edge.
+# Draws one row from its top edge and returns its bottom edge. The drain
+# tracks below one row serve as gate tracks of the next.
 proc row {key top} {
-    global devices jumpUp jumpDown trackGap trackWidth taps right link
+    global devices jumpUp jumpDown trackGap trackWidth taps right link local
+    global rowStart rowRail drainsUp rail railY channel
     set jumpUp {}
     set jumpDown {}
     set list $devices($key)
     set pmos [string match *pfet* [lindex $list 0 0]]
     set tallest 0
     foreach d $list {set tallest [expr {max($tallest, [lindex $d 2])}]}
+    set start [expr {[info exists rowStart($key)] ? $rowStart($key) : 0}]
+    set rail [expr {[info exists rowRail($key)] ? $rowRail($key) : ""}]
+    set drainsUp [expr {$key eq "on" ? [array names local] : {}}]
 
     # gate tracks first, to know where the devices sit
     set above {}
     foreach d $list {
-        if {[lsearch -exact $above [lindex $d 5]] < 0} {lappend above [lindex $d 5]}
+        set gate [lindex $d 5]
+        if {$gate eq [lindex $d 6] && $gate ni $drainsUp} continue
+        if {[lsearch -exact $above $gate] < 0} {lappend above $gate}
     }
     set above [apart $above {}]
     set y $top
+    if {[array size channel] > 0} {
+        # The other gate tracks lie beside the drain tracks, right of the pair.
+        set y [expr {[::tcl::mathfunc::max {*}[lmap {net level} [array get channel] {set level}]] + 0.2}]
+    }
     foreach net $above {
+        if {[info exists channel($net)]} {
+            set ty($net,up) $channel($net)
+            continue
+        }
         set width $trackWidth
         set ty($net,up) [expr {$y - $width / 2.0}]
         set y [expr {$y - $width - $trackGap}]
     }
-    set tapY [expr {$y - 0.5}]
+    array unset channel
+    set tapY [expr {min($y, $top) - 0.5}]
     set dT [expr {$tapY - 0.9}]
+    set railY [expr {$dT - $tallest - 0.5}]
 
-    set x 0
+    set x $start
     foreach d $list {
         set x [expr {[mos $d $x $dT] + 1.0}]
     }
@@ -601,6 +649,10 @@ proc row {key top} {
         set ty($net,down) [expr {$y - $width / 2.0}]
         set y [expr {$y - $width - $trackGap}]
         if {[info exists link($net)]} {set y [expr {$y - 1.0}]}
+        if {[info exists local($net)]} {
+            set channel($net) $ty($net,down)
+            set y [expr {$y - $local($net)}]
+        }
     }
 
     foreach {side jumpers} [list up $jumpUp down $jumpDown] {
@@ -622,16 +674,26 @@ proc row {key top} {
     set tapNet [expr {$pmos ? "VDD" : "VSS"}]
     set diff [expr {$pmos ? "nsubdiff" : "psubdiff"}]
     set cont [expr {$pmos ? "nsc" : "psc"}]
-    rect $diff -0.3 [expr {$tapY - 0.25}] [expr {$xEnd + 0.3}] [expr {$tapY + 0.25}]
-    rect $cont -0.2 [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
-    rect locali -0.25 [expr {$tapY - 0.17}] [expr {$xEnd + 0.25}] [expr {$tapY + 0.17}]
-    rect viali -0.2 [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
-    lappend taps [list $tapNet -0.3 $tapY]
+    rect $diff [expr {$start - 0.3}] [expr {$tapY - 0.25}] [expr {$xEnd + 0.3}] [expr {$tapY + 0.25}]
+    rect $cont [expr {$start - 0.2}] [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
+    rect locali [expr {$start - 0.25}] [expr {$tapY - 0.17}] [expr {$xEnd + 0.25}] [expr {$tapY + 0.17}]
+    rect viali [expr {$start - 0.2}] [expr {$tapY - 0.085}] [expr {$xEnd + 0.2}] [expr {$tapY + 0.085}]
+    lappend taps [list $tapNet [expr {$start - 0.3}] $tapY]
+    if {$rail ne ""} {
+        lappend taps [list $rail [expr {$start - 0.3}] $railY]
+    }
     if {$pmos} {
-        rect nwell -1.0 [expr {$dT - $tallest - 0.9}] [expr {$xEnd + 1.0}] [expr {$tapY + 0.6}]
+        rect nwell [expr {$start - 1.0}] [expr {$dT - $tallest - 0.9}] [expr {$xEnd + 1.0}] [expr {$tapY + 0.6}]
     }
     return [expr {$y - 0.6}]
 }
+
+# The load row's sources run on a metal1 rail to the VDD spine, which keeps
+# a supply track out of the drain channel. The pair starts right of the B
+# side's load and clamp, so that the A drain track ends clear of their
+# jumpers, and puts the gate of M2_0 under the A clamp's drain.
+set rowRail(op) VDD
+set rowStart(on) 10.995
 
 set y $rowTop
 foreach key {op on ip in} {
@@ -665,8 +727,9 @@ foreach t $tracks {
         set sx $link($net)
         dot via2 $sx $ty 0.37
     } elseif {[info exists local($net)]} {
-        set sx $local($net)
-        dot via3 $sx $ty 0.4
+        lappend localX($net) $x1 $x2
+        set localY($net) $ty
+        continue
     } else {
         set sx $spineX($net)
         dot via3 $sx $ty [expr {min($width, 0.6)}]
@@ -685,9 +748,12 @@ foreach net [array names link] {
     label $net c metal2
 }
 foreach net [array names local] {
-    set localBottom($net) [expr {[::tcl::mathfunc::min {*}$spineY($net)] - 0.2}]
-    set localTop($net) [expr {[::tcl::mathfunc::max {*}$spineY($net)] + 0.2}]
-    rect metal4 [expr {$local($net) - 0.2}] $localBottom($net) [expr {$local($net) + 0.2}] $localTop($net)
+    set x1 [::tcl::mathfunc::min {*}$localX($net)]
+    set x2 [::tcl::mathfunc::max {*}$localX($net)]
+    rect metal3 $x1 [expr {$localY($net) - 0.2}] $x2 [expr {$localY($net) + 0.2}]
+    set padX($net) [expr {($x1 + $x2) / 2.0}]
+    dot via3 $padX($net) $localY($net) 0.4
+    dot metal4 $padX($net) $localY($net) 0.5
 }
 foreach t $taps {
     lassign $t net tx ty
@@ -739,14 +805,16 @@ set index 0
 foreach net {VDD VSS NB NC VBP BG CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] DA DB} {
     incr index
     if {[info exists local($net)]} {
-        set sx $local($net)
-        set spineTop($net) $localTop($net)
-        set width 0.4
+        set sx $padX($net)
+        set spineTop($net) [expr {$localY($net) + 0.25}]
+        set width 0.5
+        set height 0.5
     } else {
         set sx $spineX($net)
         set width $trackWidth
+        set height 0.6
     }
-    box [q [expr {$sx - $width / 2.0}]]um [q [expr {$spineTop($net) - 0.6}]]um \
+    box [q [expr {$sx - $width / 2.0}]]um [q [expr {$spineTop($net) - $height}]]um \
         [q [expr {$sx + $width / 2.0}]]um [q $spineTop($net)]um
     label $net c metal4
     port make $index

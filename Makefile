@@ -32,9 +32,9 @@ layout:
 # EXTRACTION FOR SIMULATION
 # Magic's extraction of the drawn core, written by signoff with the
 # schematic's net names, then each device's parallel fingers as one
-# instance with m (tools/merge_fingers.tcl): the same circuit, with 105
-# MOSFETs in place of 480. The models configuration simulates this
-# netlist.
+# instance with m and mult (tools/merge_fingers.tcl): the same circuit,
+# with 105 MOSFETs in place of 472. The models configuration simulates
+# this netlist in every bench that holds the core, the sweep excepted.
 extract: netlists
 	signoff extract signoff/dauclockref_core.toml
 	$(TCLSH) tools/merge_fingers.tcl build/extracted/dauclockref_core.spice \

@@ -3,13 +3,28 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
 
+# SCHEMATIC CORE
+# The models configuration judges the code range on the core's schematic,
+# since the drawn core's wiring adds to the fixed capacitance and narrows
+# the range (Extracted code range note). Its sweep lists the osc and
+# cmarray schematics, and the wrapper over them is included here. Where the
+# netlist already holds a dauclockref_core (a configuration that lists the
+# extracted core), that one is swept.
+set channel [open [bench::setting netlist]]
+set netlist [read $channel]
+close $channel
+set includes {}
+if {![regexp -nocase -line {^\.subckt\s+dauclockref_core\s} $netlist]} {
+    set includes {spice/dauclockref_core.spice}
+}
+
 # SLOT LENGTHS
 # Codes 0 and 63 run alone first. The half period is close to a line in
 # the code, so each code's slot is sized from the line through those two
 # periods: six periods with 10% to spare, two to settle after the step,
 # three to measure, one to spare. Slots sized for the slowest code of the
 # slowest corner took twice as long.
-set deck [bench::macro_deck [file join $folder ends.sp] "dauclockref sweep bench, end codes" code=0]
+set deck [bench::macro_deck [file join $folder ends.sp] "dauclockref sweep bench, end codes" code=0 "" "" $includes]
 set session [bench::open_session $deck]
 set ends {}
 foreach code {0 63} {
@@ -51,7 +66,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     lappend sources "VCIN$bit CIN$bit 0 pwl($points)"
 }
 
-set deck [bench::macro_deck [file join $folder sweep.sp] "dauclockref sweep bench" code=0 [join $sources \n]]
+set deck [bench::macro_deck [file join $folder sweep.sp] "dauclockref sweep bench" code=0 [join $sources \n] "" $includes]
 set session [bench::open_session $deck]
 set table [bench::transient $session [file join $folder sweep.txt] [list v(clk)] $stop]
 spice::stop $session

@@ -184,3 +184,28 @@ The verdict is still SIGNOFF FAIL. The lock check fails as before, and the
 pending check fails because the pending rows of signoff/dauclockref.toml,
 which has the same name, have no row to stand under in this configuration.
 Neither is a figure of the circuit.
+
+Third run, comparator followers of W = 2, L = 1
+-----------------------------------------------
+
+After the comparator's followers grew to W = 2, L = 1 and C0 to 44 cells,
+``make crossings`` was run again, whole, on 2026-12-25 (schematic, 8 min 6 s
+of wall time on two cores, with single-bench runs sharing the machine; the
+benches took 486 s). Every row was met at every crossing:
+
+=================  ==============  ===============  ===================  =================
+row                limit           worst            where                range over the four
+=================  ==============  ===============  ===================  =================
+function_swing     at least 90%    99.993%          ff_hot_lowv          99.993 to 99.998%
+duty               45 to 55%       50.12%           ss_cold_lowv         50.01 to 50.12%
+comparator_skew    at most 10 ns   4.80 ns          ss_cold_lowv         0.62 to 4.80 ns
+replica_stability  at least 45     63.3 deg         ff_rc_high           63.3 to 80.9 deg
+startup_bias       at most 50 us   17.2 us          ss_cold_lowv         13.7 to 17.2 us
+startup_clock      at most 50 us   15.7 us          ss_cold_lowv         11.2 to 15.7 us
+startup_runts      0               0                every crossing       0
+=================  ==============  ===============  ===================  =================
+
+The verdict is SIGNOFF FAIL, from the pending check alone: the pending
+rows of signoff/dauclockref.toml, which has the same name, have no row to
+stand under in this configuration. The lock check had nothing to compare in
+that run's folder.

@@ -162,9 +162,10 @@ the README).
      - Partly fixed. The pair is W = 12, L = 0.3 (W/L = 40), at gm/I_D
        times VT of 0.66 to 0.71 (Trimmed drift note). The shortest-channel
        W = 6, L = 0.15 drifted and spread more. The sweep prints slope and
-       intercept per corner; the intercept beyond C0 is still 36.5
-       units at tt, well above 10% of the code-0 half period, because the
-       larger gate loads the drains.
+       intercept per corner; the intercept beyond C0 is still 37.4
+       units at tt on the schematic and about 60 on the extracted core,
+       well above 10% of the code-0 half period, because the larger gate
+       and the wiring load the drains.
      - sweep.slope_ns, sweep.intercept_*; trimmed_drift; range_span
    * - D2
      - The un-cascoded sinks copied I_B with up to 20% error that followed
@@ -190,18 +191,21 @@ the README).
      - C0 plates and unit cells moved apart across cap corners, and
        switches of different widths fell into different model bins.
      - blocks
-     - Fixed. C0 is 46 unit cells and bit k is 2^k cells, every cell with
+     - Fixed. C0 is 44 unit cells and bit k is 2^k cells, every cell with
        its own low-Vt switch finger, the fingers of a bit one device binned
        per finger (wnflag = 1). 40 and 42 fingers fall outside every bin in
-       the simulator's HSPICE mode, so the count is noted beside C0.
+       the simulator's HSPICE mode, so the count is noted beside C0. C0 went
+       from 46 to 44 cells so that the extracted core still reaches 2 MHz at
+       ss (Extracted core did not trim at ss note).
      - range_span, step_size, monotonic
    * - D5
      - Every bottom plate sat on the SB side.
      - margin
      - Fixed in the schematic and the layout: each bit of two or more cells,
        and C0, has half its cells turned over, and the drawn matrix mirrors
-       each bit through its centre. The source nodes still carry about
-       55 fF each in the extraction, above the 49 fF aim.
+       each bit through its centre. The source nodes still carry 62.9 and
+       64.6 fF in the extraction, above the 49 fF aim (one plate track a
+       column, and the pair's and switches' wiring).
      - duty_cycle; lvs of the drawn core; core_layout (pending)
    * - D6
      - Duty at ss, -40 C, 1.62 V passes by only 0.75%, because COUT rises and
@@ -211,7 +215,9 @@ the README).
        that set and reset a NOR latch, so both edges of COUT take the same
        path. Each half's mirror is 1.5:1, so both halves are released near
        balance and one always releases before the other sets. Mismatch is
-       also sampled at ss, -40 C, 1.62 V.
+       also sampled at ss, -40 C, 1.62 V, where followers of W = 1, L = 0.5
+       left one sample of 20 at 43.7%; at W = 2, L = 1 the 20 samples on
+       the extracted core span 48.09 to 53.02% (signoff sim, trim bench).
      - duty_cycle, duty_cycle_mismatch, duty_cycle_mismatch_cold,
        comparator_skew
    * - D7

@@ -583,6 +583,12 @@ grows where the comparator's edges are slowest. The comparator's followers
 are still W = 1, L = 0.5. This is not analysed further yet, and the row is
 on the pending list.
 
+Fix: the followers are W = 2, L = 1, four times the gate area, for half
+the offset (Pelgrom); their larger gates load the drains and slowed the
+extracted core's clock at code 32 by about 1.65%. On the extracted core, C0 of 44 cells,
+the same 20 seeds at ss_cold, -40 C, 1.62 V (signoff sim, trim bench,
+20 samples) gave duty cycles from 48.09 to 53.02%, all within the limit.
+
 The extracted core simulated three times slower
 -----------------------------------------------
 
@@ -646,3 +652,85 @@ moved the frequency by +0.6%, but 20 fF from each drain to ground moved it
 by -17% (1.561 MHz, drain swing 318 mV against 379 mV, t_sw 67 against
 55 ns). The drains sit behind loads of about 760 kOhm, so their wiring,
 17 fF each in the extraction, sets most of the fixed delay.
+
+Fix: the drain tracks of both halves run in one channel between the load
+row and the pair, each as short as the loads and the pair allow, and the
+source tracks keep clear of them. In the extraction DA and DB now carry
+7.96 and 7.98 fF (against 16.9 and 17.5 fF), SA and SB 63.4 and 65.0 fF,
+and the clock at tt and code 32 ran at 1.816 MHz (C0 of 46 cells). The
+sweep on that extraction (signoff sim, tt) gave an intercept beyond C0 of
+60.5 units against 63, and a span of 23.23%.
+
+Extracted core did not trim at ss
+---------------------------------
+
+With the extracted core in the trim bench, C0 of 46 cells and the
+comparator's followers at W = 2, L = 1, the trim at ss_cold, 27 C, 1.8 V
+(signoff sim, trim bench, no samples) ended at code 0 with 1.9595 MHz, an
+error of -1.87% against ±1%: the drawn core's wiring adds about 24 units of
+fixed capacitance to the schematic's intercept at tt (60.5 against 36.5), and at ss the code-0 end
+fell below 2 MHz.
+
+Fix: C0 of 44 cells. The same runs gave code 0 and +0.29% at ss_cold and
+code 46 and -0.24% at ff_hot. The ss part now trims at the end of the
+range, so a slow part with a few tenths of a percent of mismatch against it
+has no code left; the code range on the drawn core is the subject of the
+next note.
+
+Code edges kicked VBP in the drawn core
+---------------------------------------
+
+The sweep on the extracted core at ss_cold (signoff sim, sweep bench, with
+the core's extraction listed in place of its schematic, C0 of 44 cells)
+gave 7 reversals and a largest step of 2.36%, all at bit 0: the first
+period after each code step came out about 8% short, and the rest took
+about six periods to settle, where the sweep allows two. The extraction put
+3.43 fF between VBP and CB0, bit 0's inverted gate line, against 0.1 to
+0.25 fF for the other bits: the lower band's last gate track, CB0, ran
+1.2 um above the load row's VBP track, and the bias spines lay among the
+code spines. Each edge on CB0 kicked the loads' gate, and the replica loop,
+slowest at ss and -40 C, pulled it back over microseconds. The trim
+search's figure for code 0 at ss_cold, 27 C, was 0.23% below that of the
+final run at the same code.
+
+Fix: the load row starts 3 um below the band, and the spines of VBP, NB
+and NC lie nearest the rows, with VDD and VSS between them and the code
+lines. VBP to CB0 is now 1.23 fF (1.10 fF of it stays with the band track
+removed, so its path is elsewhere and was not found). The same sweep gives
+no reversal and a largest step of 1.51% (code 1 to 2); the first period
+after a step of bit 0 is still about 8% short, and the rest settle within
+1% in three periods. The search's figure for code 0 at ss_cold is now
+0.07% from the final run's. The sweep rows are judged on the core's
+schematic, where the step at ss_cold is 1.34%.
+
+Extracted code range
+--------------------
+
+The drawn core's wiring adds to the fixed capacitance beyond C0: the
+intercept is 60.6, 71.6 and 57.6 units at tt, ss_cold and ff_hot on the
+extracted core against 37.4, 30.6 and 41.6 on its schematic (signoff sim,
+sweep bench, C0 of 44 cells, the extracted figures with the core's
+extraction listed in place of its schematic). With a the intercept in
+units, the span is close to 63 / (2 (C0 + a) + 63) and the code-0 step to
+1 / (C0 + a). On the extracted core the sweep gives:
+
+=========  ========  =========  ============  ============
+corner     span      largest    f(0) MHz      f(63) MHz
+                     step
+=========  ========  =========  ============  ============
+tt         23.62%    1.21%      2.406         1.486
+ss_cold    21.93%    1.51%      2.064         1.322
+ff_hot     24.14%    1.24%      2.825         1.726
+=========  ========  =========  ============  ============
+
+A span of 25% at ss_cold on the extracted core needs C0 + a of at most
+about 94.5 units, so C0 of about 23 cells. That puts f(63) at tt near
+1.70 MHz on the extracted core (range_low is 1.5 MHz) and the code-0 step
+at ss_cold near 1.9% on the schematic: one C0 cannot serve both while the
+wiring adds 20 to 40 units. The specification asks for the code range on
+transistors, not on the extracted core, so the sweep rows stay on the
+core's schematic (the sweep bench lists the osc and cmarray blocks and
+includes their wrapper), and the extracted figures above are kept on the
+pending list. The way out is a lighter core: most of the intercept is the
+drains' load (the note on the extracted core running slow from its
+drains), and the source nodes carry 63 to 65 fF against an aim of 49 fF.

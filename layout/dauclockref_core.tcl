@@ -20,7 +20,7 @@ set invL 0.15
 set switchW 0.42         ;# per finger, one finger a unit cell
 set switchL 0.35
 set unit 1.85            ;# MIM side
-set fixed 46             ;# C0 units
+set fixed 44             ;# C0 units
 set bits 6
 set arrayRows 8          ;# active rows of the MIM matrix, cells in a full column
 
@@ -478,7 +478,10 @@ proc band {side first dir} {
 
 set bandBottom [band U [expr {$jog(U) - 0.5}] -1]
 set bandTop [band D [expr {$jog(D) + 0.5}] 1]
-set rowTop [expr {$bandBottom - 1.0}]
+# The load row's VBP track keeps 3 um from the lower band's last gate
+# track (CB0): at 1 um the extraction put 2.8 fF between VBP and CB0, at
+# 3 um 1.2 fF.
+set rowTop [expr {$bandBottom - 3.0}]
 
 # DEVICE ROWS
 # Every device has its gate strap on top (metal2 jumper up to the row's gate
@@ -713,6 +716,12 @@ foreach t $tracks {
 foreach net {VDD VSS} {
     if {[lsearch -exact $spineNets $net] < 0} {lappend spineNets $net}
 }
+# The bias lines take the spines nearest the rows and the supplies come
+# next, so that VDD and VSS lie between them and the code lines, whose
+# edges kick VBP (VBP to CB0 fell from 3.4 to 2.8 fF in the extraction).
+set quiet [lmap net {VBP NB NC} {expr {$net in $spineNets ? $net : [continue]}}]
+set spineNets [concat $quiet VDD VSS [lmap net $spineNets {
+    expr {$net in [concat $quiet VDD VSS] ? [continue] : $net}}]]
 set x [expr {$right + 2.0}]
 foreach net $spineNets {
     set width $trackWidth

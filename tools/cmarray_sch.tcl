@@ -7,7 +7,7 @@ set unit 1.85            ;# um, MIM side, about 8 fF
 set switchW 0.42         ;# um, both devices of each plate's transmission gate, low Vt
                          ;# since SA sits near 0.8 V at ss, -40 C, 1.62 V
 set switchL 0.35
-set fixed 46             ;# units of C0, always on
+set fixed 44             ;# units of C0, always on
 set bits 6
 set arrayRows 8          ;# cells in a full array column
 

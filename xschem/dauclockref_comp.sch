@@ -6,8 +6,8 @@ S {}
 E {}
 
 T {FOLLOWERS} 0 -440 0 0 0.4 0.4 {}
-T {small gate, under 2 fF on the drain} 40 -230 0 0 0.2 0.2 {}
-T {small gate, under 2 fF on the drain} 360 -230 0 0 0.2 0.2 {}
+T {2 um2 for offset} 40 -230 0 0 0.2 0.2 {}
+T {2 um2 for offset} 360 -230 0 0 0.2 0.2 {}
 T {I_B/2 from the bias mirror} 680 -230 0 0 0.2 0.2 {}
 T {I_B/2 from the bias mirror} 1000 -230 0 0 0.2 0.2 {}
 T {SET HALF, O1 falls when DA rises above DB} 0 110 0 0 0.4 0.4 {}
@@ -169,8 +169,8 @@ C {devices/ipin.sym} -200 -280 0 0 {name=p4 lab=DA}
 C {devices/ipin.sym} -200 -240 0 0 {name=p5 lab=DB}
 C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=COUT}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -310 0 0 {name=FA
-W=1
-L=0.5
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -180,8 +180,8 @@ C {devices/lab_pin.sym} 100 -360 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l3 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 190 -310 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -310 0 0 {name=FB
-W=1
-L=0.5
+W=2
+L=1
 nf=1
 mult=1
 model=nfet_01v8

@@ -16,8 +16,8 @@ namespace eval bench {
     variable stepped 2            ;# periods skipped after a code step
     variable running 500e-6       ;# end of a stepped transient, never reached
     variable target 2e6
-    variable fixed 46             ;# C0 in unit cells
-    variable offset 82            ;# C0 and the oscillator's own capacitance, in units of one code
+    variable fixed 44             ;# C0 in unit cells
+    variable offset 105           ;# C0 and the drawn core's own capacitance (60.5 units at tt), in units of one code
     variable bias "@m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8\[id\]"   ;# diode current, the tails copy it
     variable biasLimit 0.5        ;# %, start against end of a window
 }
@@ -45,7 +45,7 @@ proc bench::stop_time {} {
 # for the first step only. This skips the enable start-up, which the
 # startup bench covers, and leaves the array's floating plates at their
 # settled level rather than where a fresh enable couples them.
-proc bench::macro_deck {path title parameters {codes ""} {enable ""}} {
+proc bench::macro_deck {path title parameters {codes ""} {enable ""} {includes {}}} {
     variable root
     if {$codes eq ""} {
         set codes ".include \"$root/benches/codes.spice\""
@@ -56,6 +56,7 @@ proc bench::macro_deck {path title parameters {codes ""} {enable ""}} {
     set lines [list "* $title" \
         ".include \"[setting header]\"" \
         ".include \"[setting netlist]\"" \
+        {*}[lmap file $includes {format {.include "%s"} $root/$file}] \
         ".include \"$root/spice/dauclockref.spice\"" \
         ".param ten=0.2u enlow=0 $parameters" \
         ".include \"$root/benches/supply.spice\"" \

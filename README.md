@@ -13,8 +13,9 @@ comparator and a buffer turn the drain swing into a rail-to-rail CLK.
 
 Every block is a transistor schematic, and the whole macro runs at every
 corner. The core (multivibrator and trim array) is also drawn in Magic by a
-Tcl script; it passes DRC and LVS, and its extraction runs the clock bench
-in its own configuration. Several rows are not met yet (see Status).
+Tcl script; it passes DRC and LVS, and the macro's benches simulate its
+extraction wherever the specification asks for the core extracted. Several
+rows are not met yet (see Status).
 
 ## Block diagram
 
@@ -37,10 +38,10 @@ in its own configuration. Several rows are not met yet (see Status).
 | dauclockref_bias | xschem/dauclockref_bias.sch | beta multiplier, K = 32 as separate units with a cascode, Rm of 10 plain-poly units, sensing start-up with a MIM hold capacitor, EN shutdown, bias-good flag, cascode bias NC |
 | dauclockref_replica | xschem/dauclockref_replica.sch | replica load at I_B, R_sw of 18 res_high_po units, followers and OTA driving VBP, cascoded sinks |
 | dauclockref_osc | xschem/dauclockref_osc.sch | cross-coupled pair (W = 12, L = 0.3), symmetrical loads, cascoded tails of I_B/2, start switch on SA with its dummy on SB |
-| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 of 46 and bit k of 2^k unit cells (1.85 um MIM), half of each group turned over, one low-Vt switch finger a cell on each plate; typed out by tools/cmarray_sch.tcl |
-| dauclockref_comp | xschem/dauclockref_comp.sch | NMOS followers, two equal halves (DA above DB, DB above DA) setting and resetting a NOR latch |
+| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 of 44 and bit k of 2^k unit cells (1.85 um MIM), half of each group turned over, one low-Vt switch finger a cell on each plate; typed out by tools/cmarray_sch.tcl |
+| dauclockref_comp | xschem/dauclockref_comp.sch | NMOS followers (W = 2, L = 1, for offset), two equal halves (DA above DB, DB above DA) setting and resetting a NOR latch |
 | dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, gate latch of static gates on BG and ENL, set or reset only while the internal clock is low, CLK gate, EN hold (ENL = EN + ENL·CLK) |
-| dauclockref_core | spice/dauclockref_core.spice, layout/dauclockref_core.tcl | osc and cmarray; drawn in Magic (`make layout`) |
+| dauclockref_core | spice/dauclockref_core.spice, layout/dauclockref_core.tcl | osc and cmarray; drawn in Magic (`make layout`), extracted with its fingers merged (`make extract`) |
 | dauclockref | spice/dauclockref.spice | the macro: VDD VSS EN CODE[5:0] CLK |
 
 ## Pins
@@ -107,13 +108,14 @@ Two commands do everything on a fresh machine, from the project's root:
 `make run` netlists the schematics into build/ and runs the clock bench
 through `signoff`, the sign-off command that this project needs
 (`signoff help`). `make signoff` runs the macro's sign-off
-(signoff/dauclockref.toml), and `make layout` draws the core into
-build/layout for signoff/dauclockref_core.toml. The last line of each run is
+(signoff/dauclockref.toml), `make layout` draws the core into
+build/layout for signoff/dauclockref_core.toml, and `make extract` writes
+its extraction, fingers merged, for the macro's benches. The last line of each run is
 the verdict, and only SIGNOFF PASS is signed off. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, by
 hand and outside CI (`doc/crossings.rst`). `bash .ci/run` is what CI
-runs: netlists, the layout, the tests, both configurations whole, and the
-pending list.
+runs: netlists, the layout and its extraction, the tests, both
+configurations whole, and the pending list.
 
 The tools come with the machine: ngspice, xschem, Magic, KLayout, netgen,
 signoff and the sky130A kit under $PDK_ROOT. `.ci/run` installs tcl and make from Debian's

@@ -5,7 +5,8 @@ The plan was reviewed by reading and arithmetic before any design work, and
 a second reading added four cases (C1 to C4). This table keeps each finding
 with the fix taken and the bench or run that covers it. Rows and benches are
 those of ``signoff/dauclockref.toml``. Figures are from the schematic, in the
-clean-clone CI run of 2026-12-24, unless a row names a single-bench run.
+clean-clone CI run of 2026-12-24 before the core was drawn, unless a row
+names a single-bench run.
 Anything not yet built is on ``signoff/pending``.
 
 .. list-table::
@@ -141,9 +142,10 @@ Review of the first cut
 The first cut was reviewed from its netlists, its waveforms at tt and one
 clean-clone CI run. The fixes below are on the schematic, and figures are
 from the clean-clone CI run named in the README unless a row names a
-single run. The drawn core is judged in its own configuration; the rows
-marked core extracted are still judged on the schematic core (see Status in
-the README).
+single run. The rows that the specification marks core extracted (trimmed
+frequency, drift and duty) are judged on the drawn core's extraction; the
+rest, the code range among them, on the schematic. Each figure below says
+which.
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +173,14 @@ the README).
      - The un-cascoded sinks copied I_B with up to 20% error that followed
        the supply, 4% of frequency at ss, -40 C.
      - blocks
-     - Partly fixed. Tails, replica sinks and the K side of the beta
+     - Fixed. Tails, replica sinks and the K side of the beta
        multiplier are cascoded from the bias line NC, and the replica
        followers are W = 1, L = 4 so that the amplifier keeps its Vds at
-       1.62 V and 85 C. Between 1.62 and 1.98 V the trimmed frequency still
-       moves up to 1.1% at 27 and 85 C and up to 1.8% at -40 C (ff_hot),
-       against the 0.5% aim.
+       1.62 V and 85 C. On the extracted core, between 1.62 and 1.98 V the
+       trimmed frequency moves at most 0.55% end to end (ss_cold, 85 C),
+       0.43% at 27 C and 0.32% at -40 C, so within ±0.28% of its middle at
+       every temperature of every corner (clean-clone run of 534211e; the
+       schematic core had moved up to 1.8%).
      - trimmed_drift at 1.62 and 1.98 V
    * - D3
      - Offsets of 4 um2 replica devices against PTAT drops gave a sigma of
@@ -185,7 +189,9 @@ the README).
      - Open. Single-run mismatch studies put most of the spread in the
        loads and the pair, not in the replica amplifier; larger loads did
        not narrow it and 100 um2 replica devices made the loop ring or start
-       slowly. The spread at -40 C is still above 0.5% sigma.
+       slowly. On the extracted core the sigma at -40 C over the 20 samples
+       is 1.00% against 0.5%, and one sample drifts +5.64% (clean-clone run
+       of 534211e).
      - trimmed_drift_mismatch (pending)
    * - D4
      - C0 plates and unit cells moved apart across cap corners, and

@@ -99,9 +99,17 @@ part                                  -40 C          85 C
 ====================================  =============  ===========
 resistors (poly Rm, high-po R_sw)     +1.3%          -1.9%
 intercept and devices                 +0.7%          -0.7%
-supply, 1.62 to 1.98 V                see README (trim bench, trimmed_drift rows)
+supply, 1.62 to 1.98 V, end to end   0.01 to 0.32%  0.04 to 0.55%
 mismatch, sigma of 16 samples         1.3%           not run
+mismatch, sigma of 20 samples         1.00%          0.40%
 ====================================  =============  ===========
+
+The supply line and the 20-sample line are from the clean-clone run of
+534211e on the extracted core (trim bench, all three corners for the
+supply, tt for the samples). In that run the nominal trimmed drift at tt
+is +3.37% at -40 C and -3.72% at 85 C (1.62 V), against the +1.98/-2.54%
+of the schematic above; the difference, which comes with the drawn core's
+wiring, is not split into its parts yet.
 
 The first two lines split the measured +1.98/-2.54% (plain-poly Rm, code
 27) by the sensitivities above. The curvature left is the difference

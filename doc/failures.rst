@@ -178,7 +178,7 @@ PMOS mirror, rose 8% from 27 to -40 C at tt against 4.6% without the second
 cascode (single clock-bench runs), so it was taken out again.
 
 Large replica devices made its loop ring, then start slowly
-------------------------------------------------------------
+-----------------------------------------------------------
 
 With the replica followers, amplifier pair, mirror and sinks at 100 um2 each
 (W = L = 10), the followers see a pole near 250 kHz, and the broken-loop run

@@ -55,48 +55,58 @@ rows are not met yet (see Status).
 
 ## Results
 
-The figures below are from the schematic core, from the clean-clone run of
-`.ci/run` on 2026-12-24 (commit e6ef123, 3782 s wall on 8 cores shared with other work; the verdict of signoff/dauclockref.toml was FAIL only on the cold duty row in mismatch, which is now on the pending list, and signoff/dauclockref_core.toml gave SIGNOFF PASS)
-unless a row names a single-bench run (`signoff sim` on the netlists of
-the commits just before). The sweep prints an intercept beyond C0 of 36.5,
-27.9 and 41.5 units at tt, ss_cold and ff_hot. Rows marked missed are on `signoff/pending`. The corners are tt
-(27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, res and cap high) and
-ff_hot (ff devices, 85 C, 1.98 V, res and cap low); trimmed rows find the
-code at 27 C and 1.8 V, which was 25, 6 and 56 at tt, ss_cold and ff_hot.
+The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
+(commit 534211e, 2590 s wall on 8 cores): signoff/dauclockref.toml gave
+SIGNOFF OPEN (every failure on the pending list) and
+signoff/dauclockref_core.toml SIGNOFF PASS. The last column says whether a
+figure comes from the extracted core (the drawn core's extraction, with the
+other blocks as schematics) or from the schematic alone; the specification
+asks for the trimmed rows and duty with the core extracted, and for the
+rest on transistors. Rows marked missed are on `signoff/pending`. The
+corners are tt (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, res and
+cap high) and ff_hot (ff devices, 85 C, 1.98 V, res and cap low); trimmed
+rows find the code at 27 C and 1.8 V, which was 19, 0 and 46 at tt,
+ss_cold and ff_hot.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| trimmed_frequency | ±1% | +0.12%, -0.38%, +0.22% | tt, ss_cold, ff_hot | met, schematic |
-| trimmed_frequency_mismatch | ±1% | -0.50 to +0.40% over 20 samples | tt | met, schematic |
-| trimmed_drift | ±5% | +3.54% (ff_hot, -40 C, 1.62 V); -2.98% (ss_cold, 85 C, 1.98 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, schematic |
-| duty_cycle | 45 to 55% | 49.98 to 50.17% | every corner and point | met, schematic |
-| duty_cycle_mismatch | 45 to 55% | 46.8 to 52.2% | tt | met, schematic |
-| duty_cycle_mismatch_cold (project) | 45 to 55% | 43.72 to 53.91% (one sample of 20 outside) | ss_cold, -40 C, 1.62 V | missed, schematic |
-| supply_current | at most 12 uA | 5.18 uA | tt, code 25 | met, schematic |
-| function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.881 MHz (ss_cold 1.559, ff_hot 2.320) | tt | met, schematic |
-| function_swing | at least 90% | 99.992% (worst) | ff_hot | met, schematic |
-| replica_stability | at least 45 deg | 68.1 deg (tt 73.9, ss_cold 79.6) | ff_hot | met, schematic |
-| startup_bias, startup_clock | at most 50 us | 17.3 us, 15.7 us | ss_cold | met, schematic |
-| startup_runts (project) | 0 | 0 | every corner | met, schematic |
-| restart_after_dip (project) | at most 50 us | 13.7 us | ss_cold | met, schematic |
-| cycle_jitter (stretch, estimate) | at most 5 ns | 4.03 ns | ss_cold | met, schematic |
-| range_span | at least 25% | 26.77% (tt 27.83%, ss_cold 29.89%) | ff_hot | met, schematic |
-| step_size | at most 1.5% | 1.30% at code 0 (tt 1.27%, ff_hot 1.27%) | ss_cold | met, schematic |
+| trimmed_frequency | ±1% | -0.01%, +0.28%, -0.25% | tt, ss_cold, ff_hot | met, extracted core |
+| trimmed_frequency_mismatch | ±1% | -0.40 to +0.47% over 20 samples | tt | met, extracted core |
+| trimmed_drift | ±5% | -4.28% (ff_hot, 85 C, 1.98 V); +3.60% (ff_hot, -40 C, 1.62 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, extracted core |
+| trimmed_drift_mismatch | ±5% | +1.69 to +5.64% at -40 C (sigma 1.00%), -4.34 to -2.96% at 85 C, over 20 samples; sample 3 outside | tt | missed, extracted core |
+| duty_cycle | 45 to 55% | 50.06 to 50.15% | every corner and point | met, extracted core |
+| duty_cycle_mismatch | 45 to 55% | 48.93 to 52.18% | tt | met, extracted core |
+| duty_cycle_mismatch_cold (project) | 45 to 55% | 48.68 to 53.58% | ss_cold, -40 C, 1.62 V | met, extracted core |
+| supply_current | at most 12 uA | 5.12 uA | tt, code 19 | met, extracted core |
+| function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.812 MHz (ss_cold 1.583, ff_hot 2.114) | tt | met, extracted core |
+| function_swing | at least 90% | 99.992% (worst) | ff_hot | met, extracted core |
+| core_function (signoff/dauclockref_core.toml) | at least 90% | 99.992% worst | every corner | met, extracted core |
+| range_span | at least 25% | 27.24% (tt 28.13%, ss_cold 29.73%) | ff_hot | met, schematic |
+| step_size | at most 1.5% | 1.34% at code 0 (tt 1.31%, ff_hot 1.31%) | ss_cold | met, schematic |
 | monotonic | 0 reversals | 0 | every corner | met, schematic |
-| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.621 and 1.480 MHz | tt | met, schematic |
-| slowramp_runts (project) | 0 | 0 | every corner | met, schematic |
-| trimmed_drift_mismatch | ±5% | -0.24 to +5.59% at -40 C, -3.83 to -1.71% at 85 C, over 20 samples | tt | missed, schematic |
-| core_function (drawn core, signoff/dauclockref_core.toml) | at least 90% | 99.992% worst (clock at 1.595, 1.403 and 1.845 MHz at code 32 at tt, ss_cold, ff_hot) | every corner, extracted core | met, extracted; SIGNOFF PASS |
+| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.629 and 1.475 MHz | tt | met, schematic |
+| replica_stability | at least 45 deg | 68.1 deg (tt and ss_cold up to 79.6) | ff_hot | met, schematic |
+| startup_bias, startup_clock | at most 50 us | 17.1 us, 16.4 us | ss_cold | met, extracted core |
+| startup_runts, startup_clk_low (project) | 0 | 0 | every corner | met, extracted core |
+| slowramp_runts (project) | 0 | 0 | every corner | met, extracted core |
+| restart_after_dip (project) | at most 50 us | 14.8 us | ss_cold | met, extracted core |
+| enable_runts, enable_clk_low (project) | 0 | 0 | every corner | met, extracted core |
+| comparator_skew (project) | at most 10 ns | 4.80 ns | ss_cold | met, schematic |
+| cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 4.01 ns | worst corner | met, schematic |
 
-The drawn core (layout/dauclockref_core.tcl) measures 27,737 um2
+The sweep (schematic) gives an intercept beyond C0 of 37.4, 30.6 and 41.6
+units (87.8, 92.6 and 76.4 ns) at tt, ss_cold and ff_hot, and a slope of
+2.35, 3.03 and 1.84 ns a unit. On the extracted core the code range is
+narrower (span 23.6, 21.9 and 24.1%, single sweeps with the extraction
+listed; see the Extracted code range note in doc/failures.rst and
+`signoff/pending`).
+
+The drawn core (layout/dauclockref_core.tcl) measures 20,233 um2
 (dauclockref_core.area_um2 in the same run; the area goal is reported, not
-judged). Its extraction carries
-about 17 fF on each drain and about 55 fF on each source node, so it runs
-at 1.595 MHz at tt and code 32 where the schematic runs at 1.881 MHz; the
-rows that the specification marks core extracted are therefore still judged
-on the schematic core in signoff/dauclockref.toml, and this is on the
-pending list. The crossings (`make crossings`, outside CI) met every row at
-every crossing; see doc/crossings.rst.
+judged). In its extraction (C0 of 44 cells) the drains DA and DB carry
+7.96 and 7.98 fF and the source nodes SA and SB 62.9 and 64.6 fF, against
+an aim of about 49 fF. The crossings (`make crossings`, outside CI, schematic)
+met every row at every crossing; see doc/crossings.rst.
 
 ## Commands
 
@@ -129,10 +139,11 @@ the cases found since are in `doc/design_review.rst`, the design failures
 met so far in `doc/failures.rst`, the drift sensitivities and budget in
 `doc/drift.rst`, and the crossings in `doc/crossings.rst`.
 
-Still open on the analog side: the drift over mismatch samples at -40 C,
-the intercept beyond C0 (36.5 units at tt against 10% of the code-0 half
-period), the supply term at -40 C (up to 1.8%), the source nodes of the
-drawn core (about 55 fF against 49 fF) and the gap between its extraction
-and the schematic (1.595 against 1.881 MHz at tt, code 32), which keeps the rows marked core
-extracted on the schematic core. The real-number model, the trim logic and
-its flow, READY and the datasheet are not built yet.
+Still open on the analog side: the drift over mismatch samples at -40 C
+(one sample of 20 at +5.64%, sigma 1.00%), the intercept beyond C0 (37.4
+units at tt on the schematic, about 60 on the extracted core, against 10%
+of the code-0 half period), the code range of the extracted core (span 21.9
+to 24.1% against 25%), the source nodes of the drawn core (62.9 and
+64.6 fF against about 49 fF), and the CI run's wall time (2590 s against
+an aim of 30 minutes). The real-number model, the trim logic and its flow,
+READY and the datasheet are not built yet.

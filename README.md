@@ -56,7 +56,9 @@ rows are not met yet (see Status).
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
-(commit 534211e, 2590 s wall on 8 cores): signoff/dauclockref.toml gave
+(commit 534211e, 2590 s wall on 8 cores; a second run on d133f2a, with
+the slow-ramp row moved first, gave the same figures in 2354 s):
+signoff/dauclockref.toml gave
 SIGNOFF OPEN (every failure on the pending list) and
 signoff/dauclockref_core.toml SIGNOFF PASS. The last column says whether a
 figure comes from the extracted core (the drawn core's extraction, with the
@@ -92,7 +94,7 @@ ss_cold and ff_hot.
 | restart_after_dip (project) | at most 50 us | 14.8 us | ss_cold | met, extracted core |
 | enable_runts, enable_clk_low (project) | 0 | 0 | every corner | met, extracted core |
 | comparator_skew (project) | at most 10 ns | 4.80 ns | ss_cold | met, schematic |
-| cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 4.01 ns | worst corner | met, schematic |
+| cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 4.01 ns (tt and ff_hot from 2.49) | ss_cold | met, schematic |
 
 The sweep (schematic) gives an intercept beyond C0 of 37.4, 30.6 and 41.6
 units (87.8, 92.6 and 76.4 ns) at tt, ss_cold and ff_hot, and a slope of
@@ -144,6 +146,6 @@ Still open on the analog side: the drift over mismatch samples at -40 C
 units at tt on the schematic, about 60 on the extracted core, against 10%
 of the code-0 half period), the code range of the extracted core (span 21.9
 to 24.1% against 25%), the source nodes of the drawn core (62.9 and
-64.6 fF against about 49 fF), and the CI run's wall time (2590 s against
+64.6 fF against about 49 fF), and the CI run's wall time (2354 s against
 an aim of 30 minutes). The real-number model, the trim logic and its flow,
 READY and the datasheet are not built yet.

@@ -16,8 +16,9 @@ set session [bench::open_session $deck]
 # temperature and supply, so the search overrides both, and the log shows
 # TEMP = 27 for it.
 set periods [dict create]
+set now 0
 proc search_point {session code} {
-    global folder vectors periods
+    global folder vectors periods now
     if {[dict size $periods] == 0} {
         bench::set_point $session $code 1.8
         spice::do $session "option temp=27\nsave [join $vectors]"
@@ -29,13 +30,13 @@ proc search_point {session code} {
             list $known [expr {abs($known - $code)}]}]] 0 0]
         set estimate [expr {[dict get $periods $near] * ($bench::offset + $code) \
             / ($bench::offset + $near)}]
-        set from [lindex [measure::column [bench::table $session \
-            [file join $folder search.txt] [list v(clk)]] time] end]
+        set from $now
         bench::set_point $session $code 1.8
         bench::run_to $session [expr {$from + 6 * 1.1 * $estimate}]
         set skip $bench::stepped
     }
     set table [bench::table $session [file join $folder search.txt] $vectors]
+    set now [lindex [measure::column $table time] end]
     set result [bench::clock $table $from 1.8 $skip]
     dict set periods $code [dict get $result period]
     puts [format "search: code %2d  %.6f MHz  bias %.2f nA  from %.3f us" $code \

@@ -713,9 +713,6 @@ foreach t $tracks {
         lappend spineNets $net
     }
 }
-foreach net {VDD VSS} {
-    if {[lsearch -exact $spineNets $net] < 0} {lappend spineNets $net}
-}
 # The bias lines take the spines nearest the rows and the supplies come
 # next, so that VDD and VSS lie between them and the code lines, whose
 # edges kick VBP (VBP to CB0 fell from 3.4 to 2.8 fF in the extraction).

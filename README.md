@@ -99,13 +99,14 @@ ss_cold and ff_hot.
 The sweep (schematic) gives an intercept beyond C0 of 37.4, 30.6 and 41.6
 units (87.8, 92.6 and 76.4 ns) at tt, ss_cold and ff_hot, and a slope of
 2.35, 3.03 and 1.84 ns a unit. On the extracted core the code range is
-narrower (span 23.6, 21.9 and 24.1%, single sweeps with the extraction
-listed; see the Extracted code range note in doc/failures.rst and
-`signoff/pending`).
+narrower: span 23.6, 21.9 and 24.1% (extracted core; single `signoff sim`
+sweep runs on the netlists of 534211e, with the extraction listed in place
+of the core's schematic; see the Extracted code range note in
+doc/failures.rst and `signoff/pending`).
 
 The drawn core (layout/dauclockref_core.tcl) measures 20,233 um2
 (dauclockref_core.area_um2 in the same run; the area goal is reported, not
-judged). In its extraction (C0 of 44 cells) the drains DA and DB carry
+judged). In its extraction (`make extract` on 534211e, C0 of 44 cells) the drains DA and DB carry
 7.96 and 7.98 fF and the source nodes SA and SB 62.9 and 64.6 fF, against
 an aim of about 49 fF. The crossings (`make crossings`, outside CI, schematic)
 met every row at every crossing; see doc/crossings.rst.

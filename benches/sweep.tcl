@@ -18,70 +18,30 @@ if {![regexp -nocase -line {^\.subckt\s+dauclockref_core\s} $netlist]} {
     set includes {spice/dauclockref_core.spice}
 }
 
-# SLOT LENGTHS
-# Codes 0 and 63 run alone first. The half period is close to a line in
-# the code, so each code's slot is sized from the line through those two
-# periods: six periods with 10% to spare, two to settle after the step,
-# three to measure, one to spare. Slots sized for the slowest code of the
-# slowest corner took twice as long.
-set deck [bench::macro_deck [file join $folder ends.sp] "dauclockref sweep bench, end codes" code=0 "" "" $includes]
-set session [bench::open_session $deck]
-set ends {}
-foreach code {0 63} {
-    bench::set_point $session $code $vdd
-    set table [bench::transient $session [file join $folder end_$code.txt] [list v(clk)] [bench::stop_time]]
-    lappend ends [dict get [bench::clock $table $bench::settle $vdd] period]
-}
-spice::stop $session
-lassign $ends period0 period63
-puts [format "end codes: period %.4f us at code 0, %.4f us at code 63" \
-    [expr {$period0 * 1e6}] [expr {$period63 * 1e6}]]
-
-set starts {}
-set slots {}
-set time $bench::settle
-for {set code 0} {$code < 64} {incr code} {
-    set slot [expr {6 * 1.1 * ($period0 + ($period63 - $period0) * $code / 63.0)}]
-    lappend starts $time
-    lappend slots $slot
-    set time [expr {$time + $slot}]
-}
-set stop $time
-
 # CODE SEQUENCE
-# All 64 codes run in one transient, stepping up at the start of each
-# slot as the trim logic would drive them.
-set edge 2e-9
-set sources {}
-for {set bit 0} {$bit < 6} {incr bit} {
-    set points [list 0 $vdd]
-    for {set code 1} {$code < 64} {incr code} {
-        set time [lindex $starts $code]
-        set before [expr {(($code - 1) >> $bit) & 1 ? 0 : $vdd}]
-        set after [expr {($code >> $bit) & 1 ? 0 : $vdd}]
-        if {$before != $after} {
-            lappend points [format %.6g $time] $before [format %.6g [expr {$time + $edge}]] $after
-        }
-    }
-    lappend sources "VCIN$bit CIN$bit 0 pwl($points)"
-}
-
-set deck [bench::macro_deck [file join $folder sweep.sp] "dauclockref sweep bench" code=0 [join $sources \n] "" $includes]
+# All 64 codes in one transient from the operating point, stepping up as
+# the trim logic would drive them. Each code is read once two successive
+# periods agree, and its first guess of the period comes from the last
+# code's by the period law.
+set deck [bench::macro_deck [file join $folder sweep.sp] "dauclockref sweep bench" code=0 "" "" $includes]
 set session [bench::open_session $deck]
-set table [bench::transient $session [file join $folder sweep.txt] [list v(clk)] $stop]
-spice::stop $session
-
-# FREQUENCY PER CODE
-set times [measure::column $table time]
-set clk [measure::column $table v(clk)]
+spice::do $session "save v(clk)"
+bench::run_to $session 0.2e-6 1
 set freqs {}
+set period 0.5e-6
+set bound 24
+set wait $bench::firstEdge
 for {set code 0} {$code < 64} {incr code} {
-    set from [lindex $starts $code]
-    lassign [bench::slice $times $clk $from [expr {$from + [lindex $slots $code]}]] window values
-    set result [measure::clock $window $values [expr {$vdd / 2.0}] 2]
+    set estimate [expr {$period * ($bench::offset + $code) / ($bench::offset + max($code - 1, 0))}]
+    set result [bench::step_code $session $code $vdd $estimate $bound $wait]
+    set period [dict get $result period]
+    set bound 16
+    set wait ""
     lappend freqs [dict get $result freq]
-    puts [format "code %2d  %.6f MHz" $code [expr {[dict get $result freq] / 1e6}]]
+    puts [format "code %2d  %.6f MHz  after %d periods" $code \
+        [expr {[dict get $result freq] / 1e6}] [dict get $result periods]]
 }
+spice::stop $session
 
 set steps [measure::steps $freqs]
 proc step_pct {freqs code} {

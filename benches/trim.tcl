@@ -10,52 +10,49 @@ set session [bench::open_session $deck]
 
 # SEARCH AT 27 C AND 1.8 V
 # The search steps the code in one running transient, as the trim logic
-# does, and measures each code after two periods to settle. Each code's
-# slot is six of its periods with 10% to spare, its period estimated from
-# the nearest code measured and the period law. The header sets the run's
+# does, and reads each code once two successive periods agree. The first
+# code starts from the operating point. The header sets the run's
 # temperature and supply, so the search overrides both, and the log shows
 # TEMP = 27 for it.
 set periods [dict create]
-set now 0
 proc search_point {session code} {
-    global folder vectors periods now
+    global vectors periods
     if {[dict size $periods] == 0} {
         bench::set_point $session $code 1.8
         spice::do $session "option temp=27\nsave [join $vectors]"
-        bench::run_to $session [bench::stop_time] 1
-        set from $bench::settle
-        set skip 1
+        bench::run_to $session 0.2e-6 1
+        set estimate 0.5e-6
+        set bound 24
+        set wait $bench::firstEdge
     } else {
         set near [lindex [lsort -integer -index 1 [lmap known [dict keys $periods] {
             list $known [expr {abs($known - $code)}]}]] 0 0]
         set estimate [expr {[dict get $periods $near] * ($bench::offset + $code) \
             / ($bench::offset + $near)}]
-        set from $now
-        bench::set_point $session $code 1.8
-        bench::run_to $session [expr {$from + 6 * 1.1 * $estimate}]
-        set skip $bench::stepped
+        set bound 16
+        set wait ""
     }
-    set table [bench::table $session [file join $folder search.txt] $vectors]
-    set now [lindex [measure::column $table time] end]
-    set result [bench::clock $table $from 1.8 $skip]
+    set result [bench::step_code $session $code 1.8 $estimate $bound $wait]
     dict set periods $code [dict get $result period]
-    puts [format "search: code %2d  %.6f MHz  bias %.2f nA  from %.3f us" $code \
-        [expr {[dict get $result freq] / 1e6}] [expr {[dict get $result bias_end] * 1e9}] \
-        [expr {$from * 1e6}]]
+    puts [format "search: code %2d  %.6f MHz  after %d periods from %.3f us" $code \
+        [expr {[dict get $result freq] / 1e6}] [dict get $result periods] \
+        [expr {[dict get $result from] * 1e6}]]
     return [dict get $result freq]
 }
 set search [trim::search [list ::search_point $session] $bench::target 6 $bench::offset]
 set code [dict get $search code]
 
 # MEASURE AT THE RUN'S TEMPERATURE AND SUPPLY
-# A fresh transient from the operating point, long enough for six periods
-# of a clock 10% slow.
-set period [expr {1.1 / [dict get $search freq]}]
+# A fresh transient from the operating point, followed until it settles;
+# its last three periods are measured.
+spice::do $session "delete all\noption temp=$runTemp\nsave [join $vectors]"
 bench::set_point $session $code $runVdd
-spice::do $session "delete all\noption temp=$runTemp"
-set table [bench::transient $session [file join $folder measure.txt] $vectors \
-    [expr {$bench::settle + ($bench::periods + 2) * $period}]]
-set result [bench::clock $table $bench::settle $runVdd]
+bench::run_to $session 0.2e-6 1
+set settled [bench::step_code $session $code $runVdd [expr {1.0 / [dict get $search freq]}] \
+    24 $bench::firstEdge]
+set rises [dict get $settled rises]
+set table [bench::table $session [file join $folder measure.txt] $vectors]
+set result [bench::clock $table [expr {[lindex $rises end-3] - 0.25 * [dict get $settled period]}] $runVdd 0]
 spice::stop $session
 
 bench::figure code $code %d

@@ -113,4 +113,18 @@ test stepped-past-end {a breakpoint beyond the transient's end fails} -setup {
 
 file delete -force $scratch
 
+# BREAKPOINT HALT
+
+test halt-1.1 {the halt line is let through, also on the end of the breakpoint line} -body {
+    list [regexp $bench::halt "doAnalyses: pause requested"] \
+        [regexp $bench::halt "13: condition met: stop  when time > 3.30352e-06doAnalyses: pause requested"] \
+        [regexp $bench::halt "4 : condition met: stop  when time > 1.23e-05doAnalyses: pause requested"]
+} -result {1 1 1}
+
+test halt-1.2 {an error or other text ahead of the halt is still judged} -body {
+    list [regexp $bench::halt "Error: no convergence doAnalyses: pause requested"] \
+        [regexp $bench::halt "Timestep too small; doAnalyses: TRAN"] \
+        [regexp $bench::halt "condition met: stop when time > 1e-6"]
+} -result {0 0 0}
+
 cleanupTests

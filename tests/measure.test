@@ -298,6 +298,43 @@ test average-2.3 {window past the trace fails} -body {
 
 # STEPS
 
+# SETTLED_PERIOD
+
+test settled_period-1.1 {periods creeping after a step settle at the first agreeing pair} -body {
+    # periods 520.28, 497.46, 495.83, 495.70, 495.68 ns
+    set rises {0 520.28 1017.74 1513.57 2009.27 2504.95}
+    set result [measure::settled_period $rises 2e-4]
+    list [within [dict get $result period] 495.68 1e-6] [dict get $result periods]
+} -result {ok 5}
+
+test settled_period-1.2 {a pair 0.03% apart is not settled} -body {
+    measure::settled_period {0 500.0 1000.15} 2e-4
+} -result {}
+
+test settled_period-1.3 {the later period is returned, whichever is longer} -body {
+    set longer [measure::settled_period {0 500.0 1000.09} 2e-4]
+    set shorter [measure::settled_period {0 500.09 1000.09} 2e-4]
+    list [within [dict get $longer period] 500.09 1e-6] \
+        [within [dict get $shorter period] 500.0 1e-6]
+} -result {ok ok}
+
+test settled_period-1.4 {one period is never settled} -body {
+    measure::settled_period {0 500.0} 2e-4
+} -result {}
+
+test settled_period-1.5 {edges out of order fail} -body {
+    measure::settled_period {0 500.0 400.0} 2e-4
+} -returnCodes error -match glob -result {settled_period: edge at 400.0 does not follow 500.0}
+
+test settled_period-1.6 {a text edge fails} -body {
+    measure::settled_period {0 x 1000} 2e-4
+} -returnCodes error -match glob -result {settled_period:*}
+
+test settled_period-1.7 {a zero or missing agreement fails} -body {
+    list [catch {measure::settled_period {0 500 1000} 0}] \
+        [catch {measure::settled_period {0 500 1000} ""}]
+} -result {1 1}
+
 test line_fit-1.1 {slope and intercept of an exact line} -body {
     set fit [measure::line_fit {0 1 2 3} {3 5 7 9}]
     list [within [dict get $fit slope] 2.0 1e-12] [within [dict get $fit intercept] 3.0 1e-12]

@@ -14,12 +14,16 @@ namespace eval bench {
     variable slowest 1.3e-6       ;# code 63 at ss_cold is 1.07 us, with margin
     variable periods 4            ;# whole periods measured after the skipped one
     variable stepped 2            ;# periods skipped after a code step
-    variable running 500e-6       ;# end of a stepped transient, never reached
+    variable running 2e-3         ;# end of a stepped transient, never reached
     variable target 2e6
     variable fixed 44             ;# C0 in unit cells
     variable offset 105           ;# C0 and the drawn core's own capacitance (60.5 units at tt), in units of one code
     variable bias "@m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8\[id\]"   ;# diode current, the tails copy it
     variable biasLimit 0.5        ;# %, start against end of a window
+    variable agree 2e-4           ;# successive periods that count as settled
+    variable now 0                ;# where a stepped transient stands, in s
+    variable firstEdge 10e-6      ;# from the operating point to the first CLK edge, at most
+    variable halt {^([0-9]+ ?: condition met: stop +when time > [-+.0-9e]+)?doAnalyses: }
 }
 
 # RUN SETTINGS
@@ -71,9 +75,11 @@ proc bench::macro_deck {path title parameters {codes ""} {enable ""} {includes {
     return $path
 }
 
+# Tables carry 14 digits, because at 9 a stepped transient's shortest
+# steps (0.1 fs near a breakpoint) print the same time twice.
 proc bench::open_session {deck} {
     set session [spice::start $deck]
-    spice::do $session "set wr_singlescale\nset wr_vecnames"
+    spice::do $session "set wr_singlescale\nset wr_vecnames\nset numdgt=14"
     return $session
 }
 
@@ -101,14 +107,86 @@ proc bench::transient {session file vectors stop} {
 # so that sources can be altered in between.
 # ngspice reports the halt through doAnalyses, with a text that varies
 # (a pause, or too many iterations), so that line is let through only
-# when the breakpoint was met.
+# when the breakpoint was met. It comes on stderr and can land on the end
+# of the breakpoint's own line.
 proc bench::run_to {session stop {first 0}} {
     variable running
+    variable now
     set start [expr {$first ? "tran 2n $running" : "resume"}]
-    set output [spice::do $session "delete all\nstop when time > $stop\n$start" {{^doAnalyses: }}]
+    variable halt
+    set output [spice::do $session "delete all\nstop when time > $stop\n$start" [list $halt]]
     if {![regexp -line {condition met: stop +when time > } $output]} {
         error "bench: the transient ended before its breakpoint at $stop s"
     }
+    set now $stop
+}
+
+# The first rising edge of CLK after AFTER, found by ngspice's measure on
+# the transient so far. The transient is run on by half an estimated
+# period at a time, up to WAIT after AFTER (by default eight estimated
+# periods: in one sweep at ss_cold the first edge after the 31 to 32 carry
+# was more than 2.5 periods late, in a rerun with two solver threads it
+# was not).
+proc bench::next_rise {session level after estimate {wait ""}} {
+    variable now
+    if {$wait eq ""} {
+        set wait [expr {8.0 * $estimate}]
+    }
+    set target [expr {$after + $estimate}]
+    while {1} {
+        if {$target > $now} {
+            run_to $session $target
+        }
+        set output [spice::do $session "meas tran edge when v(clk)=$level rise=1 from=$after" \
+            {{^Error: measure +edge +when}}]
+        if {[regexp -line {^\s*edge\s*=\s*(\S+)} $output -> rise] && [measure::is_number $rise]} {
+            return $rise
+        }
+        if {$target >= $after + $wait - 1e-15} {
+            break
+        }
+        set target [expr {min($target + 0.5 * $estimate, $after + $wait)}]
+    }
+    error "bench: no rising edge of CLK within [format %.3g $wait] s after $after s"
+}
+
+# Set a code in a running transient and follow CLK until two successive
+# periods agree within 0.02%, at most BOUND periods after the step. WAIT
+# bounds the time to the first edge, which from the operating point is
+# the oscillator's own start. The result gives the time from the step to
+# the first edge in settled periods (first). The
+# first period after a bit-0 step can be 5% long on the drawn core, and
+# the replica loop takes a few periods to recover from a code step.
+proc bench::step_code {session code vdd estimate {bound 16} {wait ""}} {
+    variable now
+    variable agree
+    set_point $session $code $vdd
+    set from $now
+    set level [expr {$vdd / 2.0}]
+    set rises {}
+    set after $from
+    set spacing [expr {0.3 * $estimate}]
+    while {1} {
+        lappend rises [next_rise $session $level $after $estimate $wait]
+        set wait ""
+        set result [measure::settled_period $rises $agree]
+        if {$result ne ""} {
+            break
+        }
+        if {[llength $rises] > $bound} {
+            error "bench: code $code did not settle within $bound periods"
+        }
+        if {[llength $rises] > 1} {
+            set spacing [expr {0.5 * ([lindex $rises end] - [lindex $rises end-1])}]
+            set estimate [expr {2.0 * $spacing}]
+        }
+        set after [expr {[lindex $rises end] + $spacing}]
+    }
+    dict set result from $from
+    dict set result first [expr {([lindex $rises 0] - $from) / [dict get $result period]}]
+    dict set result rises $rises
+    dict set result freq [expr {1.0 / [dict get $result period]}]
+    return $result
 }
 
 # The table of a transient so far.

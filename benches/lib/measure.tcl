@@ -377,3 +377,30 @@ proc measure::percent_change {a b} {
     }
     return [expr {($b - $a) / double($a) * 100.0}]
 }
+
+# SETTLED PERIOD
+# Rising edges from the first one after a code step. The period counts as
+# settled once two successive periods agree within AGREE (a fraction);
+# the later of the two is returned with the number of whole periods seen.
+# An empty string means not settled yet.
+proc measure::settled_period {rises agree} {
+    require_numbers settled_period $rises
+    if {![is_number $agree] || $agree <= 0} {
+        error "settled_period: agreement \"$agree\" is not a positive fraction"
+    }
+    set periods {}
+    foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
+        if {$later <= $earlier} {
+            error "settled_period: edge at $later does not follow $earlier"
+        }
+        lappend periods [expr {$later - $earlier}]
+    }
+    if {[llength $periods] < 2} {
+        return ""
+    }
+    set last [lindex $periods end]
+    if {abs($last - [lindex $periods end-1]) > $agree * $last} {
+        return ""
+    }
+    return [dict create period $last periods [llength $periods]]
+}

@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias replica osc cmarray comp buf
 NETLISTS := $(BLOCKS:%=build/dauclockref_%.spice)
 
-.PHONY: netlists layout extract run test signoff crossings clean FORCE
+.PHONY: netlists layout extract run test signoff crossings records plots clean FORCE
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS) build/dauclockref_core.spice
@@ -59,6 +59,23 @@ signoff: netlists layout extract
 # reports alone.
 crossings: netlists
 	signoff run -j 2 --out build/crossings crossings/dauclockref.toml
+
+# RECORDS
+# Benches outside sign-off, run by hand and never in CI, into a folder of
+# their own: the code-step bench, and the model's block runs at every
+# corner over temperature and supply, from which tools/records.tcl writes
+# the calibration record (doc/calibration.rst) on the model. A row that
+# fails there is part of the record, so the verdict does not stop it.
+records: netlists layout extract
+	-signoff run -j 8 --out build/records records/dauclockref_records.toml
+	$(TCLSH) tools/records.tcl build/records doc/calibration.rst
+
+# DATASHEET PLOTS
+# From a sign-off run folder (RUN, by default the last `make signoff`) and
+# the drawn core, into doc/plots.
+RUN ?= build/signoff/dauclockref
+plots:
+	$(TCLSH) tools/plots.tcl $(RUN)
 
 # NETLISTS
 # Netlists are always rewritten, so a copy left in build/ by hand is never

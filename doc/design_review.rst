@@ -23,9 +23,11 @@ Anything not yet built is on ``signoff/pending``.
        before the ramp covers the drain swing.
      - blocks
      - Period taken as C times a ramp span of about 2 n VT (w - 2 ln w) over
-       I, plus t_sw. Sizes were then set by simulation, and the model will fit
-       slope and intercept from periods at two codes.
-     - function_typical; model bench (pending)
+       I, plus t_sw. Sizes were then set by simulation. The model fits its
+       slope, bend and intercept from the macro's periods at codes 0, 31
+       and 63 and its bit weights from the array alone, and prints its error
+       at code 47 (model.check_error_pct).
+     - function_typical; model_agreement
    * - R2
      - Loads cannot hold a swing of a few n VT.
      - blocks
@@ -43,8 +45,10 @@ Anything not yet built is on ``signoff/pending``.
    * - R4
      - Model within 1% can still pick the wrong code at ff.
      - blocks
-     - Not built yet: the model bench must print its error at the best code.
-     - search_result (pending)
+     - The model bench prints its error at the transistor sweep's best code
+       (model.best_error_pct) beside the worst over all codes, and runs the
+       search logic on the model against that best code.
+     - search_result, model_agreement
    * - R5
      - Equal switch residues make the MSB carry the largest step.
      - margin
@@ -74,13 +78,18 @@ Anything not yet built is on ``signoff/pending``.
      - margin
      - Switches sit between each plate and its source, so an off plate is
        isolated and a leaking switch moves no charge from the timing node.
-       Leakage in the model is not built yet.
-     - step_size at ff_hot; model_agreement (pending)
+       The model has a leakage term for each off unit, 2 Ioff/I from the
+       array's off current at the run's point (model.leak_ppm).
+     - step_size at ff_hot; model_agreement
    * - R10
      - Search counts before the clock is valid and has no fail flag.
      - blocks
-     - Not built yet; the rule is kept in the pending list.
-     - logic_bench, logic_checks (pending)
+     - The search waits for 16 periods of 6 to 11 reference cycles (1.45 to
+       2.67 MHz) with a timeout of 1,024 cycles, counts in a saturating
+       counter, and raises fail on a timeout or a count under 512. The logic
+       bench covers EN rising with start, a stuck oscillator (EN low, VDD at
+       0), a clock lost in a search, and parts just outside both ends.
+     - logic_bench, logic_checks
    * - R11
      - The multivibrator sits at its balanced point in ngspice.
      - blocks
@@ -100,8 +109,9 @@ Anything not yet built is on ``signoff/pending``.
    * - R13
      - EN gates CLK asynchronously; CLK passes the unsettled start.
      - margin
-     - ENL = EN + ENL.CLK in the buffer, CLK gated by BG and ENL. READY is
-       not built yet.
+     - ENL = EN + ENL.CLK in the buffer, CLK gated by BG and ENL. READY
+       comes from the search logic: high after 16 periods in range, low
+       after 12 reference cycles with no edge.
      - startup_runts, startup_clk_low, enable_runts, enable_clk_low
    * - C1
      - Grounded Cs makes the on side carry 2 I on average, against a load set
@@ -116,10 +126,10 @@ Anything not yet built is on ``signoff/pending``.
      - A part just outside the range fuses a code with a 1.25% error and no
        fail flag.
      - blocks
-     - Not built yet. The search must raise fail when the winning count
-       differs from 1,024 by more than 9, with logic bench cases just outside
-       both ends of the range.
-     - logic_bench (pending)
+     - Fixed. The search raises fail when the winning count differs from
+       1,024 by more than 9, and the logic bench has a part just outside
+       each end of the range.
+     - logic_bench
    * - C3
      - After a dip to 0.4 V for 1 ms with EN high, the hold capacitor gives
        no kick and the bias may not restart.

@@ -734,3 +734,60 @@ includes their wrapper), and the extracted figures above are kept on the
 pending list. The way out is a lighter core: most of the intercept is the
 drains' load (the note on the extracted core running slow from its
 drains), and the source nodes carry 63 to 65 fF against an aim of 49 fF.
+
+A straight period law missed the drawn core by 1.5%
+---------------------------------------------------
+
+The first model took the half period as a straight line in the array's
+units, through the macro's codes 0 and 63, with each bit's weight from the
+array's own capacitance. Against the transistor sweep of the extracted
+core at tt it erred by up to +1.47% (code 23) and +1.42% at the best code,
+so the search on it ended two codes from the sweep's best (a run of the
+model bench outside signoff, on the netlists of the clean-clone run). Each
+added unit lengthens the half period by less than the one before it: the
+step per unit is 2.56 ns at code 0, 2.23 ns near code 20 and 2.0 ns at
+code 63. The drawn core's bits 0 to 2 are also a little heavier than the
+schematic's, from their band straps (the plate wiring note), which shows
+as smaller steps at every carry into bit 2.
+
+Fix: the law gains a bend, a term in the square of the units, and is
+fitted through codes 0, 31 and 63, with code 47 as the check. On the same
+sweep that leaves 0.36% at worst and 0.16% at the best code. The bit
+weights still come from the array alone, so that the model stays a
+prediction of every code but its three fit codes.
+
+Stepped benches stopped on a halt line that ran into the next one
+-----------------------------------------------------------------
+
+The stepped benches halt ngspice at a breakpoint some forty times a run.
+In one model run the breakpoint's own line and ngspice's "doAnalyses:
+pause requested", which comes on stderr, arrived as one line, and the
+session took it for an error. The same could have voided a trim run.
+
+Fix: the halt pattern (bench::halt) also matches the two lines run
+together, and still lets nothing else on such a line through.
+
+Two samples of one table had the same time
+------------------------------------------
+
+After many halts and resumes ngspice took steps of 0.1 fs near a
+breakpoint, which wrdata wrote with the same nine digits of time, and the
+table reader refused the table. The stepped sessions now write 14 digits.
+
+The first edge from the operating point came late at code 32
+------------------------------------------------------------
+
+The stepped trim bench looked for the first CLK edge within two and a half
+estimated periods of the start, which was enough at code 0 of the model
+bench but not at code 32, where the oscillator at tt gave its first edge
+after more than 1.5 us. The first code of a transient from the operating
+point now waits up to 10 us for it (bench::firstEdge).
+
+The model leaked memory in Icarus
+---------------------------------
+
+Each half period of the first model waited in a fork that a disable cut
+short, and Icarus kept about 2.8 kB of each, some 10 MB a simulated
+millisecond. The logic bench had to be split into four simulations. Each
+phase now ends on a numbered tick, a delayed assignment that needs no
+fork, and the logic bench runs in 9 MB.

@@ -43,6 +43,13 @@ rows are not met yet (see Status).
 | dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, gate latch of static gates on BG and ENL, set or reset only while the internal clock is low, CLK gate, EN hold (ENL = EN + ENL·CLK) |
 | dauclockref_core | spice/dauclockref_core.spice, layout/dauclockref_core.tcl | osc and cmarray; drawn in Magic (`make layout`), extracted with its fingers merged (`make extract`) |
 | dauclockref | spice/dauclockref.spice | the macro: VDD VSS EN CODE[5:0] CLK |
+| dauclockref_model | model/dauclockref_model.sv | timed real-number model of the macro: half period from the array's units with slope, bend and intercept, leakage of the off bits, temperature and supply drift, start-up delay |
+| dauclockref_trim | rtl/dauclockref_trim.sv | trim search for production test on a 16 MHz reference: qualification and READY, six successive-approximation steps and the nearer neighbour, result, done and fail for fusing |
+
+The trim search has a self-checking Icarus testbench and a reset test
+(tb/, run by benches/logic.tcl) and goes through the kit's stock OpenROAD
+flow on sky130hd (flow/, run by benches/flow.tcl). The datasheet is
+doc/datasheet.rst.
 
 ## Pins
 
@@ -52,6 +59,8 @@ rows are not met yet (see Status).
 | EN | in | high runs the macro; low stops it once CLK is low, and holds CLK low |
 | CODE[5:0] | in | trim code, more code is more capacitance and a lower frequency |
 | CLK | out | rail-to-rail clock, held low until the bias is good |
+
+READY (clock qualified) comes from the trim search, not from the macro.
 
 ## Results
 
@@ -126,13 +135,20 @@ build/layout for signoff/dauclockref_core.toml, and `make extract` writes
 its extraction, fingers merged, for the macro's benches. The last line of each run is
 the verdict, and only SIGNOFF PASS is signed off. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, by
-hand and outside CI (`doc/crossings.rst`). `bash .ci/run` is what CI
+hand and outside CI (`doc/crossings.rst`). `make records` runs the
+benches kept outside CI (records/dauclockref_records.toml: a CODE change
+while running, pin capacitance, and the model's block runs over
+temperature and supply) and writes the calibration record on the model,
+doc/calibration.rst. `make plots` draws the datasheet's plots from a
+sign-off run folder into doc/plots. `bash .ci/run` is what CI
 runs: netlists, the layout and its extraction, the tests, both
 configurations whole, and the pending list.
 
 The tools come with the machine: ngspice, xschem, Magic, KLayout, netgen,
-signoff and the sky130A kit under $PDK_ROOT. `.ci/run` installs tcl and make from Debian's
-packages where they are missing.
+Icarus Verilog, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), signoff
+and the sky130A kit under $PDK_ROOT. `.ci/run` installs tcl, tcllib, make
+and time (the stock flow calls /usr/bin/time) from Debian's packages where
+they are missing. `make plots` needs Debian's gnuplot-nox.
 
 ## Status
 

@@ -39,8 +39,7 @@ run [file join $folder logic_reset_build.log] iverilog -g2012 -o $resetBench \
     [file join $root tb dauclockref_reset_tb.sv] $rtl
 
 # TRIM BENCH
-# Four groups, one simulation each, because Icarus keeps about 10 MB for
-# every millisecond that the model runs.
+# Four groups of checks, one simulation each.
 set results {}
 foreach group {0 1 2 3} {
     set text [run [file join $folder logic_trim_$group.log] vvp -n $trimBench +group=$group]

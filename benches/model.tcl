@@ -7,6 +7,13 @@ set mode [lindex $argv 0]
 if {$mode ni {"" fit}} {
     error "model bench: unknown mode \"$mode\""
 }
+
+# Codes count as settled when two successive periods agree within 0.05%,
+# where the sweep and trim benches ask 0.02%: the replica loop's creep
+# then leaves about 0.08%, against a model held to 0.3% near the trim
+# code, and each code takes fewer periods.
+set bench::agree 5e-4
+
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
 set temp [bench::setting temp]

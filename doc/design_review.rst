@@ -251,3 +251,65 @@ which.
        highest settled low level, each the median of the later part of a
        phase, as a share of VDD.
      - function_swing
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed from a clean-clone CI run, its netlists,
+picture and extraction, and runs on the extracted core outside CI. Only
+E7 has a fix so far; the others stand on ``signoff/pending`` or are
+covered by rows still missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The crossings configuration carries the locked configuration's
+       name, so its lock check fails.
+     - record
+     - Open (pending row crossings_lock).
+     - make crossings
+   * - E2
+     - Mismatch moves the untrimmed frequency with a sigma of about 5.5%,
+       and slow parts cannot trim.
+     - blocks
+     - Open. The calibration record on the model gives the share of parts
+       that end outside 1% at this sigma and at 1.5%.
+     - trimmed_frequency_mismatch; calibration record
+   * - E3
+     - The same offsets change with temperature: sigma 1.0% at -40 C.
+     - blocks
+     - Open.
+     - trimmed_drift_mismatch (pending)
+   * - E4
+     - The drawn core's code range misses 25%, and the slow corner trims at
+       code 0.
+     - blocks
+     - Open (pending row extracted_range).
+     - range rows on the schematic core
+   * - E5
+     - Duty at ss, -40 C, 1.62 V leaves 45% in one sample of 50.
+     - margin
+     - Open. The project row samples 20.
+     - duty_cycle_mismatch_cold
+   * - E6
+     - Supply ripple moves single periods by 1.5%.
+     - margin
+     - Open.
+     - none yet
+   * - E7
+     - The stepped sweep reads settling, not steps.
+     - blocks
+     - Partly fixed. The sweep, trim and model benches step the code in a
+       running transient and read each code once two successive periods
+       agree within 0.02% (0.05% in the model bench), with a bound of 16
+       periods (24 from the operating point). VBP is not shielded from the
+       code lines yet, and no row compares stepped and separate
+       transients.
+     - step_size, monotonic, range_span; trimmed rows

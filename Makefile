@@ -67,7 +67,7 @@ crossings: netlists
 # the calibration record (doc/calibration.rst) on the model. A row that
 # fails there is part of the record, so the verdict does not stop it.
 records: netlists layout extract
-	-signoff run -j 8 --out build/records records/dauclockref_records.toml
+	-signoff run --out build/records records/dauclockref_records.toml
 	$(TCLSH) tools/records.tcl build/records doc/calibration.rst
 
 # DATASHEET PLOTS

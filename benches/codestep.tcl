@@ -100,8 +100,10 @@ set current [measure::column $table $bench::bias]
 set first [lindex $changes 0]
 set window [expr {$codestep::settled * [dict get [lindex $results 0] old period]}]
 set start [measure::average $times $current [expr {$first - $window}] $first]
+# The table's last time, which can fall a rounding short of the stop time.
+set last [lindex $times end]
 set window [expr {$codestep::settled * [dict get [lindex $results end] new period]}]
-set end [measure::average $times $current [expr {$stop - $window}] $stop]
+set end [measure::average $times $current [expr {$last - $window}] $last]
 set drift [measure::percent_change $start $end]
 if {abs($drift) > $bench::biasLimit} {
     error "codestep: bias current moved by [format %.3f $drift]% from the first change to the end"

@@ -35,15 +35,19 @@ proc stepped {session codes} {
     set periods [dict create]
     set previous [lindex $codes 0]
     set period 0.5e-6
-    set bound 24
+    set bound 40
     set wait $bench::firstEdge
+    lassign $bench::fromOperatingPoint within least
     foreach code $codes {
-        set result [bench::step_code $session $code $vdd [estimate $period $previous $code] $bound $wait]
+        set result [bench::step_code $session $code $vdd [estimate $period $previous $code] \
+            $bound $wait $within $least]
         set period [dict get $result period]
         dict set periods $code $result
         set previous $code
         set bound 16
         set wait ""
+        set within ""
+        set least 2
     }
     return $periods
 }

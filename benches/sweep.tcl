@@ -29,14 +29,17 @@ spice::do $session "save v(clk)"
 bench::run_to $session 0.2e-6 1
 set freqs {}
 set period 0.5e-6
-set bound 24
+set bound 40
 set wait $bench::firstEdge
+lassign $bench::fromOperatingPoint within least
 for {set code 0} {$code < 64} {incr code} {
     set estimate [expr {$period * ($bench::offset + $code) / ($bench::offset + max($code - 1, 0))}]
-    set result [bench::step_code $session $code $vdd $estimate $bound $wait]
+    set result [bench::step_code $session $code $vdd $estimate $bound $wait $within $least]
     set period [dict get $result period]
     set bound 16
     set wait ""
+    set within ""
+    set least 2
     lappend freqs [dict get $result freq]
     puts [format "code %2d  %.6f MHz  after %d periods" $code \
         [expr {[dict get $result freq] / 1e6}] [dict get $result periods]]

@@ -15,7 +15,7 @@ set session [bench::open_session $deck]
 # temperature and supply, so the search overrides both, and the log shows
 # TEMP = 27 for it.
 set periods [dict create]
-proc search_point {session code} {
+proc search_point {session code {agree ""} {least 2}} {
     global vectors periods
     if {[dict size $periods] == 0} {
         bench::set_point $session $code 1.8
@@ -32,24 +32,33 @@ proc search_point {session code} {
         set bound 16
         set wait ""
     }
-    set result [bench::step_code $session $code 1.8 $estimate $bound $wait]
+    set result [bench::step_code $session $code 1.8 $estimate $bound $wait $agree $least]
     dict set periods $code [dict get $result period]
-    puts [format "search: code %2d  %.6f MHz  after %d periods from %.3f us" $code \
+    puts [format "search: code %2d  %.6f MHz  after %d periods from %.3f us%s" $code \
         [expr {[dict get $result freq] / 1e6}] [dict get $result periods] \
-        [expr {[dict get $result from] * 1e6}]]
+        [expr {[dict get $result from] * 1e6}] [expr {$agree eq "" ? "" : ", rough"}]]
     return [dict get $result freq]
 }
-set search [trim::search [list ::search_point $session] $bench::target 6 $bench::offset]
+
+# The middle code, from the operating point, is read to 0.3% only: it
+# serves the first prediction, and the search reads it again if it needs
+# it. This saves about six of the ten periods that the replica loop takes
+# to settle from the operating point.
+proc rough_point {session code} {
+    return [search_point $session $code 3e-3 4]
+}
+set search [trim::search [list ::search_point $session] $bench::target 6 $bench::offset \
+    [list ::rough_point $session]]
 set code [dict get $search code]
 
 # MEASURE AT THE RUN'S TEMPERATURE AND SUPPLY
-# A fresh transient from the operating point, followed until it settles;
-# its last three periods are measured.
+# A fresh transient from the operating point, followed until it settles
+# as a first code does; its last three periods are measured.
 spice::do $session "delete all\noption temp=$runTemp\nsave [join $vectors]"
 bench::set_point $session $code $runVdd
 bench::run_to $session 0.2e-6 1
 set settled [bench::step_code $session $code $runVdd [expr {1.0 / [dict get $search freq]}] \
-    24 $bench::firstEdge]
+    40 $bench::firstEdge {*}$bench::fromOperatingPoint]
 set rises [dict get $settled rises]
 set table [bench::table $session [file join $folder measure.txt] $vectors]
 set result [bench::clock $table [expr {[lindex $rises end-3] - 0.25 * [dict get $settled period]}] $runVdd 0]

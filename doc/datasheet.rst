@@ -32,7 +32,24 @@ The trim search (rtl/dauclockref_trim.sv) runs in production test on a
 Pins
 ----
 
-@@PINS@@
+==========  =========  ==================================================  ===============
+pin         direction  function                                            capacitance
+==========  =========  ==================================================  ===============
+VDD, VSS    supply     1.62 to 1.98 V
+EN          in         high runs the macro; low stops it once CLK is       1.2 fF
+                       low, and holds CLK low
+CODE[5:0]   in         trim code, binary; more code is more capacitance    74 fF (CODE[0])
+                       and a lower frequency                               to 147 fF
+                                                                           (CODE[5])
+CLK         out        rail-to-rail clock, held low until the bias is      drives one
+                       good, whole high phases only                        clkbuf_4 input
+                                                                           and 50 fF
+==========  =========  ==================================================  ===============
+
+Input capacitances are from the pincap record at tt, 1.8 V, 27 C, the
+macro enabled with every code pin low, at 1 MHz (records configuration,
+extracted core). The code pins drive the array's switch gates and their
+wiring directly, so the driver of CODE must be sized for them.
 
 Operating conditions
 --------------------

@@ -284,6 +284,14 @@ test spread_parts-1.1 {the same seed gives the same parts, within the corners' s
         [expr {[tcl::mathfunc::min {*}$slopes] < 2.3 && [tcl::mathfunc::max {*}$slopes] > 2.7}]
 } -result {1 200 12 1 1}
 
+test spread_parts-1.3 {a fixed position puts every part at that corner} -body {
+    set typical [known_params]
+    set slow [dict replace $typical slope_ns 3.0]
+    set fast [dict replace $typical slope_ns 2.0]
+    set slopes [lmap line [model::spread_parts $typical $slow $fast 20 5 0.0 -1.0] {lindex $line 1}]
+    lsort -unique $slopes
+} -result 3
+
 test spread_parts-1.2 {mismatch spreads the slope by about its sigma} -body {
     set typical [known_params]
     set slopes [lmap line [model::spread_parts $typical $typical $typical 2000 3 0.05] {lindex $line 1}]

@@ -45,6 +45,36 @@ proc search_summary {command target {bits 6}} {
 
 # SEARCH
 
+
+# A rough reading 0.3% high, logged apart from the real ones.
+proc rough_freq {command code} {
+    lappend ::roughCalls $code
+    expr {[{*}$command $code] * 1.003}
+}
+
+test search-2.1 {a rough middle code only guides: the result is the nearest code} -body {
+    set results {}
+    foreach target {2.0e6 1.83e6 2.23e6 1.95e6} {
+        set ::calls {}
+        set ::roughCalls {}
+        set result [trim::search curved_freq $target 6 82 [list rough_freq curved_freq]]
+        set ::calls {}
+        lappend results [expr {[dict get $result code] == [nearest_code curved_freq $target 64]}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test search-2.2 {a rough reading is never the result, even where it is the nearest} -body {
+    set ::calls {}
+    set ::roughCalls {}
+    # code 32 of the linear table is exactly 1.96 MHz
+    set result [trim::search linear_freq 1.96e6 6 82 [list rough_freq linear_freq]]
+    list [dict get $result code] [dict get $result freq] [lsearch -all $::calls 32] $::roughCalls
+} -result {32 1960000.0 {0 1} 32}
+
+test search-2.3 {a failing rough reading fails the search} -body {
+    trim::search linear_freq 2.0e6 6 82 [list error "no clock"]
+} -returnCodes error -match glob -result {search: measuring code 32 failed: no clock}
 test search-1.1 {target on a code} -body {
     search_summary linear_freq 2.0e6
 } -result {30 2000000.0 3}

@@ -11,7 +11,7 @@ set output [lindex [concat [lrange $argv 1 end] doc/calibration.rst] 0]
 set work [file join $root build records_model]
 file mkdir $work
 set target 2e6
-set parts 400
+set parts 200
 set seed 1
 
 proc read_params {path} {
@@ -94,10 +94,10 @@ foreach corner {tt ss_cold ff_hot} {
 }
 
 # SPREAD
-proc spread {sigma} {
+proc spread {sigma {position ""}} {
     global laws parts seed work root
     set lines [model::spread_parts [dict get $laws tt] [dict get $laws ss_cold] \
-        [dict get $laws ff_hot] $parts $seed $sigma]
+        [dict get $laws ff_hot] $parts $seed $sigma $position]
     set text {}
     # Icarus runs a few dozen parts at a time to keep its memory small.
     for {set first 0} {$first < [llength $lines]} {incr first 50} {
@@ -111,10 +111,11 @@ proc spread {sigma} {
     return [model::spread_summary $text 1.0]
 }
 set spreadRows {}
-foreach sigma {0.055 0.015} {
-    set summary [spread $sigma]
+foreach {process position sigma} {spread "" 0.055 spread "" 0.015 ss_cold -1 0.055 ff_hot 1 0.055
+        ss_cold -1 0.015 ff_hot 1 0.015} {
+    set summary [spread $sigma $position]
     set count [dict get $summary parts]
-    lappend spreadRows [list [format %.1f%% [expr {$sigma * 100}]] $count \
+    lappend spreadRows [list $process [format %.1f%% [expr {$sigma * 100}]] $count \
         [format %.1f%% [expr {100.0 * [dict get $summary outside] / $count}]] \
         [format %.1f%% [expr {100.0 * [dict get $summary failed] / $count}]] \
         [format %.1f%% [expr {100.0 * ([dict get $summary outside] - [dict get $summary flagged_outside]) / $count}]] \
@@ -122,6 +123,21 @@ foreach sigma {0.055 0.015} {
 }
 
 # REPORT
+# The drift terms are fitted at 27 C and the two other temperatures at
+# 1.8 V and at the two supplies at 27 C. Where the records hold block runs
+# at the ends of the grid too, the drifted law is held against them.
+proc ends {rows} {
+    if {[llength $rows] == 0} {
+        return "The records hold no block runs at the ends of the grid (-40 and 85 C
+at 1.62 and 1.98 V), so the drift terms' product form is not held against
+transistor runs there."
+    }
+    return "At the ends of the grid the drifted law is held against the law
+fitted there on its own:
+
+[table {{corner {temp (C)} {vdd (V)} {law fitted there} {drift terms}}} $rows]"
+}
+
 proc table {header rows} {
     set widths {}
     foreach column [lindex $header 0] {
@@ -165,22 +181,18 @@ then the model runs that code from -40 to 85 C in steps of 5 C and from
 
 [table {{corner code {at 27 C, 1.8 V} lowest highest}} $gridRows]
 
-At the four ends of the grid the model's drift terms, fitted at 27 C and
-the two other temperatures at 1.8 V and at the two supplies at 27 C, are
-held against the law fitted there on its own:
-
-[table {{corner {temp (C)} {vdd (V)} {law fitted there} {drift terms}}} $endRows]
+[ends $endRows]
 
 Search over a spread of parts
 -----------------------------
 
-$parts parts (seed $seed) lie between the corners' laws at 27 C and 1.8 V:
-a process position, normal with a sigma of a third of the way to ss_cold
-or ff_hot and held at the corners, and a mismatch factor on the whole half
-period. The search logic trims each part on the model. A part is outside
+$parts parts a set (seed $seed) lie between the corners' laws at 27 C and
+1.8 V: a process position, normal with a sigma of a third of the way to
+ss_cold or ff_hot and held at the corners (process "spread"), or held at
+one corner, and a mismatch factor on the whole half period. The search logic trims each part on the model. A part is outside
 when its trimmed error exceeds 1%; fail is the search's own flag.
 
-[table {{{mismatch sigma} parts outside {fail raised} {outside, no fail} worst}} $spreadRows]
+[table {{process {mismatch sigma} parts outside {fail raised} {outside, no fail} worst}} $spreadRows]
 
 A sigma of 5.5% is what the sign-off run's 20 mismatch samples give at tt
 (trim codes 8 to 35 around 19); 1.5% is the aim for the untrimmed sigma.

@@ -23,6 +23,7 @@ namespace eval bench {
     variable agree 2e-4           ;# successive periods that count as settled
     variable now 0                ;# where a stepped transient stands, in s
     variable firstEdge 10e-6      ;# from the operating point to the first CLK edge, at most
+    variable fromOperatingPoint {5e-5 8}   ;# agreement and least periods for a first code
     variable halt {^([0-9]+ ?: condition met: stop +when time > [-+.0-9e]+)?doAnalyses: }
 }
 
@@ -154,12 +155,23 @@ proc bench::next_rise {session level after estimate {wait ""}} {
 # periods agree within 0.02%, at most BOUND periods after the step. WAIT
 # bounds the time to the first edge, which from the operating point is
 # the oscillator's own start. The result gives the time from the step to
-# the first edge in settled periods (first). The
+# the first edge in settled periods (first). WITHIN, if given, replaces
+# the 0.02% for this code, and LEAST periods at the least are taken.
+#
+# From the operating point the period creeps for some 15 periods as the
+# replica loop settles, slowly at first. At ss_cold two of the first three
+# periods of code 0 agreed within 0.02%, and the step to code 1 then read
+# 1.54% where a sweep after a fixed 4.5 us settle had read 1.34%. So the
+# first code of a transient takes 8 periods at the least and 0.005%
+# (bench::fromOperatingPoint). The
 # first period after a bit-0 step can be 5% long on the drawn core, and
 # the replica loop takes a few periods to recover from a code step.
-proc bench::step_code {session code vdd estimate {bound 16} {wait ""}} {
+proc bench::step_code {session code vdd estimate {bound 16} {wait ""} {within ""} {least 2}} {
     variable now
     variable agree
+    if {$within eq ""} {
+        set within $agree
+    }
     set_point $session $code $vdd
     set from $now
     set level [expr {$vdd / 2.0}]
@@ -169,8 +181,8 @@ proc bench::step_code {session code vdd estimate {bound 16} {wait ""}} {
     while {1} {
         lappend rises [next_rise $session $level $after $estimate $wait]
         set wait ""
-        set result [measure::settled_period $rises $agree]
-        if {$result ne ""} {
+        set result [measure::settled_period $rises $within]
+        if {$result ne "" && [dict get $result periods] >= $least} {
             break
         }
         if {[llength $rises] > $bound} {

@@ -394,14 +394,18 @@ proc model::read_grid {text} {
 # Parts between the corners' fitted laws: a process position x, normal
 # with sigma 1/3 and held within [-1, 1], moves every parameter from tt
 # towards ss_cold (x < 0) or ff_hot (x > 0), and a mismatch factor, normal
-# with sigma SIGMA, scales the whole half period. Tcl's own generator is
-# seeded, so the same seed gives the same parts.
-proc model::spread_parts {typical slow fast count seed sigma} {
+# with sigma SIGMA, scales the whole half period. POSITION, if given,
+# holds every part at that process position instead. Tcl's own generator
+# is seeded, so the same seed gives the same parts.
+proc model::spread_parts {typical slow fast count seed sigma {position ""}} {
     variable partFields
     expr {srand($seed)}
     set lines {}
     for {set part 1} {$part <= $count} {incr part} {
         set x [expr {max(-1.0, min(1.0, [normal] / 3.0))}]
+        if {$position ne ""} {
+            set x $position
+        }
         set mismatch [expr {1.0 + $sigma * [normal]}]
         set end [expr {$x < 0 ? $slow : $fast}]
         set fields [list part$part]

@@ -24,7 +24,10 @@ proc trim::is_frequency {value} {
 # nearer (the lower one on a tie). On a falling table that is the nearest
 # code, in three to five runs where a binary search with its neighbour
 # takes seven. The offset only sets how good the first guess is.
-proc trim::search {command target {bits 6} {offset 82}} {
+# With ROUGH, the middle code is read by that command instead, and its
+# frequency serves the first prediction only: it is neither kept nor
+# compared, so a code read roughly is read again if the search needs it.
+proc trim::search {command target {bits 6} {offset 82} {rough ""}} {
     if {![is_frequency $target]} {
         error "search: target \"$target\" is not a positive frequency"
     }
@@ -40,10 +43,18 @@ proc trim::search {command target {bits 6} {offset 82}} {
 
     # PREDICTION
     set code [expr {1 << ($bits - 1)}]
-    set freq [measure_code $command $code cache measured]
+    if {$rough eq ""} {
+        set freq [measure_code $command $code cache measured]
+    } else {
+        set roughCache [dict create]
+        set freq [measure_code $rough $code roughCache measured]
+    }
     set next [clamp [expr {($offset + $code) * $freq / $target - $offset}] $last]
     for {set round 0} {$round < $bits && ![dict exists $cache $next]} {incr round} {
         measure_code $command $next cache measured
+        if {[dict size $cache] < 2} {
+            break
+        }
         lassign [nearest_two $cache $target] low high
         set periodLow [expr {1.0 / [dict get $cache $low]}]
         set periodHigh [expr {1.0 / [dict get $cache $high]}]

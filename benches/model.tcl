@@ -26,18 +26,27 @@ proc estimate {period from to} {
     return [expr {$period * ($bench::offset + $to) / ($bench::offset + $from)}]
 }
 
-# Codes stepped in one transient from the operating point, each followed
-# until it settles. The first code settles from the operating point, which
-# takes about ten periods.
-proc stepped {session codes} {
+# Codes stepped in one transient, each followed until it settles. Without
+# LAST (the code and period where a running transient stands) the
+# transient starts from the operating point, and its first code settles as
+# a first code does.
+proc stepped {session codes {last ""}} {
     global vdd
-    bench::run_to $session 0.2e-6 1
     set periods [dict create]
-    set previous [lindex $codes 0]
-    set period 0.5e-6
-    set bound 40
-    set wait $bench::firstEdge
-    lassign $bench::fromOperatingPoint within least
+    if {$last eq ""} {
+        bench::run_to $session 0.2e-6 1
+        set previous [lindex $codes 0]
+        set period 0.5e-6
+        set bound 40
+        set wait $bench::firstEdge
+        lassign $bench::fromOperatingPoint within least
+    } else {
+        lassign $last previous period
+        set bound 16
+        set wait ""
+        set within ""
+        set least 2
+    }
     foreach code $codes {
         set result [bench::step_code $session $code $vdd [estimate $period $previous $code] \
             $bound $wait $within $least]
@@ -157,13 +166,14 @@ if {$mode eq "fit"} {
 }
 
 # TRANSISTOR SWEEP
-# A transient of its own, every code in order from 0.
-spice::do $session "delete all"
+# The same transient goes on from the check code, every code in order from
+# 0, each read afresh.
 set codes {}
 for {set code 0} {$code < 64} {incr code} {
     lappend codes $code
 }
-set sweep [stepped $session $codes]
+set sweep [stepped $session $codes \
+    [list $model::checkCode [dict get $fit $model::checkCode period]]]
 spice::stop $session
 set sweepFreqs {}
 set lateEdge 0.0

@@ -52,13 +52,18 @@ set search [trim::search [list ::search_point $session] $bench::target 6 $bench:
 set code [dict get $search code]
 
 # MEASURE AT THE RUN'S TEMPERATURE AND SUPPLY
-# A fresh transient from the operating point, followed until it settles
-# as a first code does; its last three periods are measured.
-spice::do $session "delete all\noption temp=$runTemp\nsave [join $vectors]"
-bench::set_point $session $code $runVdd
-bench::run_to $session 0.2e-6 1
-set settled [bench::step_code $session $code $runVdd [expr {1.0 / [dict get $search freq]}] \
-    40 $bench::firstEdge {*}$bench::fromOperatingPoint]
+# At 27 C and 1.8 V the search's own transient goes on at the code found.
+# Elsewhere a fresh transient starts from the operating point and settles
+# as a first code does. The last three periods are measured.
+if {$runTemp == 27 && $runVdd == 1.8} {
+    set settled [bench::step_code $session $code 1.8 [expr {1.0 / [dict get $search freq]}]]
+} else {
+    spice::do $session "delete all\noption temp=$runTemp\nsave [join $vectors]"
+    bench::set_point $session $code $runVdd
+    bench::run_to $session 0.2e-6 1
+    set settled [bench::step_code $session $code $runVdd [expr {1.0 / [dict get $search freq]}] \
+        40 $bench::firstEdge {*}$bench::fromOperatingPoint]
+}
 set rises [dict get $settled rises]
 set table [bench::table $session [file join $folder measure.txt] $vectors]
 set result [bench::clock $table [expr {[lindex $rises end-3] - 0.25 * [dict get $settled period]}] $runVdd 0]

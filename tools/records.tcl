@@ -188,7 +188,7 @@ Search over a spread of parts
 
 $parts parts a set (seed $seed) lie between the corners' laws at 27 C and
 1.8 V: a process position, normal with a sigma of a third of the way to
-ss_cold or ff_hot and held at the corners (process "spread"), or held at
+ss_cold or ff_hot and held at the corners (process spread), or held at
 one corner, and a mismatch factor on the whole half period. The search logic trims each part on the model. A part is outside
 when its trimmed error exceeds 1%; fail is the search's own flag.
 

@@ -52,11 +52,15 @@ set search [trim::search [list ::search_point $session] $bench::target 6 $bench:
 set code [dict get $search code]
 
 # MEASURE AT THE RUN'S TEMPERATURE AND SUPPLY
-# At 27 C and 1.8 V the search's own transient goes on at the code found.
-# Elsewhere a fresh transient starts from the operating point and settles
-# as a first code does. The last three periods are measured.
+# At 27 C and 1.8 V the search's own transient goes on at the code found,
+# for five periods at least, so that the three measured ones come two
+# periods after any last step (the code found is often the code the search
+# read last, which settles at once). Elsewhere a fresh transient starts
+# from the operating point and settles as a first code does. The last
+# three periods are measured.
 if {$runTemp == 27 && $runVdd == 1.8} {
-    set settled [bench::step_code $session $code 1.8 [expr {1.0 / [dict get $search freq]}]]
+    set settled [bench::step_code $session $code 1.8 [expr {1.0 / [dict get $search freq]}] \
+        16 "" "" 5]
 } else {
     spice::do $session "delete all\noption temp=$runTemp\nsave [join $vectors]"
     bench::set_point $session $code $runVdd

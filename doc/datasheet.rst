@@ -59,15 +59,146 @@ condition              range            note
 =====================  ===============  =========================================
 supply VDD             1.62 to 1.98 V   fed through 10 Ohm in every testbench
 temperature            -40 to 85 C
-CLK load               one sky130_fd_sc_hd__clkbuf_4 input and 50 fF of wire
-EN and CODE drive      sky130_fd_sc_hd inverters
+CLK load               see note         one sky130_fd_sc_hd__clkbuf_4 input and
+                                        50 fF of wire
+EN and CODE drive      see note         sky130_fd_sc_hd inverters
 trim point             27 C, 1.8 V      the code found there is fused
 =====================  ===============  =========================================
 
 Electrical characteristics
 --------------------------
 
-@@TABLE@@
+All figures are from one run: the clean-clone run of ``.ci/run`` on commit
+289ce68 (2026-12-25), whose signoff/dauclockref.toml verdict is
+SIGNOFF OPEN (every failure on the pending list). The last column says
+where each figure comes from: the extracted core (the drawn core's
+extraction, the other blocks as schematics), the schematic alone, or the
+real-number model. Rows marked missed are not met yet (see Limitations).
+Corners: tt (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, resistors
+and MIM high) and ff_hot (ff devices, 85 C, 1.98 V, resistors and MIM
+low). Trimmed figures use the code found at 27 C and 1.8 V: 19 at tt, 0 at
+ss_cold and 46 at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 26 12 10
+
+   * - parameter
+     - conditions
+     - figure
+     - limit
+     - from
+   * - frequency after trim
+     - 27 C, 1.8 V; tt, ss_cold, ff_hot
+     - 1.9995, 2.0037, 1.9948 MHz (-0.02, +0.18, -0.26%)
+     - 2.000 MHz ±1%
+     - extracted core
+   * - frequency after trim, mismatch
+     - 27 C, 1.8 V; 20 samples at tt
+     - -0.43 to +0.43% (sigma 0.26%); codes 8 to 35
+     - ±1%
+     - extracted core
+   * - frequency over temperature and supply
+     - -40, 27, 85 C; 1.62 and 1.98 V; every corner, code kept
+     - -4.28% (ff_hot, 85 C, 1.98 V) to +3.61% (ff_hot, -40 C, 1.62 V)
+     - ±5%
+     - extracted core
+   * - frequency over temperature, mismatch
+     - -40 and 85 C, 1.8 V; 20 samples at tt
+     - +1.65 to +5.62% at -40 C (sigma 0.98%), -4.34 to -2.96% at 85 C;
+       one sample outside: missed
+     - ±5%
+     - extracted core
+   * - supply current
+     - tt, 27 C, 1.8 V, code 19
+     - 5.12 uA (8.37 uA at ff_hot, 85 C, 1.98 V)
+     - at most 12 uA
+     - extracted core
+   * - duty cycle
+     - every corner, temperature and supply above
+     - 50.05 to 50.16%
+     - 45 to 55%
+     - extracted core
+   * - duty cycle, mismatch
+     - 27 C, 1.8 V, 20 samples at tt; -40 C, 1.62 V, 20 samples at ss_cold
+     - 48.94 to 52.18%; 48.68 to 53.59%
+     - 45 to 55%
+     - extracted core
+   * - frequency at code 32, untrimmed
+     - tt (ss_cold, ff_hot)
+     - 1.812 MHz (1.583, 2.114 MHz)
+     - 1.5 to 2.5 MHz at tt
+     - extracted core
+   * - CLK swing
+     - every corner, code 32
+     - 99.99% of VDD at least
+     - at least 90%
+     - extracted core
+   * - frequency at code 0 and 63
+     - tt
+     - 2.629 and 1.474 MHz
+     - at least 2.5, at most 1.5 MHz
+     - schematic
+   * - trim span, largest step
+     - every corner
+     - span 28.13, 29.71, 27.24%; step 1.32, 1.30, 1.32% (code 0)
+       at tt, ss_cold, ff_hot
+     - at least 25%, at most 1.5%
+     - schematic
+   * - steps against the code
+     - every corner
+     - 0 reversals
+     - 0
+     - schematic
+   * - start-up: bias good, first CLK edge
+     - supply ramp with EN high; tt, ss_cold, ff_hot
+     - 13.9, 17.1, 12.3 us; 11.9, 16.4, 10.0 us
+     - at most 50 us
+     - extracted core
+   * - restart after a supply dip
+     - dip to 0.4 V for 1 ms with EN high
+     - 14.8 us worst (ss_cold; tt 11.0, ff_hot 10.4)
+     - at most 50 us
+     - extracted core
+   * - supply current, EN low
+     - tt, ss_cold, ff_hot; last microsecond of the enable bench's run
+       with EN low
+     - 0.019, 0.002, 0.897 uA
+     - none
+     - extracted core
+   * - runt pulses
+     - start-up, EN toggled, 1 ms supply ramp; every corner
+     - 0 at every corner
+     - 0
+     - extracted core
+   * - replica loop phase margin
+     - tt, ss_cold, ff_hot
+     - 73.9, 79.6, 68.1 deg
+     - at least 45 deg
+     - schematic
+   * - comparator rise-fall skew
+     - every corner
+     - 4.80 ns worst (ss_cold)
+     - at most 10 ns
+     - schematic
+   * - cycle jitter, estimate from noise
+     - every corner
+     - 4.01 ns worst (ss_cold)
+     - at most 5 ns (stretch)
+     - schematic
+   * - model error, 64 codes
+     - 27 C, 1.8 V (each corner's own point); worst, and at the sweep's best
+       code
+     - worst 0.34, 0.33, 0.38% (code 7) at 27 C, 1.8 V at tt, ss_cold,
+       ff_hot; 0.59% (code 15) at ss_cold, -40 C, 1.62 V and 0.37% at
+       ff_hot, 85 C, 1.98 V; at the best code +0.15, +0.03, -0.19%
+     - at most 1%
+     - model against the extracted core
+   * - search on the model
+     - 27 C, 1.8 V; codes from the sweep's best code
+     - 0, 0, 1 codes (19, 0, 45 against 19, 0, 46)
+     - at most 1 code
+     - model
 
 Trimming and fusing
 -------------------
@@ -105,36 +236,91 @@ ready         out        high after 16 periods in range, low after 12 reference
                          cycles with no CLK edge
 ============  =========  ===========================================================
 
-@@CODESTEP@@
+CODE change while running
+-------------------------
+
+CODE is meant to be fused, but the search changes it while CLK runs. The
+codestep bench of the records configuration (extracted core) steps CODE
+from 31 to 32, back to 31, to 0, from 0 to 63 and from 63 to 0 with CLK
+running, and reads twenty periods after each change. The tt and ff_hot
+columns are from `make records` on 2026-12-25, the ss_cold column from a
+`signoff sim` run of the same bench on commit 289ce68 (the records run
+had stopped there on a bench fault since mended).
+
+=========================  ==========  ==========  ==========
+at each change             tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========
+CLK pulses under 80% of    0           1           0
+the narrower settled
+half period
+first period after 31 to   +13.6%      -1.1%       +55.7%
+32, against the new
+settled period
+largest deviation of one   +76.4%      +78.3%      +55.7%
+period                     (63 to 0)   (31 to 0)   (31 to 32)
+periods until two agree    5           7           5
+within 0.02%
+=========================  ==========  ==========  ==========
+
+The period under way when the code changes takes the old capacitance for
+part of its swing and the new one for the rest, and the replica loop takes
+a few periods to bring VBP back, so the first one or two periods after a
+change are off by up to about 80% of the new period. At tt and ff_hot no
+pulse is shorter than 80% of the narrower settled half period. At ss_cold
+the step from 32 back to 31 gives one low pulse of 231 ns against a
+settled half period of 314 ns (74%), and a first period 13% short: a
+consumer clocked by CLK must allow a period 13% short at a code change
+(not met as a record; on the pending list as code_step_pulse). The search
+waits 64 reference cycles (about 8 CLK periods) after each code change
+before it counts, and a count over 8,192 reference cycles (about 1,024
+periods) sees the first periods' error divided by about 1,000.
 
 Area
 ----
 
-@@AREA@@
+The macro is not drawn whole yet. Its core, the multivibrator with the
+trim array, is drawn in Magic (layout/dauclockref_core.tcl) and measures
+20,233 um2 (dauclockref_core.area_um2 of signoff/dauclockref_core.toml in the run
+named under Electrical characteristics). The
+bias, replica, comparator and buffer are schematics only, so the macro's
+whole area is not known yet.
+
+The trim search is production-test logic and not part of the macro. In the
+kit's stock OpenROAD flow on sky130hd it takes 555 cells and
+5,301 um2 of cell area besides fill and taps (flow bench, same run).
 
 Curves
 ------
 
-The plots are generated by tools/plots.tcl (``make plots``) from the
-sign-off run named in each caption, and the layout picture from the drawn
-core's GDS.
+The plots are generated by tools/plots.tcl (``make plots RUN=...``) from
+the run named under Electrical characteristics (the clean-clone run of
+289ce68; each caption gives its verdict and date), and the layout picture
+from the drawn core's GDS as `make layout` draws it. Curves of the trim
+bench and the start-up bench are on the extracted core, the sweep on the
+core's schematic.
 
 .. image:: plots/freq_code.png
 
-Untrimmed frequency against code at each corner.
+Untrimmed frequency against code at each corner (core's schematic).
 
 .. image:: plots/trim_temp.png
 
-Trimmed frequency against temperature at both supply ends.
+Trimmed frequency against temperature at both supply ends for each
+corner, trimmed at 27 C and 1.8 V (codes 19, 0 and 46).
 
 .. image:: plots/startup.png
 
-Start-up at tt: supply ramp, bias current and CLK, then EN low, high, low
-for 0.5 us and high again.
+Start-up at tt: supply ramp over 10 us with EN rising at 5 us, bias
+current and CLK; then EN low at 40 us, high for 0.5 us at 43 us, low for
+1.5 us and high again at 45 us. After that
+re-enable the bias current overshoots to about 4.8 uA, and CLK runs whole
+but slow phases of 0.9 to 2.1 us (settled: 276 ns) from 47.4 to 54.9 us
+before it settles; the first start from the supply ramp shows no such
+phases.
 
 .. image:: plots/duty_temp.png
 
-Duty cycle against temperature.
+Duty cycle against temperature at both supply ends, trimmed code kept.
 
 .. image:: plots/core_layout.png
 
@@ -143,4 +329,28 @@ The drawn core (multivibrator and trim array).
 Limitations
 -----------
 
-@@LIMITS@@
+Rows of the specification not met yet, from the same run (the list the
+project keeps is signoff/pending):
+
+- Drift over mismatch: over 20 mismatch samples at tt, trimmed at 27 C and
+  1.8 V, the error at -40 C and 1.8 V is +1.65 to +5.62% (sigma 0.98%),
+  with sample 3 outside ±5% (trimmed_drift_mismatch, extracted core). The
+  spread comes from the loads and the pair.
+- Untrimmed mismatch: the trim codes of the 20 samples at tt run from 8 to
+  35 around the nominal 19 (sigma 6.8 codes, about 6.7% of the untrimmed
+  frequency through the tt sweep), and the nominal ss_cold part already
+  trims at code 0: of 20 mismatch samples at ss_cold, 13 stay below
+  1.98 MHz at code 0 (worst 1.832 MHz, trim bench at 27 C and 1.8 V). On
+  the model, 37.5% of ss_cold parts with a 5.5% sigma
+  end outside ±1%, and the search raises fail on each of them (Calibration
+  record).
+- Code range of the extracted core: span 21.9 to 24.1% and largest step up
+  to 1.51% at tt, ss_cold and ff_hot (single sweep runs with the core's
+  extraction listed, on the netlists of commit 534211e) against 25% and
+  1.5%; the range rows above are judged on the core's schematic.
+- The source nodes of the drawn core carry 62.9 and 64.6 fF against about
+  49 fF, and the intercept beyond C0 is about 60 units on the extracted
+  core, which narrows the range.
+- With EN low the macro still draws 0.90 uA at ff_hot (0.02 uA at tt);
+  where that current flows has not been traced. The specification sets no
+  limit on it.

@@ -791,3 +791,26 @@ short, and Icarus kept about 2.8 kB of each, some 10 MB a simulated
 millisecond. The logic bench had to be split into four simulations. Each
 phase now ends on a numbered tick, a delayed assignment that needs no
 fork, and the logic bench runs in 9 MB.
+
+The trim measurement read too few periods after the search
+----------------------------------------------------------
+
+To save a start from the operating point, the trim bench at 27 C and 1.8 V
+went on in the search's own transient at the code found. In the
+clean-clone run of d3234a2, 9 of the 20 mismatch samples at tt stopped
+with no value: the code found was the code the search had read last, two
+periods agreed at once, and the measurement wanted the last three of at
+least four edges. Fix: the measurement there runs five periods at least,
+so that the three measured ones come two periods after any last step
+(289ce68; the same samples gave -0.43 to +0.43%).
+
+A code step shortened one CLK pulse at ss_cold
+----------------------------------------------
+
+The codestep bench (records configuration, extracted core, signoff sim on
+289ce68) stepped CODE from 32 back to 31 while CLK ran at ss_cold, and
+the next low pulse was 231 ns against a settled half period of 314 ns,
+with a first period 13% short. At tt and ff_hot the same step gives no
+pulse under 80% of the half period. The step turns bit 5 off and bits 0
+to 4 on at once; which edge moves the charge on the source nodes has not
+been run apart. Not fixed: on the pending list as code_step_pulse.

@@ -65,60 +65,70 @@ READY (clock qualified) comes from the trim search, not from the macro.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
-(commit 534211e, 2590 s wall on 8 cores; a second run on d133f2a, with
-the slow-ramp row moved first, gave the same figures in 2354 s):
-signoff/dauclockref.toml gave
+(commit 289ce68, 5960 s wall on 8 cores): signoff/dauclockref.toml gave
 SIGNOFF OPEN (every failure on the pending list) and
 signoff/dauclockref_core.toml SIGNOFF PASS. The last column says whether a
 figure comes from the extracted core (the drawn core's extraction, with the
-other blocks as schematics) or from the schematic alone; the specification
-asks for the trimmed rows and duty with the core extracted, and for the
-rest on transistors. Rows marked missed are on `signoff/pending`. The
-corners are tt (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, res and
-cap high) and ff_hot (ff devices, 85 C, 1.98 V, res and cap low); trimmed
-rows find the code at 27 C and 1.8 V, which was 19, 0 and 46 at tt,
-ss_cold and ff_hot.
+other blocks as schematics), the schematic alone or the real-number model;
+the specification asks for the trimmed rows and duty with the core
+extracted, and for the rest on transistors. Rows marked missed are on
+`signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss devices,
+-40 C, 1.62 V, res and cap high) and ff_hot (ff devices, 85 C, 1.98 V, res
+and cap low); trimmed rows find the code at 27 C and 1.8 V, which was 19,
+0 and 46 at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.rst) gives
+the same run's figures with their conditions.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| trimmed_frequency | ±1% | -0.01%, +0.28%, -0.25% | tt, ss_cold, ff_hot | met, extracted core |
-| trimmed_frequency_mismatch | ±1% | -0.40 to +0.47% over 20 samples | tt | met, extracted core |
-| trimmed_drift | ±5% | -4.28% (ff_hot, 85 C, 1.98 V); +3.60% (ff_hot, -40 C, 1.62 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, extracted core |
-| trimmed_drift_mismatch | ±5% | +1.69 to +5.64% at -40 C (sigma 1.00%), -4.34 to -2.96% at 85 C, over 20 samples; sample 3 outside | tt | missed, extracted core |
-| duty_cycle | 45 to 55% | 50.06 to 50.15% | every corner and point | met, extracted core |
-| duty_cycle_mismatch | 45 to 55% | 48.93 to 52.18% | tt | met, extracted core |
-| duty_cycle_mismatch_cold (project) | 45 to 55% | 48.68 to 53.58% | ss_cold, -40 C, 1.62 V | met, extracted core |
+| trimmed_frequency | ±1% | -0.02%, +0.18%, -0.26% | tt, ss_cold, ff_hot | met, extracted core |
+| trimmed_frequency_mismatch | ±1% | -0.43 to +0.43% over 20 samples (codes 8 to 35) | tt | met, extracted core |
+| trimmed_drift | ±5% | -4.28% (ff_hot, 85 C, 1.98 V); +3.61% (ff_hot, -40 C, 1.62 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, extracted core |
+| trimmed_drift_mismatch | ±5% | +1.65 to +5.62% at -40 C (sigma 0.98%), -4.34 to -2.96% at 85 C, over 20 samples; sample 3 outside | tt | missed, extracted core |
+| duty_cycle | 45 to 55% | 50.05 to 50.16% | every corner and point | met, extracted core |
+| duty_cycle_mismatch | 45 to 55% | 48.94 to 52.18% | tt | met, extracted core |
+| duty_cycle_mismatch_cold (project) | 45 to 55% | 48.68 to 53.59% | ss_cold, -40 C, 1.62 V | met, extracted core |
 | supply_current | at most 12 uA | 5.12 uA | tt, code 19 | met, extracted core |
 | function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.812 MHz (ss_cold 1.583, ff_hot 2.114) | tt | met, extracted core |
 | function_swing | at least 90% | 99.992% (worst) | ff_hot | met, extracted core |
-| core_function (signoff/dauclockref_core.toml) | at least 90% | 99.992% worst | every corner | met, extracted core |
-| range_span | at least 25% | 27.24% (tt 28.13%, ss_cold 29.73%) | ff_hot | met, schematic |
-| step_size | at most 1.5% | 1.34% at code 0 (tt 1.31%, ff_hot 1.31%) | ss_cold | met, schematic |
+| core_function (signoff/dauclockref_core.toml) | at least 90% | 99.992% | every corner | met, extracted core |
+| range_span | at least 25% | 27.24% (tt 28.13%, ss_cold 29.71%) | ff_hot | met, schematic |
+| step_size | at most 1.5% | 1.32% at code 0 (ss_cold 1.30%, ff_hot 1.32%) | tt | met, schematic |
 | monotonic | 0 reversals | 0 | every corner | met, schematic |
-| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.629 and 1.475 MHz | tt | met, schematic |
-| replica_stability | at least 45 deg | 68.1 deg (tt and ss_cold up to 79.6) | ff_hot | met, schematic |
+| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.629 and 1.474 MHz | tt | met, schematic |
+| replica_stability | at least 45 deg | 68.1 deg (tt 73.9, ss_cold 79.6) | ff_hot | met, schematic |
 | startup_bias, startup_clock | at most 50 us | 17.1 us, 16.4 us | ss_cold | met, extracted core |
 | startup_runts, startup_clk_low (project) | 0 | 0 | every corner | met, extracted core |
 | slowramp_runts (project) | 0 | 0 | every corner | met, extracted core |
-| restart_after_dip (project) | at most 50 us | 14.8 us | ss_cold | met, extracted core |
+| restart_after_dip (project) | at most 50 us | 14.8 us (tt 11.0, ff_hot 10.4) | ss_cold | met, extracted core |
 | enable_runts, enable_clk_low (project) | 0 | 0 | every corner | met, extracted core |
-| comparator_skew (project) | at most 10 ns | 4.80 ns | ss_cold | met, schematic |
-| cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 4.01 ns (tt and ff_hot from 2.49) | ss_cold | met, schematic |
+| comparator_skew (project) | at most 10 ns | 4.80 ns (tt 1.24, ff_hot 0.56) | ss_cold | met, schematic |
+| cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 4.01 ns (tt 3.08, ff_hot 2.49) | ss_cold | met, schematic |
+| model_agreement | at most 1% | 0.59% (code 15) at ss_cold, -40 C, 1.62 V; 0.34, 0.37% at tt and ff_hot | every corner | met, model against the extracted core |
+| search_result | at most 1 code | 0, 0, 1 (45 against the sweep's 46 at ff_hot) | tt, ss_cold, ff_hot at 27 C, 1.8 V | met, model |
+| model_check (project) | ±1% | -0.15, +0.10, -0.14% | code 47; tt, ss_cold, ff_hot at their own points | met, model against the extracted core |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 64 checks, 0 unknown bits | 0 failures in 81 checks, 0 unknown output bits after reset | Icarus, on the model at tt | met, model and RTL |
+| flow_routing, flow_derate | 0 violations, 5% | 0, 5.00% | stock OpenROAD flow, sky130hd | met |
+| flow setup and hold slack | at least 0 | setup 4.386 ns slow, 4.807 ns fast; hold 0.360 ns slow, 0.141 ns fast | slow and fast | met |
 
-The sweep (schematic) gives an intercept beyond C0 of 37.4, 30.6 and 41.6
-units (87.8, 92.6 and 76.4 ns) at tt, ss_cold and ff_hot, and a slope of
-2.35, 3.03 and 1.84 ns a unit. On the extracted core the code range is
-narrower: span 23.6, 21.9 and 24.1% (extracted core; single `signoff sim`
-sweep runs on the netlists of 534211e, with the extraction listed in place
-of the core's schematic; see the Extracted code range note in
-doc/failures.rst and `signoff/pending`).
+The model error at the sweep's best code is +0.15, +0.03 and -0.19% at
+tt, ss_cold and ff_hot (27 C, 1.8 V). The sweep (schematic) gives an
+intercept beyond C0 of 37.4, 30.6 and 41.6 units (87.8, 92.6 and 76.4 ns)
+at tt, ss_cold and ff_hot, and a slope of 2.35, 3.03 and 1.84 ns a unit.
+On the extracted core the code range is narrower: span 23.6, 21.9 and
+24.1% (extracted core; single `signoff sim` sweep runs on the netlists of
+534211e, with the extraction listed in place of the core's schematic; see
+the Extracted code range note in doc/failures.rst and `signoff/pending`).
 
 The drawn core (layout/dauclockref_core.tcl) measures 20,233 um2
-(dauclockref_core.area_um2 in the same run; the area goal is reported, not
-judged). In its extraction (`make extract` on 534211e, C0 of 44 cells) the drains DA and DB carry
-7.96 and 7.98 fF and the source nodes SA and SB 62.9 and 64.6 fF, against
-an aim of about 49 fF. The crossings (`make crossings`, outside CI, schematic)
-met every row at every crossing; see doc/crossings.rst.
+(dauclockref_core.area_um2 in the same run; the area goal is reported,
+not judged). In its extraction (`make extract` on 534211e, C0 of 44 cells)
+the drains DA and DB carry 7.96 and 7.98 fF and the source nodes SA and SB
+62.9 and 64.6 fF, against an aim of about 49 fF. The trim search takes
+555 cells and 5,301 um2 of cell area besides fill and taps in the stock
+flow (flow bench, same run). The crossings (`make crossings`, outside CI,
+schematic) met every row at every crossing; see doc/crossings.rst. Records
+kept outside CI (`make records`) are in doc/calibration.rst and the
+datasheet.
 
 ## Commands
 
@@ -159,10 +169,10 @@ met so far in `doc/failures.rst`, the drift sensitivities and budget in
 `doc/drift.rst`, and the crossings in `doc/crossings.rst`.
 
 Still open on the analog side: the drift over mismatch samples at -40 C
-(one sample of 20 at +5.64%, sigma 1.00%), the intercept beyond C0 (37.4
+(one sample of 20 at +5.62%, sigma 0.98%), the untrimmed mismatch (trim
+codes 8 to 35 over 20 samples at tt, and ss_cold at code 0 already), the intercept beyond C0 (37.4
 units at tt on the schematic, about 60 on the extracted core, against 10%
 of the code-0 half period), the code range of the extracted core (span 21.9
 to 24.1% against 25%), the source nodes of the drawn core (62.9 and
-64.6 fF against about 49 fF), and the CI run's wall time (2354 s against
-an aim of 30 minutes). The real-number model, the trim logic and its flow,
-READY and the datasheet are not built yet.
+64.6 fF against about 49 fF), and the CI run's wall time (5960 s
+against an aim of 30 minutes).

@@ -7,7 +7,8 @@ source-coupled multivibrator with symmetrical loads sets the period from
 a MIM timing capacitance and a tail current that follows VT/Rm, and a
 replica loop holds the load swing at a resistor ratio times n VT. A 6-bit
 binary MIM array trims the frequency once, at 27 C and 1.8 V, and the
-code is fused. It draws about 5 uA.
+code is fused. It draws about 5 uA (5.12 uA at tt, extracted core; see
+Electrical characteristics).
 
 Block diagram
 -------------
@@ -47,7 +48,7 @@ CLK         out        rail-to-rail clock, held low until the bias is      drive
 ==========  =========  ==================================================  ===============
 
 Input capacitances are from the pincap record at tt, 1.8 V, 27 C, the
-macro enabled with every code pin low, at 1 MHz (records configuration,
+macro enabled with every code pin low, at 1 MHz (`make records` of 2026-12-25, records configuration,
 extracted core). The code pins drive the array's switch gates and their
 wiring directly, so the driver of CODE must be sized for them.
 
@@ -349,8 +350,9 @@ project keeps is signoff/pending):
   extraction listed, on the netlists of commit 534211e) against 25% and
   1.5%; the range rows above are judged on the core's schematic.
 - The source nodes of the drawn core carry 62.9 and 64.6 fF against about
-  49 fF, and the intercept beyond C0 is about 60 units on the extracted
-  core, which narrows the range.
+  49 fF (`make extract` on 534211e, extracted), and the intercept beyond
+  C0 is about 60 units at tt on the extracted core (the same single sweep
+  runs), which narrows the range.
 - With EN low the macro still draws 0.90 uA at ff_hot (0.02 uA at tt);
   where that current flows has not been traced. The specification sets no
   limit on it.

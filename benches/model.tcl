@@ -34,29 +34,18 @@ proc stepped {session codes {last ""}} {
     global vdd
     set periods [dict create]
     if {$last eq ""} {
-        bench::run_to $session 0.2e-6 1
         set previous [lindex $codes 0]
-        set period 0.5e-6
-        set bound 40
-        set wait $bench::firstEdge
-        lassign $bench::fromOperatingPoint within least
+        set codes [lrange $codes 1 end]
+        dict set periods $previous [bench::first_code $session $previous $vdd 0.5e-6]
+        set period [dict get $periods $previous period]
     } else {
         lassign $last previous period
-        set bound 16
-        set wait ""
-        set within ""
-        set least 2
     }
     foreach code $codes {
-        set result [bench::step_code $session $code $vdd [estimate $period $previous $code] \
-            $bound $wait $within $least]
+        set result [bench::step_code $session $code $vdd [estimate $period $previous $code]]
         set period [dict get $result period]
         dict set periods $code $result
         set previous $code
-        set bound 16
-        set wait ""
-        set within ""
-        set least 2
     }
     return $periods
 }

@@ -26,20 +26,15 @@ if {![regexp -nocase -line {^\.subckt\s+dauclockref_core\s} $netlist]} {
 set deck [bench::macro_deck [file join $folder sweep.sp] "dauclockref sweep bench" code=0 "" "" $includes]
 set session [bench::open_session $deck]
 spice::do $session "save v(clk)"
-bench::run_to $session 0.2e-6 1
 set freqs {}
-set period 0.5e-6
-set bound 40
-set wait $bench::firstEdge
-lassign $bench::fromOperatingPoint within least
 for {set code 0} {$code < 64} {incr code} {
-    set estimate [expr {$period * ($bench::offset + $code) / ($bench::offset + max($code - 1, 0))}]
-    set result [bench::step_code $session $code $vdd $estimate $bound $wait $within $least]
+    if {$code == 0} {
+        set result [bench::first_code $session $code $vdd 0.5e-6]
+    } else {
+        set estimate [expr {$period * ($bench::offset + $code) / ($bench::offset + $code - 1)}]
+        set result [bench::step_code $session $code $vdd $estimate]
+    }
     set period [dict get $result period]
-    set bound 16
-    set wait ""
-    set within ""
-    set least 2
     lappend freqs [dict get $result freq]
     puts [format "code %2d  %.6f MHz  after %d periods" $code \
         [expr {[dict get $result freq] / 1e6}] [dict get $result periods]]

@@ -5,10 +5,14 @@ set runVdd [bench::setting vdd]
 set runTemp [bench::setting temp]
 set vectors [list v(clk) i(vsup) $bench::bias]
 
+# The trim point: every part is trimmed here, whatever the run's own point.
+set trimTemp 27
+set trimVdd 1.8
+
 set deck [bench::macro_deck [file join $folder trim.sp] "dauclockref trim bench" code=32]
 set session [bench::open_session $deck]
 
-# SEARCH AT 27 C AND 1.8 V
+# SEARCH AT THE TRIM POINT
 # The search steps the code in one running transient, as the trim logic
 # does, and reads each code once two successive periods agree. The first
 # code starts from the operating point. The header sets the run's
@@ -16,23 +20,17 @@ set session [bench::open_session $deck]
 # TEMP = 27 for it.
 set periods [dict create]
 proc search_point {session code {agree ""} {least 2}} {
-    global vectors periods
+    global vectors periods trimTemp trimVdd
     if {[dict size $periods] == 0} {
-        bench::set_point $session $code 1.8
-        spice::do $session "option temp=27\nsave [join $vectors]"
-        bench::run_to $session 0.2e-6 1
-        set estimate 0.5e-6
-        set bound 24
-        set wait $bench::firstEdge
+        spice::do $session "option temp=$trimTemp\nsave [join $vectors]"
+        set result [bench::first_code $session $code $trimVdd 0.5e-6 $agree $least]
     } else {
         set near [lindex [lsort -integer -index 1 [lmap known [dict keys $periods] {
             list $known [expr {abs($known - $code)}]}]] 0 0]
         set estimate [expr {[dict get $periods $near] * ($bench::offset + $code) \
             / ($bench::offset + $near)}]
-        set bound 16
-        set wait ""
+        set result [bench::step_code $session $code $trimVdd $estimate 16 "" $agree $least]
     }
-    set result [bench::step_code $session $code 1.8 $estimate $bound $wait $agree $least]
     dict set periods $code [dict get $result period]
     puts [format "search: code %2d  %.6f MHz  after %d periods from %.3f us%s" $code \
         [expr {[dict get $result freq] / 1e6}] [dict get $result periods] \
@@ -47,26 +45,75 @@ proc search_point {session code {agree ""} {least 2}} {
 proc rough_point {session code} {
     return [search_point $session $code 3e-3 4]
 }
-set search [trim::search [list ::search_point $session] $bench::target 6 $bench::offset \
-    [list ::rough_point $session]]
+
+# The part's record, beside the run folders (lib/parts.tcl): the first
+# run of a part searches and keeps it, runs at other points wait for it and
+# read its code. A run at the trim point always searches in its own
+# transient, and keeps the record if it is the first, so that its figures
+# never hang on which run came first. The record's name covers the run's
+# netlists, decks and these scripts.
+set atTrim [expr {$runTemp == $trimTemp && $runVdd == $trimVdd}]
+set root $bench::root
+set shaping [list [bench::setting netlist] $root/spice/dauclockref.spice \
+    {*}[lmap file {supply enable codes fixture} {format %s/benches/%s.spice $root $file}] \
+    {*}[lsort [glob -directory $root/benches/lib *.tcl]] $root/benches/trim.tcl]
+set records [file join [file dirname $folder] parts]
+set part [parts::key [bench::setting header] $shaping]
+if {$atTrim} {
+    set taken [parts::take $records $part 1 0]
+    if {[lindex $taken 0] eq "found"} {
+        set taken [list alone]
+    }
+} else {
+    set taken [parts::take $records $part]
+}
+if {[lindex $taken 0] eq "found"} {
+    set search [lindex $taken 1]
+    puts "search: code [dict get $search code] from the part record $part, kept by [dict get $search run]"
+    foreach line [dict get $search lines] {
+        puts "  $line"
+    }
+} else {
+    try {
+        set search [trim::search [list ::search_point $session] $bench::target 6 $bench::offset \
+            [list ::rough_point $session]]
+    } on error {message options} {
+        if {[lindex $taken 0] eq "claimed"} {
+            parts::release $records $part
+        }
+        return -options $options $message
+    }
+    dict set search runs [llength [dict get $search measured]]
+    if {[lindex $taken 0] eq "claimed"} {
+        parts::keep $records $part [dict create code [dict get $search code] \
+            freq [dict get $search freq] runs [dict get $search runs] \
+            run [file tail $folder] lines [lmap read [dict get $search measured] {
+                lassign $read readCode readFreq
+                format "code %2d  %.6f MHz" $readCode [expr {$readFreq / 1e6}]
+            }]]
+    }
+}
 set code [dict get $search code]
 
 # MEASURE AT THE RUN'S TEMPERATURE AND SUPPLY
-# At 27 C and 1.8 V the search's own transient goes on at the code found,
-# for five periods at least, so that the three measured ones come two
-# periods after any last step (the code found is often the code the search
-# read last, which settles at once). Elsewhere a fresh transient starts
-# from the operating point and settles as a first code does. The last
-# three periods are measured.
-if {$runTemp == 27 && $runVdd == 1.8} {
-    set settled [bench::step_code $session $code 1.8 [expr {1.0 / [dict get $search freq]}] \
-        16 "" "" 5]
+# At the trim point the search's transient goes on at the code found, for
+# five periods at least, so that the three measured ones come two periods
+# after any last step (the code found is often the code the search read
+# last, which settles at once). Elsewhere a fresh ngspice starts from the
+# operating point, whether this run searched or read the record (an
+# operating point solved after the search lands a little apart, 0.008% in
+# one trial), and settles as a first code does. The last three periods are
+# measured.
+set estimate [expr {1.0 / [dict get $search freq]}]
+if {$atTrim} {
+    set settled [bench::step_code $session $code $trimVdd $estimate 16 "" "" 5]
 } else {
-    spice::do $session "delete all\noption temp=$runTemp\nsave [join $vectors]"
-    bench::set_point $session $code $runVdd
-    bench::run_to $session 0.2e-6 1
-    set settled [bench::step_code $session $code $runVdd [expr {1.0 / [dict get $search freq]}] \
-        40 $bench::firstEdge {*}$bench::fromOperatingPoint]
+    if {[dict size $periods] > 0} {
+        spice::stop $session
+        set session [bench::open_session $deck]
+    }
+    spice::do $session "option temp=$runTemp\nsave [join $vectors]"
+    set settled [bench::first_code $session $code $runVdd $estimate]
 }
 set rises [dict get $settled rises]
 set table [bench::table $session [file join $folder measure.txt] $vectors]
@@ -81,5 +128,5 @@ bench::figure duty_pct [expr {[dict get $result duty] * 100}]
 bench::figure current_ua [expr {[dict get $result current] * 1e6}]
 bench::figure bias_start_na [expr {[dict get $result bias_start] * 1e9}]
 bench::figure bias_end_na [expr {[dict get $result bias_end] * 1e9}]
-bench::figure search_runs [llength [dict get $search measured]] %d
+bench::figure search_runs [dict get $search runs] %d
 puts "measured at $runTemp C and $runVdd V"

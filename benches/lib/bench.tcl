@@ -5,6 +5,7 @@ source [file join $libraryFolder measure.tcl]
 source [file join $libraryFolder spice.tcl]
 source [file join $libraryFolder trim.tcl]
 source [file join $libraryFolder start.tcl]
+source [file join $libraryFolder parts.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname $libraryFolder]]
@@ -199,6 +200,26 @@ proc bench::step_code {session code vdd estimate {bound 16} {wait ""} {within ""
     dict set result rises $rises
     dict set result freq [expr {1.0 / [dict get $result period]}]
     return $result
+}
+
+# The first code of a transient, from the operating point: the code and
+# supply are set, the transient starts from its operating point and halts
+# at 0.2 us, and the code is followed from there. Its first edge may take
+# bench::firstEdge, and it counts as settled as bench::fromOperatingPoint
+# says unless WITHIN and LEAST are given.
+proc bench::first_code {session code vdd estimate {within ""} {least ""}} {
+    variable firstEdge
+    variable fromOperatingPoint
+    lassign $fromOperatingPoint settled periods
+    if {$within eq ""} {
+        set within $settled
+    }
+    if {$least eq ""} {
+        set least $periods
+    }
+    set_point $session $code $vdd
+    run_to $session 0.2e-6 1
+    return [step_code $session $code $vdd $estimate 40 $firstEdge $within $least]
 }
 
 # The table of a transient so far.

@@ -243,6 +243,11 @@ which.
      - Fixed. BG and ENL reach the CLK gate through a latch of static gates
        that is set or reset only while the internal clock is low, and BG low
        clears it at once, so CLK starts and stops with whole high phases.
+       Open again: where the oscillator starts after the latch is set, its
+       own first half period, 72% of the median in one slow ramp at
+       ss_cold, reaches CLK (failure note "The oscillator's first half
+       period can open CLK short on a slow ramp"; pending as
+       slowramp_first_pulse).
      - slowramp_runts, startup_runts, enable_runts
    * - D8
      - The swing figure counts overshoot.

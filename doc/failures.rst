@@ -814,3 +814,28 @@ with a first period 13% short. At tt and ff_hot the same step gives no
 pulse under 80% of the half period. The step turns bit 5 off and bits 0
 to 4 on at once; which edge moves the charge on the source nodes has not
 been run apart. Not fixed: on the pending list as code_step_pulse.
+
+The oscillator's first half period can open CLK short on a slow ramp
+--------------------------------------------------------------------
+
+With the KLU solver in the sign-off options (clean-clone run of 80635c7,
+pinned to six cores), the slow-ramp row gave one runt at ss_cold: the
+first CLK high pulse, at 816.90 us and a supply of 1.32 V, was 226 ns
+against a median of 313 ns (72%, the row counts under 80%), and the next
+ones were whole (338 ns). With the default solver the same circuit had
+given 322 ns there (clean-clone run of 289ce68). In a 1 ms ramp the moment
+at which the oscillator starts is as good as random, and the two solvers,
+which agree to 0.001% in a settled period, put it apart by 156 ns.
+
+A rerun of that transient with the gate's nodes saved (ss_cold, KLU, one
+run by hand) shows the cause: BG, ENL and the gate's latch GL were all
+high from 815.5 us at the latest, while COUT stayed low; COUT first rose
+at 816.90 us and fell 226 ns later. So the gate did what the design review
+asked of it (finding D7: CLK starts only at the start of a whole high
+phase of COUT), but the oscillator started after the gate had opened, and
+its own first half period is short. Fix, not made yet: the gate opens only
+after a whole COUT high phase has passed with the bias good, so that the
+oscillator's first half period never reaches CLK, and the slow-ramp case
+runs at several phases of the start. Until then the sign-off options keep
+the default solver, with which the row's run meets it; the fault is on the
+pending list as slowramp_first_pulse.

@@ -65,7 +65,9 @@ READY (clock qualified) comes from the trim search, not from the macro.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
-(commit 289ce68, 5960 s wall on 8 cores): signoff/dauclockref.toml gave
+(commit d750f5f, 5263 s wall on 8 cores, two of them held by another run
+for most of it; the same figures to the digits shown as the run of 289ce68
+that the datasheet names): signoff/dauclockref.toml gave
 SIGNOFF OPEN (every failure on the pending list) and
 signoff/dauclockref_core.toml SIGNOFF PASS. The last column says whether a
 figure comes from the extracted core (the drawn core's extraction, with the
@@ -152,7 +154,10 @@ temperature and supply) and writes the calibration record on the model,
 doc/calibration.rst. `make plots` draws the datasheet's plots from a
 sign-off run folder into doc/plots. `bash .ci/run` is what CI
 runs: netlists, the layout and its extraction, the tests, both
-configurations whole, and the pending list.
+configurations whole, and the pending list, then its wall and CPU time. In
+a sign-off run the trim bench trims each part (a corner and mismatch
+sample) once, at 27 C and 1.8 V, and its runs at other points read that
+code from a record beside the run folders (benches/lib/parts.tcl).
 
 The tools come with the machine: ngspice, xschem, Magic, KLayout, netgen,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), signoff
@@ -174,5 +179,8 @@ codes 8 to 35 over 20 samples at tt, and ss_cold at code 0 already), the interce
 units at tt on the schematic, about 60 on the extracted core, against 10%
 of the code-0 half period), the code range of the extracted core (span 21.9
 to 24.1% against 25%), the source nodes of the drawn core (62.9 and
-64.6 fF against about 49 fF), and the CI run's wall time (5960 s
-against an aim of 30 minutes).
+64.6 fF against about 49 fF), the first CLK pulse of a slow ramp where
+the oscillator starts after the gate has opened (cut to 72% at ss_cold in a
+run with another solver; the row is met in CI's run), and the CI run's
+wall time (5263 s on 8 cores against an aim of 30 minutes, and more than
+120 minutes on 2 cores).

@@ -819,7 +819,8 @@ The oscillator's first half period can open CLK short on a slow ramp
 --------------------------------------------------------------------
 
 With the KLU solver in the sign-off options (clean-clone run of 80635c7,
-pinned to six cores), the slow-ramp row gave one runt at ss_cold: the
+pinned to six cores, extracted core), the slow-ramp row gave one runt at
+ss_cold: the
 first CLK high pulse, at 816.90 us and a supply of 1.32 V, was 226 ns
 against a median of 313 ns (72%, the row counts under 80%), and the next
 ones were whole (338 ns). With the default solver the same circuit had

@@ -180,7 +180,8 @@ units at tt on the schematic, about 60 on the extracted core, against 10%
 of the code-0 half period), the code range of the extracted core (span 21.9
 to 24.1% against 25%), the source nodes of the drawn core (62.9 and
 64.6 fF against about 49 fF), the first CLK pulse of a slow ramp where
-the oscillator starts after the gate has opened (cut to 72% at ss_cold in a
-run with another solver; the row is met in CI's run), and the CI run's
-wall time (5263 s on 8 cores against an aim of 30 minutes, and more than
-120 minutes on 2 cores).
+the oscillator starts after the gate has opened (cut to 72% at ss_cold,
+extracted core, in the clean-clone run of 80635c7 with the KLU solver; the
+row is met in the run of d750f5f), and the CI run's wall time (5263 s on 8
+cores against an aim of 30 minutes in the run of d750f5f, and more than
+120 minutes on 2 cores in the pinned run of 80635c7).

@@ -17,6 +17,8 @@ XENDRV ENIN 0 0 VDRV VDRV EN sky130_fd_sc_hd__inv_1
 .include codes.spice
 .include fixture.spice
 
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -25,6 +25,7 @@ namespace eval bench {
     variable now 0                ;# where a stepped transient stands, in s
     variable firstEdge 10e-6      ;# from the operating point to the first CLK edge, at most
     variable fromOperatingPoint {5e-5 8}   ;# agreement and least periods for a first code
+    variable step 3n              ;# step limit of every transient (tt, code 32: +0.003% of frequency against 2 ns)
     variable halt {^([0-9]+ ?: condition met: stop +when time > [-+.0-9e]+)?doAnalyses: }
 }
 
@@ -70,6 +71,7 @@ proc bench::macro_deck {path title parameters {codes ""} {enable ""} {includes {
         $codes \
         ".include \"$root/benches/fixture.spice\"" \
         ".ic v(xdut.xcore.sa)=0.5" \
+        ".option klu" \
         ".end"]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -100,7 +102,7 @@ proc bench::set_point {session code vdd} {
 # deleted first, so that a failed wrdata can never hand back old data.
 proc bench::transient {session file vectors stop} {
     file delete -force $file
-    spice::do $session "save [join $vectors]\ntran 2n $stop\nwrdata $file [join $vectors]"
+    spice::do $session "save [join $vectors]\ntran $bench::step $stop\nwrdata $file [join $vectors]"
     return [measure::read_table $file]
 }
 
@@ -114,7 +116,7 @@ proc bench::transient {session file vectors stop} {
 proc bench::run_to {session stop {first 0}} {
     variable running
     variable now
-    set start [expr {$first ? "tran 2n $running" : "resume"}]
+    set start [expr {$first ? "tran $bench::step $running" : "resume"}]
     variable halt
     set output [spice::do $session "delete all\nstop when time > $stop\n$start" [list $halt]]
     if {![regexp -line {condition met: stop +when time > } $output]} {

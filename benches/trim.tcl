@@ -46,53 +46,12 @@ proc rough_point {session code} {
     return [search_point $session $code 3e-3 4]
 }
 
-# The part's record, beside the run folders (lib/parts.tcl): the first
-# run of a part searches and keeps it, runs at other points wait for it and
-# read its code. A run at the trim point always searches in its own
-# transient, and keeps the record if it is the first, so that its figures
-# never hang on which run came first. The record's name covers the run's
-# netlists, decks and these scripts.
+# Every run searches its own part at the trim point in its own transient,
+# whatever its own point, so that no run reads what another wrote.
 set atTrim [expr {$runTemp == $trimTemp && $runVdd == $trimVdd}]
-set root $bench::root
-set shaping [list [bench::setting netlist] $root/spice/dauclockref.spice \
-    {*}[lmap file {supply enable codes fixture} {format %s/benches/%s.spice $root $file}] \
-    {*}[lsort [glob -directory $root/benches/lib *.tcl]] $root/benches/trim.tcl]
-set records [file join [file dirname $folder] parts]
-set part [parts::key [bench::setting header] $shaping]
-if {$atTrim} {
-    set taken [parts::take $records $part 1 0]
-    if {[lindex $taken 0] eq "found"} {
-        set taken [list alone]
-    }
-} else {
-    set taken [parts::take $records $part]
-}
-if {[lindex $taken 0] eq "found"} {
-    set search [lindex $taken 1]
-    puts "search: code [dict get $search code] from the part record $part, kept by [dict get $search run]"
-    foreach line [dict get $search lines] {
-        puts "  $line"
-    }
-} else {
-    try {
-        set search [trim::search [list ::search_point $session] $bench::target 6 $bench::offset \
-            [list ::rough_point $session]]
-    } on error {message options} {
-        if {[lindex $taken 0] eq "claimed"} {
-            parts::release $records $part
-        }
-        return -options $options $message
-    }
-    dict set search runs [llength [dict get $search measured]]
-    if {[lindex $taken 0] eq "claimed"} {
-        parts::keep $records $part [dict create code [dict get $search code] \
-            freq [dict get $search freq] runs [dict get $search runs] \
-            run [file tail $folder] lines [lmap read [dict get $search measured] {
-                lassign $read readCode readFreq
-                format "code %2d  %.6f MHz" $readCode [expr {$readFreq / 1e6}]
-            }]]
-    }
-}
+set search [trim::search [list ::search_point $session] $bench::target 6 $bench::offset \
+    [list ::rough_point $session]]
+dict set search runs [llength [dict get $search measured]]
 set code [dict get $search code]
 
 # MEASURE AT THE RUN'S TEMPERATURE AND SUPPLY
@@ -100,18 +59,16 @@ set code [dict get $search code]
 # five periods at least, so that the three measured ones come two periods
 # after any last step (the code found is often the code the search read
 # last, which settles at once). Elsewhere a fresh ngspice starts from the
-# operating point, whether this run searched or read the record (an
-# operating point solved after the search lands a little apart, 0.008% in
-# one trial), and settles as a first code does. The last three periods are
-# measured.
+# operating point (an operating point solved after the search lands a
+# little apart, 0.008% in one trial) and settles as a first code does. The
+# last three periods are measured. The fresh ngspice reads the same deck,
+# so it draws the same mismatch sample.
 set estimate [expr {1.0 / [dict get $search freq]}]
 if {$atTrim} {
     set settled [bench::step_code $session $code $trimVdd $estimate 16 "" "" 5]
 } else {
-    if {[dict size $periods] > 0} {
-        spice::stop $session
-        set session [bench::open_session $deck]
-    }
+    spice::stop $session
+    set session [bench::open_session $deck]
     spice::do $session "option temp=$runTemp\nsave [join $vectors]"
     set settled [bench::first_code $session $code $runVdd $estimate]
 }

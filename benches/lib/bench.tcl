@@ -5,7 +5,6 @@ source [file join $libraryFolder measure.tcl]
 source [file join $libraryFolder spice.tcl]
 source [file join $libraryFolder trim.tcl]
 source [file join $libraryFolder start.tcl]
-source [file join $libraryFolder parts.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname $libraryFolder]]

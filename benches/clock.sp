@@ -13,7 +13,7 @@ dauclockref clock bench
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vdd) v(xdut.da) v(xdut.db) v(xdut.xreplica.rd) v(xdut.xbias.nr) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-tran 3n 35u
+tran 2n 35u
 wrdata clock.txt v(clk) v(vdd) v(xdut.da) v(xdut.db) v(xdut.xreplica.rd) v(xdut.xbias.nr) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

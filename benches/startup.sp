@@ -20,7 +20,7 @@ XENDRV ENIN 0 0 VDRV VDRV EN sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(vdd) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-tran 3n 75u
+tran 2n 75u
 wrdata startup.txt v(clk) v(en) v(vdd) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -24,7 +24,7 @@ namespace eval bench {
     variable now 0                ;# where a stepped transient stands, in s
     variable firstEdge 10e-6      ;# from the operating point to the first CLK edge, at most
     variable fromOperatingPoint {5e-5 8}   ;# agreement and least periods for a first code
-    variable step 3n              ;# step limit of every transient (tt, code 32: +0.003% of frequency against 2 ns)
+    variable step 2n              ;# step limit of every transient
     variable halt {^([0-9]+ ?: condition met: stop +when time > [-+.0-9e]+)?doAnalyses: }
 }
 

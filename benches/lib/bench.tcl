@@ -51,6 +51,10 @@ proc bench::stop_time {} {
 # for the first step only. This skips the enable start-up, which the
 # startup bench covers, and leaves the array's floating plates at their
 # settled level rather than where a fresh enable couples them.
+# These decks keep trtol = 1, because the benches halt and resume their
+# transients: at the default tolerance halts every 2 us left the periods
+# scattered by about 0.1% rms (tt, code 32), where a code counts as
+# settled at 0.02%. With trtol = 1 a trim run at tt takes 7% longer.
 proc bench::macro_deck {path title parameters {codes ""} {enable ""} {includes {}}} {
     variable root
     if {$codes eq ""} {
@@ -70,7 +74,7 @@ proc bench::macro_deck {path title parameters {codes ""} {enable ""} {includes {
         $codes \
         ".include \"$root/benches/fixture.spice\"" \
         ".ic v(xdut.xcore.sa)=0.5" \
-        ".option klu" \
+        ".option klu trtol=1" \
         ".end"]
     set channel [open $path w]
     puts $channel [join $lines \n]

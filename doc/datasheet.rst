@@ -39,8 +39,9 @@ pin         direction  function                                            capac
 VDD, VSS    supply     1.62 to 1.98 V
 EN          in         high runs the macro; low stops it once CLK is       1.2 fF
                        low, and holds CLK low
-CODE[5:0]   in         trim code, binary; more code is more capacitance    74 fF (CODE[0])
-                       and a lower frequency                               to 147 fF
+CODE[5:0]   in         trim code, binary; more code is more capacitance    74 to 75 fF
+                       and a lower frequency                               (CODE[0]), 147
+                                                                           to 178 fF
                                                                            (CODE[5])
 CLK         out        rail-to-rail clock, held low until the bias is      drives one
                        good, whole high phases only                        clkbuf_4 input
@@ -48,9 +49,13 @@ CLK         out        rail-to-rail clock, held low until the bias is      drive
 ==========  =========  ==================================================  ===============
 
 Input capacitances are from the pincap record at tt, 1.8 V, 27 C, the
-macro enabled with every code pin low, at 1 MHz (`make records` of 2026-12-25, records configuration,
-extracted core). The code pins drive the array's switch gates and their
-wiring directly, so the driver of CODE must be sized for them.
+macro enabled, at 1 MHz, with the code pins low (switches off, the lower
+figure) and high (switches on, the higher figure). EN and the off-state
+figures are from `make records` of 2026-12-25, the on-state figures from a
+`signoff sim` of the pincap bench of the records configuration on
+2026-12-26; both on the extracted core. The code pins drive the array's
+switch gates and their wiring directly, so the driver of CODE must be
+sized for the on-state figure.
 
 Operating conditions
 --------------------
@@ -353,6 +358,10 @@ project keeps is signoff/pending):
   49 fF (`make extract` on 534211e, extracted), and the intercept beyond
   C0 is about 60 units at tt on the extracted core (the same single sweep
   runs), which narrows the range.
-- With EN low the macro still draws 0.90 uA at ff_hot (0.02 uA at tt);
-  where that current flows has not been traced. The specification sets no
-  limit on it.
+- With EN low the macro still draws 0.90 uA at ff_hot (0.02 uA at tt).
+  The current flows through the comparator's NOR latch: with NB at 0 V its
+  set and reset inputs lose their pull-downs and float, and at 85 C
+  leakage holds one near 0.5 V, so the latch conducts from rail to rail
+  (failure note "Disabled comparator still leaks at ff_hot"). The inputs
+  are not yet held while the macro is off. The specification sets no limit
+  on this current.

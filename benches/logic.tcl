@@ -55,6 +55,9 @@ set required {}
 for {set code 0} {$code < 64} {incr code} {
     lappend required [format code_%02d $code]
 }
+foreach stop {last_count last_count_late second_settle second_count restart} {
+    lappend required ready_lost_$stop
+}
 set missing [logic::missing $total $required]
 if {[llength $missing] > 0} {
     error "logic: no check for [join $missing {, }]"

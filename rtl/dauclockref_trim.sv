@@ -82,8 +82,8 @@ module dauclockref_trim (
     // Six successive-approximation steps from the MSB keep a bit while the
     // count is above 1,024 (too fast, so more capacitance). Step 6 measures
     // the neighbour of the last trial on the other side of the target, and
-    // the count nearer 1,024 wins, the last trial on a tie. A timeout or a
-    // count under 512 ends the search at once with result 0 and code 0.
+    // the count nearer 1,024 wins, the last trial on a tie. A timeout, a
+    // count under 512 or READY falling ends the search with result 0, code 0.
     state_t      state;
     logic        start_last;
     logic [12:0] timer;
@@ -192,6 +192,16 @@ module dauclockref_trim (
 
                 default: state <= IDLE;
             endcase
+
+            // A clock that stops late in a window still counts above the
+            // 512 floor, and one that stops and restarts can count near
+            // 1,024, so the search also fails when READY falls from the
+            // first settle to the last count.
+            if (!ready && (state == SETTLE || state == COUNT)) begin
+                code <= '0;
+                fail <= 1'b1;
+                state <= IDLE;
+            end
         end
 
 endmodule

@@ -8,6 +8,9 @@ module dauclockref_trim_tb;
     localparam real COUNT_MHZ = TARGET_MHZ / 1024.0;   // one count of the 512 us window
     localparam int  SEARCH_CYCLES = 64000; // seven steps of 8,256 cycles and the qualification
     localparam int  TIMEOUT_CYCLES = 1024;
+    localparam int  SETTLE_CYCLES = 64;
+    localparam int  WINDOW_CYCLES = 8192;
+    localparam int  STEP_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES + 1;
 
     // A measured count is the true one plus or minus one edge, so two
     // codes whose errors differ by less than two counts can swap places.
@@ -337,6 +340,69 @@ module dauclockref_trim_tb;
                $sformatf("expected fail, saw %s after %0d cycles", outputs(), taken));
     endtask
 
+    // READY LOST
+    // The part's best code is 26, at 2.000 MHz, and the last window
+    // measures it against code 25 or 27, both within the 9-count limit.
+    // EN falls at a given point of a step's settle or count, and rises
+    // again after low_us if that is not 0. The search starts 2 cycles
+    // after the fork, and step s settles from cycle 2 + s * 8,257. A stop
+    // late in a window still counts above 512, and a short one can leave
+    // every decision as it was, so only READY shows them. The search must
+    // fail with code and result 0 within 32 cycles of EN falling, well
+    // before the window closes.
+    task automatic ready_lost_case(input string name, input int step, input bit in_count,
+                                   input real fraction, input real low_us);
+        int taken, best, at, stopped_step;
+        bit running;
+        real delay;
+        realtime stopped, ended;
+
+        set_weights(0.0, 0);
+        new_part(110.0, 44.0, 0.0, 26, TARGET_MHZ, 1'b0);
+        best = best_code();
+        if (best != 26) begin
+            report(name, 0, $sformatf("part for code 26 has best code %0d", best));
+            return;
+        end
+
+        at = 2 + step * STEP_CYCLES
+             + (in_count ? SETTLE_CYCLES + $rtoi(fraction * WINDOW_CYCLES)
+                         : $rtoi(fraction * SETTLE_CYCLES));
+        ended = 0;
+        fork
+            search(taken);
+            begin
+                cycles(at);
+                running = !done && !fail;
+                stopped_step = dut.step;
+                stopped = $realtime;
+                en = 1'b0;
+                if (low_us > 0.0) #(low_us * 1000.0) en = 1'b1;
+            end
+            begin
+                wait (searching);
+                wait (done || fail || !searching);
+                ended = $realtime;
+            end
+        join
+        delay = (ended - stopped) / REF_NS;
+
+        report(name, running && stopped_step == step && taken > 0 && fail === 1'b1
+                     && done === 1'b0 && code === 6'd0 && result === 6'd0 && delay > 0.0
+                     && delay <= 32.0,
+               $sformatf("EN fell in step %0d, %0s at %.2f, search running %b; expected fail within 32 cycles, saw %s %.1f cycles after EN fell",
+                         stopped_step, in_count ? "count" : "settle", fraction, running,
+                         outputs(), delay));
+    endtask
+
+    task automatic ready_lost_cases();
+        ready_lost_case("ready_lost_last_count", 6, 1'b1, 0.70, 0.0);
+        ready_lost_case("ready_lost_last_count_late", 6, 1'b1, 0.95, 0.0);
+        ready_lost_case("ready_lost_second_settle", 1, 1'b0, 0.10, 0.0);
+        ready_lost_case("ready_lost_second_count", 1, 1'b1, 0.70, 0.0);
+        ready_lost_case("ready_lost_restart", 0, 1'b1, 0.50, 1.0);
+    endtask
+
     // EN WITH START
     // The longest start-up, for a part whose best code is 33, which reads
     // as 31 if the first window opens before the clock runs.
@@ -376,7 +442,10 @@ module dauclockref_trim_tb;
         case (group)
             0: ready_cases();
             1: stuck_cases();
-            2: clock_lost_case();
+            2: begin
+                clock_lost_case();
+                ready_lost_cases();
+            end
             3: enable_case();
         endcase
 

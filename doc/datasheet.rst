@@ -223,8 +223,9 @@ tester's 16 MHz reference clock:
    2 MHz gives 1,024 counts (0.1% a count).
 4. The code whose count is nearer 1,024 is driven on CODE and given on
    result with done. fail rises instead if the winning count is more than
-   9 from 1,024 (the part is outside the trim range) or if a count falls
-   under 512 (the clock stopped).
+   9 from 1,024 (the part is outside the trim range), if a count falls
+   under 512, or if READY falls during any settle or count (the clock
+   stopped or ran out of range).
 
 Fuse result when done is high. A part with fail high is rejected.
 
@@ -239,7 +240,8 @@ code[5:0]     out        drives CODE during the search and holds the result afte
 result[5:0]   out        code for fusing
 done, fail    out        result valid, or part rejected
 ready         out        high after 16 periods in range, low after 12 reference
-                         cycles with no CLK edge
+                         cycles with no CLK edge; its fall during a search
+                         raises fail
 ============  =========  ===========================================================
 
 CODE change while running

@@ -31,9 +31,11 @@ Anything not yet built is on ``signoff/pending``.
    * - R2
      - Loads cannot hold a swing of a few n VT.
      - blocks
-     - The replica servoes the load's drop at I_B to I_B times R_sw, 17 units
-       of the Rm resistor, so w = ln(32) 17/10, about 5.9 by design (6.9
-       measured at tt, clock bench).
+     - The replica servoes the load's drop at I_B to I_B times R_sw, 18
+       res_high_po units against Rm's 10 plain-poly units, so w follows
+       ln(32) times that resistance ratio; the clock bench prints it (6.18
+       at tt, extracted core, `signoff sim` of the clock bench on
+       2026-12-26).
      - function_swing, replica_stability, clock.w
    * - R3
      - t_sw acts as fixed capacitance and compresses the range.
@@ -64,8 +66,11 @@ Anything not yet built is on ``signoff/pending``.
    * - R7
      - Drift budget full, and bias mismatch drift not run.
      - blocks
-     - K = 32 as 32 separate units, unit NMOS of 90 um2, mirror PMOS of
-       80 um2. The mixed-type Rm is not built yet.
+     - K = 32 unit NMOS of 90 um2 each (W = 30, L = 3), drawn as one
+       instance with m = mult = 32 so that the kit's mismatch sees one
+       device of 32 units; mirror PMOS of 160 um2 (W = 8, L = 20); Rm of
+       plain poly, whose steeper coefficient cancels part of R_sw's. The
+       mismatch drift is still open (drift_sigma on the pending list).
      - trimmed_drift, trimmed_drift_mismatch
    * - R8
      - Jitter estimate divided by the drain slope.
@@ -318,3 +323,101 @@ covered by rows still missed.
        code lines yet, and no row compares stepped and separate
        transients.
      - step_size, monotonic, range_span; trimmed rows
+
+Review of the model, logic and datasheet
+----------------------------------------
+
+The model, trim search, flow and datasheet were reviewed from a
+clean-clone CI run, the netlists, signoff/ and the pending list, a
+self-checking Icarus bench of the search outside the project, and
+clock-bench runs on solver settings. Figures below name their run; the
+sign-off figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The trim bench's runs shared a part record beside their run
+       folders, so one run's figure hung on another's.
+     - blocks
+     - Fixed. Every trim run searches its own part at 27 C and 1.8 V in its
+       own transient and measures at its own point in a fresh ngspice, which
+       reads the same deck and so draws the same mismatch sample. The record
+       code is gone.
+     - trim bench; tests/trimbench.test runs the bench whole against a
+       stand-in simulator and finds nothing written outside its run folder
+   * - F2
+     - CI took 88 minutes on 8 cores and did not finish on 2.
+     - blocks
+     - Transients run at the default truncation tolerance with the KLU
+       solver and a 2 ns step limit; the stepped benches keep trtol = 1 in
+       their own decks, because a halt and resume at the default tolerance
+       scatters the next periods by 0.1%. The slow ramp ends 20 periods
+       after the first CLK edge, the model bench reads only what each row
+       needs, and identical parallel units outside the core are one
+       instance with m and mult. CI prints each bench's run time.
+     - the clean-clone runs on 8 and on 2 cores named in the README
+   * - F3
+     - The search ended with done on a clock that stopped in its last
+       window.
+     - blocks
+     - Fixed. The search fails when READY falls during any settle or count,
+       from the first step to the last.
+     - logic_bench (READY lost in the last count at 70% and 95%, in the
+       second settle and count, and with EN back high)
+   * - F4
+     - search_result could not fail at ss_cold, where a failed search and
+       the sweep's best code both read 0.
+     - blocks
+     - Fixed. A search that ends without done, where the sweep's best code
+       lies within ±1% of 2 MHz, is a miss whatever code it leaves.
+     - search_result
+   * - F5
+     - With EN low the comparator's latch inputs float and draw 0.9 uA at
+       ff_hot.
+     - margin
+     - Open (pending row en_low_current); the datasheet names the path.
+     - none yet
+   * - F6
+     - A slow supply ramp could pass the oscillator's short first half
+       period (D7).
+     - blocks
+     - Fixed. The buffer's gate opens only after a whole COUT high phase
+       seen with the bias good, so the first CLK pulse is a later, whole
+       high phase whatever the phase at which the oscillator starts. The
+       slow ramp runs at 0.9, 1.0 and 1.1 ms at every corner.
+     - slowramp_runts
+   * - F7
+     - After a short EN low the bias overshoots and CLK runs slow for about
+       8 us.
+     - margin
+     - Open (pending row reenable_settling).
+     - none yet
+   * - F8
+     - The drawn core's drift is not centred: +3.3% at -40 C and -3.7 to
+       -4.3% at 85 C at every corner.
+     - blocks
+     - Open (pending rows drift_centre and drift_sigma).
+     - trimmed_drift, trimmed_drift_mismatch
+   * - F9
+     - The crossings were last run on netlists three changes old.
+     - record
+     - Fixed. ``make crossings`` is run on the final netlists of each
+       change and doc/crossings.rst names the commit.
+     - make crossings
+   * - F10
+     - The datasheet and this table stated things the runs no longer
+       showed.
+     - record
+     - Fixed. The datasheet's runt line and Limitations follow the pending
+       list, the CODE pin capacitance is given with the switches on and
+       off, and the EN-low line names the comparator's floating latch
+       inputs. R2 and R7 describe the current circuit, and every open
+       finding has a pending row.
+     - signoff/pending; datasheet run

@@ -5,7 +5,7 @@ module dauclockref_spread_tb;
     localparam real REF_HALF_NS = 31.25;   // 16 MHz
     localparam real REF_NS = 2.0 * REF_HALF_NS;
     localparam real TARGET_MHZ = 2.0;
-    localparam int  SEARCH_CYCLES = 64000; // seven steps of 8,256 cycles and the qualification
+    localparam int  SEARCH_CYCLES = 64000; // seven steps of 8,257 cycles and the qualification
     localparam logic [2:0] DECIDE = 3'd4;  // state of the search after each window
 
     logic       clk_ref = 1'b0;

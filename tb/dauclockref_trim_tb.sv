@@ -6,7 +6,7 @@ module dauclockref_trim_tb;
     localparam real REF_NS = 2.0 * REF_HALF_NS;
     localparam real TARGET_MHZ = 2.0;
     localparam real COUNT_MHZ = TARGET_MHZ / 1024.0;   // one count of the 512 us window
-    localparam int  SEARCH_CYCLES = 64000; // seven steps of 8,256 cycles and the qualification
+    localparam int  SEARCH_CYCLES = 64000; // seven steps of 8,257 cycles and the qualification
     localparam int  TIMEOUT_CYCLES = 1024;
     localparam int  SETTLE_CYCLES = 64;
     localparam int  WINDOW_CYCLES = 8192;

@@ -59,4 +59,15 @@ test runtimes-2.3 {a spec folder with no runs fails} -body {
     runtimes::benches $out
 } -returnCodes error -match glob -result {runtimes: no runs*}
 
+test runtimes-3.1 {the command prints the table of each folder} -body {
+    exec [info nameofexecutable] [file join [file dirname $here] tools runtimes.tcl] \
+        [file join $::scratchFolder known]
+} -match regexp -result {trim\s+2\s+400\s+300\s+tt_a\nall\s+445$}
+
+test runtimes-3.2 {the command fails on a folder it cannot read, and without one} -body {
+    set tool [file join [file dirname $here] tools runtimes.tcl]
+    list [catch {exec [info nameofexecutable] $tool [file join $::scratchFolder nothing]}] \
+        [catch {exec [info nameofexecutable] $tool}]
+} -result {1 1}
+
 cleanupTests

@@ -76,7 +76,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     foreach out $argv {
-        if {[catch {puts [report $out]} message]} {
+        if {[catch {puts [runtimes::report $out]} message]} {
             puts stderr $message
             exit 1
         }

@@ -154,10 +154,11 @@ temperature and supply) and writes the calibration record on the model,
 doc/calibration.rst. `make plots` draws the datasheet's plots from a
 sign-off run folder into doc/plots. `bash .ci/run` is what CI
 runs: netlists, the layout and its extraction, the tests, both
-configurations whole, and the pending list, then its wall and CPU time. In
-a sign-off run the trim bench trims each part (a corner and mismatch
-sample) once, at 27 C and 1.8 V, and its runs at other points read that
-code from a record beside the run folders (benches/lib/parts.tcl).
+configurations whole, each bench's run time (tools/runtimes.tcl), and the
+pending list, then its wall and CPU time. Every run of the trim bench
+searches its own part (a corner and mismatch sample) at 27 C and 1.8 V in
+its own transient and then measures at its own point, so no run reads
+what another wrote.
 
 The tools come with the machine: ngspice, xschem, Magic, KLayout, netgen,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), signoff

@@ -7,7 +7,8 @@ E {}
 T {enable inverter} 0 -440 0 0 0.4 0.4 {}
 T {1:1 PMOS mirror, long L for matching (160 um2 each)} 0 -90 0 0 0.4 0.4 {}
 T {unit NMOS diode, W/L=10 keeps weak inversion at I_B} 0 260 0 0 0.4 0.4 {}
-T {K=32 side: 32 separate units so each draws its own mismatch} 760 -440 0 0 0.4 0.4 {}
+T {K=32 side: 32 units as one instance with m = mult = 32. It draws one mismatch offset for the whole device,
+with the kit's sigma divided by sqrt(32), which is the spread of 32 separate units in parallel, and it simulates faster} 760 -440 0 0 0.4 0.4 {}
 T {Rm: 10 units of plain poly, each the value of one R_sw unit at 27 C; I_B = n*VT*ln(32)/Rm. f rises with Rm (+0.28 per unit of ln Rm) and falls with R_sw (-1), so Rm takes the higher tc1 of plain poly (0.89e-3 against 0.51e-3 for R_sw's high-resistance poly). N-diffusion (1.42e-3) would cancel more, but its junction diodes stop the simulator when the bias shuts down} 760 -90 0 0 0.4 0.4 {}
 T {start-up: weak pull-up on ST against a mirror sink, so the kick lasts until I_B flows
 Four L=20 PMOS in series give about 0.1 uA; W=0.6 avoids the ss model bin with negative Pclm.} 760 260 0 0 0.4 0.4 {}
@@ -161,11 +162,11 @@ C {devices/lab_pin.sym} 40 390 0 0 {name=l17 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 100 340 0 1 {name=l18 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 100 440 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 190 390 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -310 0 0 {name=K[0..31]
+C {sky130_fd_pr/nfet_01v8.sym} 840 -310 0 0 {name=K
 W=30
 L=3
 nf=1
-mult=1
+mult=32
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -310 0 0 {name=l21 sig_type=std_logic lab=NB}

@@ -154,45 +154,85 @@ if {$mode eq "fit"} {
     exit 0
 }
 
-# TRANSISTOR SWEEP
-# The same transient goes on from the check code, every code in order from
-# 0, each read afresh.
-set codes {}
-for {set code 0} {$code < 64} {incr code} {
-    lappend codes $code
-}
-set sweep [stepped $session $codes \
-    [list $model::checkCode [dict get $fit $model::checkCode period]]]
-spice::stop $session
-set sweepFreqs {}
-set lateEdge 0.0
-for {set code 0} {$code < 64} {incr code} {
-    lappend sweepFreqs [dict get $sweep $code freq]
-    if {$code > 0} {
-        set lateEdge [expr {max($lateEdge, [dict get $sweep $code first])}]
+# TRANSISTOR CODES
+# The same transient goes on from the check code. A run at the corner's
+# own point reads every code in order from 0 for model_agreement; a run at
+# search_result's point reads only the codes around the target, starting
+# from the window that the model predicts.
+set rows [model::rows_served $folder [bench::setting corner]]
+set modelFreqs [model::run_codes $folder $params $vdd]
+set last [list $model::checkCode [dict get $fit $model::checkCode period]]
+set transistors [dict create]
+if {"agreement" in $rows} {
+    set codes {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend codes $code
+    }
+    set transistors [stepped $session $codes $last]
+} else {
+    set predicted [dict create]
+    for {set code 0} {$code < 64} {incr code} {
+        dict set predicted $code [lindex $modelFreqs $code]
+    }
+    set codes [dict get [model::crossing $predicted $bench::target] codes]
+    while {[llength $codes] > 0} {
+        set transistors [dict merge $transistors [stepped $session $codes $last]]
+        set code [lindex $codes end]
+        set last [list $code [dict get $transistors $code period]]
+        set freqs [dict map {code result} $transistors {dict get $result freq}]
+        set codes [dict get [model::crossing $freqs $bench::target] missing]
     }
 }
+spice::stop $session
 
-# MODEL
-set modelFreqs [model::run_codes $folder $params $vdd]
-set comparison [model::compare $modelFreqs $sweepFreqs $bench::target]
-for {set code 0} {$code < 64} {incr code} {
-    puts [format "code %2d  transistors %.6f MHz  model %.6f MHz  error %+.3f%%" $code \
-        [expr {[lindex $sweepFreqs $code] / 1e6}] [expr {[lindex $modelFreqs $code] / 1e6}] \
-        [lindex [dict get $comparison errors] $code]]
+# The first code after the check code comes from a long step and may
+# start late; every other code is judged by its first edge.
+set lateEdge 0.0
+foreach code [lrange [dict keys $transistors] 1 end] {
+    set lateEdge [expr {max($lateEdge, [dict get $transistors $code first])}]
 }
-set search [model::run_search $folder $params]
-set best [dict get $comparison best_code]
-puts "figures from the real-number model, fitted at $temp C and $vdd V, against a transistor sweep"
+set freqs [dict map {code result} $transistors {dict get $result freq}]
+set read [lsort -integer [dict keys $freqs]]
+puts "transistor codes read: $read"
+foreach code $read {
+    set transistor [dict get $freqs $code]
+    set model [lindex $modelFreqs $code]
+    puts [format "code %2d  transistors %.6f MHz  model %.6f MHz  error %+.3f%%" $code \
+        [expr {$transistor / 1e6}] [expr {$model / 1e6}] [expr {($model / $transistor - 1.0) * 100.0}]]
+}
+puts "figures from the real-number model, fitted at $temp C and $vdd V, against the transistors"
 
-bench::figure freq_error_pct [expr {abs([dict get $comparison worst_pct])}]
-bench::figure worst_error_pct [dict get $comparison worst_pct]
-bench::figure worst_code [dict get $comparison worst_code] %d
+# MODEL AGREEMENT
+if {"agreement" in $rows} {
+    set comparison [model::compare $modelFreqs [lmap code $read {dict get $freqs $code}] $bench::target]
+    bench::figure freq_error_pct [expr {abs([dict get $comparison worst_pct])}]
+    bench::figure worst_error_pct [dict get $comparison worst_pct]
+    bench::figure worst_code [dict get $comparison worst_code] %d
+}
+
+# SEARCH RESULT
+# Where search_result is served, the best code must stand without doubt
+# (model::crossing); the sweep alone names its nearest code.
+if {"search" in $rows} {
+    set crossing [model::crossing $freqs $bench::target]
+    if {[dict get $crossing doubt] ne ""} {
+        error "model bench: the best code is in doubt: [dict get $crossing doubt]"
+    }
+    set best [dict get $crossing best]
+} else {
+    set best [dict get $comparison best_code]
+}
+set bestFreq [dict get $freqs $best]
 bench::figure best_code $best %d
-bench::figure best_error_pct [dict get $comparison best_error_pct]
-bench::figure search_code [dict get $search code] %d
-bench::figure search_step [expr {abs([dict get $search code] - $best)}] %d
-bench::figure search_fail [dict get $search fail] %d
+bench::figure best_freq_mhz [expr {$bestFreq / 1e6}]
+bench::figure best_error_pct [expr {([lindex $modelFreqs $best] / $bestFreq - 1.0) * 100.0}]
+if {"search" in $rows} {
+    set search [model::run_search $folder $params]
+    bench::figure search_code [dict get $search code] %d
+    bench::figure search_step [model::search_step $search $best $bestFreq $bench::target] %d
+    bench::figure search_fail [dict get $search fail] %d
+}
+
 bench::figure check_error_pct $checkError
 bench::figure late_edge_periods $lateEdge
 print_params $params

@@ -171,6 +171,120 @@ test compare-1.4 {a zero frequency fails} -body {
     model::compare {2e6 0} {2e6 1.9e6} 2e6
 } -returnCodes error -match glob -result {*"0" is not a positive frequency}
 
+# CROSSING
+
+# Frequencies of a straight law f = TOP - STEP code, by code.
+proc line_freqs {top step {codes ""}} {
+    if {$codes eq ""} {
+        for {set code 0} {$code < 64} {incr code} {
+            lappend codes $code
+        }
+    }
+    set freqs [dict create]
+    foreach code $codes {
+        dict set freqs $code [expr {$top - $step * $code}]
+    }
+    return $freqs
+}
+
+test crossing-1.1 {the bracketing codes and a neighbour each side, the nearest above the target} -body {
+    # codes 31 and 32 give 2.004 and 1.988 MHz
+    set result [model::crossing [line_freqs 2.5e6 0.016e6] 2e6]
+    list [dict get $result best] [dict get $result codes] [dict get $result missing] [dict get $result doubt]
+} -result {31 {30 31 32 33} {} {}}
+
+test crossing-1.2 {the nearest below the target keeps the same window} -body {
+    set result [model::crossing [line_freqs 2.5e6 0.016e6] 1.99e6]
+    list [dict get $result best] [dict get $result codes]
+} -result {32 {30 31 32 33}}
+
+test crossing-1.3 {a window from a model five codes off walks to the crossing} -body {
+    set truth [line_freqs 2.5e6 0.016e6]
+    set model [line_freqs [expr {2.5e6 - 5 * 0.016e6}] 0.016e6]
+    set codes [dict get [model::crossing $model 2e6] codes]
+    set read [dict create]
+    while {[llength $codes] > 0} {
+        foreach code $codes {
+            dict set read $code [dict get $truth $code]
+        }
+        set result [model::crossing $read 2e6]
+        set codes [dict get $result missing]
+    }
+    list [dict get $result best] [lsort -integer [dict keys $read]]
+} -result {31 {25 26 27 28 29 30 31 32 33}}
+
+test crossing-1.4 {a part slower than the target at code 0, or faster at code 63} -body {
+    set slow [model::crossing [line_freqs 1.98e6 0.01e6 {0 1 2}] 2e6]
+    set fast [model::crossing [line_freqs 2.7e6 0.01e6 {61 62 63}] 2e6]
+    list [dict get $slow best] [dict get $slow codes] [dict get $slow missing] \
+        [dict get $fast best] [dict get $fast codes] [dict get $fast missing]
+} -result {0 {0 1} {} 63 {62 63} {}}
+
+test crossing-1.5 {a window whose frequencies do not fall with the code leaves a doubt} -body {
+    set freqs [line_freqs 2.5e6 0.016e6]
+    dict set freqs 32 2.005e6
+    set result [model::crossing $freqs 2e6]
+    list [dict get $result best] [dict get $result doubt]
+} -result {31 {code 32 is not slower than code 31}}
+
+test crossing-1.6 {no codes, a text or zero frequency, or a code out of range fails} -body {
+    list [catch {model::crossing {} 2e6} first] $first \
+        [catch {model::crossing {3 x} 2e6}] [catch {model::crossing {3 0.0} 2e6}] \
+        [catch {model::crossing {64 2e6} 2e6} last] $last
+} -result {1 {model crossing: no codes} 1 1 1 {model crossing: "64" is not a code}}
+
+# SEARCH_STEP
+
+test search_step-1.1 {a search that ends with done counts its distance, either side} -body {
+    list [model::search_step {code 19 done 1 fail 0} 19 2.003e6 2e6] \
+        [model::search_step {code 19 done 1 fail 0} 20 1.995e6 2e6] \
+        [model::search_step {code 22 done 1 fail 0} 19 2.003e6 2e6] \
+        [model::search_step {code 16 done 1 fail 0} 19 2.003e6 2e6]
+} -result {0 1 3 3}
+
+test search_step-1.2 {a search without done, where a code lies within 1%, is a miss at any code} -body {
+    list [model::search_step {code 0 done 0 fail 1} 0 2.006e6 2e6] \
+        [model::search_step {code 5 done 0 fail 1} 5 1.985e6 2e6] \
+        [model::search_step {code 0 done 0 fail 1} 0 2.0195e6 2e6] \
+        [model::search_step {code 19 done 1 fail 1} 19 2.0e6 2e6]
+} -result {64 64 64 64}
+
+test search_step-1.3 {a search that gives up where no code lies within 1% is right} -body {
+    list [model::search_step {code 0 done 0 fail 1} 0 2.03e6 2e6] \
+        [model::search_step {code 0 done 0 fail 1} 63 1.97e6 2e6] \
+        [model::search_step {code 0 done 0 fail 1} 0 2.0205e6 2e6]
+} -result {0 0 0}
+
+test search_step-1.4 {a missing flag, a text code, a code out of range or a zero frequency fails} -body {
+    list [catch {model::search_step {code 0 fail 1} 0 2e6 2e6} first] $first \
+        [catch {model::search_step {code x done 1 fail 0} 0 2e6 2e6}] \
+        [catch {model::search_step {code 0 done 1 fail 0} 64 2e6 2e6}] \
+        [catch {model::search_step {code 0 done 1 fail 0} 0 0 2e6}]
+} -result {1 {model search step: the search has no whole number for done} 1 1 1}
+
+test search_step-1.5 {a stuck search read from the bench's output} -body {
+    set search [model::read_part [read_case model_search_stuck.txt] fitted]
+    list [model::search_step $search 0 2.006e6 2e6] [model::search_step $search 0 2.03e6 2e6]
+} -result {64 0}
+
+test search_step-1.6 {a finished search read from the bench's output} -body {
+    set search [model::read_part [read_case model_search_done.txt] fitted]
+    list [model::search_step $search 46 2.004e6 2e6] [model::search_step $search 47 2.002e6 2e6] \
+        [model::search_step $search 43 2.01e6 2e6]
+} -result {1 2 2}
+
+# ROWS_SERVED
+
+test rows_served-1.1 {the corner's own point, the at point and other names} -body {
+    list [model::rows_served build/signoff/dauclockref/spec/model/tt tt] \
+        [model::rows_served build/signoff/dauclockref/spec/model/tt_temp_27_vdd_1.8 tt] \
+        [model::rows_served spec/model/ss_cold_temp_27_vdd_1.8 ss_cold] \
+        [model::rows_served spec/model/ff_hot_temp_-40_vdd_1.62 ff_hot] \
+        [model::rows_served spec/model/ss_cold tt] \
+        [model::rows_served spec/model/tt_sample_3 tt] \
+        [model::rows_served spec/model/tt_temp_27_cload_1p tt]
+} -result {agreement search search search {agreement search} {agreement search} {agreement search}}
+
 # READ_CODES
 
 test read_codes-1.1 {64 codes in MHz come back in Hz} -body {

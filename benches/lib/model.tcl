@@ -199,6 +199,106 @@ proc model::compare {modelFreqs sweepFreqs target} {
         best_error_pct [lindex $errors $best] errors $errors]
 }
 
+# CROSSING
+# The codes that name the transistors' best code at TARGET from FREQS, a
+# dict of code and frequency: the two codes whose frequencies bracket the
+# target and one neighbour on each side, within 0 to 63. The window is
+# taken around the nearest code that FREQS holds, so the model's own
+# frequencies give the first window and each reading moves it on.
+# "missing" lists the window's codes that FREQS lacks. Once none is
+# missing, the window's frequencies must fall with the code, or some code
+# outside it could still lie nearer the target: "doubt" then names the
+# pair that does not, and is empty otherwise.
+proc model::crossing {freqs target} {
+    if {[dict size $freqs] == 0} {
+        error "model crossing: no codes"
+    }
+    foreach value [concat [dict values $freqs] [list $target]] {
+        if {![string is double -strict $value] || [catch {expr {$value > 0}} positive] || !$positive} {
+            error "model crossing: \"$value\" is not a positive frequency"
+        }
+    }
+    set best ""
+    foreach code [lsort -integer [dict keys $freqs]] {
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+            error "model crossing: \"$code\" is not a code"
+        }
+        if {$best eq "" || abs([dict get $freqs $code] - $target) < abs([dict get $freqs $best] - $target)} {
+            set best $code
+        }
+    }
+
+    # the lower code of the bracketing pair
+    set low [expr {[dict get $freqs $best] >= $target ? $best : $best - 1}]
+    set codes {}
+    set missing {}
+    for {set code [expr {max(0, $low - 1)}]} {$code <= min(63, $low + 2)} {incr code} {
+        lappend codes $code
+        if {![dict exists $freqs $code]} {
+            lappend missing $code
+        }
+    }
+    set doubt ""
+    if {[llength $missing] == 0} {
+        foreach code [lrange $codes 0 end-1] {
+            set next [expr {$code + 1}]
+            if {$doubt eq "" && [dict get $freqs $next] >= [dict get $freqs $code]} {
+                set doubt "code $next is not slower than code $code"
+            }
+        }
+    }
+    return [dict create best $best codes $codes missing $missing doubt $doubt]
+}
+
+# Codes between the search's result and the transistors' best code, as
+# search_result judges it. A search that does not end with done, where the
+# best code lies within 1% of the target, counts as 64 codes off: more than
+# any two codes are apart, so the row fails whatever code the search left.
+# Where no code lies within 1%, the search is right to give up, and that
+# counts as 0.
+proc model::search_step {search best bestFreq target} {
+    foreach name {code done fail} {
+        if {![dict exists $search $name] || ![string is integer -strict [dict get $search $name]]} {
+            error "model search step: the search has no whole number for $name"
+        }
+    }
+    if {![string is integer -strict $best] || $best < 0 || $best > 63} {
+        error "model search step: \"$best\" is not a code"
+    }
+    foreach value [list $bestFreq $target] {
+        if {![string is double -strict $value] || [catch {expr {$value > 0}} positive] || !$positive} {
+            error "model search step: \"$value\" is not a positive frequency"
+        }
+    }
+    if {[dict get $search done] == 1 && [dict get $search fail] == 0} {
+        return [expr {abs([dict get $search code] - $best)}]
+    }
+    if {abs($bestFreq / $target - 1.0) <= 0.01} {
+        return 64
+    }
+    return 0
+}
+
+# RUN FOLDERS
+# The rows that a run of the model bench serves, from its run folder's
+# name. signoff names the folder after the corner and the conditions that
+# a row's at point sets: "tt" serves model_agreement at the corner's own
+# point, "tt_temp_27_vdd_1.8" serves search_result. A folder named in any
+# other way serves both, so that no row is left without its figure.
+proc model::rows_served {folder corner} {
+    set name [file tail $folder]
+    set corner [regsub -all {[^\w.+-]} $corner _]
+    if {$name eq $corner} {
+        return agreement
+    }
+    if {[string first ${corner}_ $name] == 0
+            && [regexp {^(temp|vdd)_[-+.0-9e]+(_(temp|vdd)_[-+.0-9e]+)?$} \
+                [string range $name [string length ${corner}_] end]]} {
+        return search
+    }
+    return {agreement search}
+}
+
 # ICARUS OUTPUT
 # The lines of a bench's output up to its "done" line, without blank lines
 # and Icarus's own $finish line. Output without "done", or with lines after

@@ -37,9 +37,27 @@ proc start::first_valid {rises final band limit} {
     return $valid
 }
 
-# Pulses shorter than share of their kind's median: high pulses run from
-# a rise to the next fall, low pulses from a fall to the next rise.
-proc start::runts {rises falls share} {
+# Edges of a clock whose supply is still rising, taken where CLK crosses
+# half of the supply at each sample. Below floor no gate drives CLK, and it
+# drifts across that level, so that part is left out.
+proc start::ramp_edges {times clk supply floor} {
+    measure::require_trace $times $clk
+    measure::require_trace $times $supply
+    set relative {}
+    foreach value $clk level $supply {
+        if {$level < $floor} {
+            lappend relative -1.0
+        } else {
+            lappend relative [expr {$value - $level / 2.0}]
+        }
+    }
+    return [list [measure::crossings $times $relative 0.0 rise] \
+        [measure::crossings $times $relative 0.0 fall]]
+}
+
+# High pulses run from a rise to the next fall, low pulses from a fall to
+# the next rise. Fails with fewer than least whole pulses of either kind.
+proc start::pulses {rises falls {least 3}} {
     set highs {}
     set lows {}
     foreach rise $rises {
@@ -54,12 +72,18 @@ proc start::runts {rises falls share} {
             lappend lows [expr {$rise - $fall}]
         }
     }
-    if {[llength $highs] < 3 || [llength $lows] < 3} {
-        error "start: too few pulses to judge runts"
+    if {[llength $highs] < $least || [llength $lows] < $least} {
+        error "start: too few pulses to judge runts ([llength $highs] high,\
+            [llength $lows] low, need $least)"
     }
+    return [list $highs $lows]
+}
+
+# Pulses shorter than share of their kind's median.
+proc start::runts {rises falls share {least 3}} {
     set count 0
-    foreach pulses [list $highs $lows] {
-        set median [lindex [lsort -real $pulses] [expr {[llength $pulses] / 2}]]
+    foreach pulses [pulses $rises $falls $least] {
+        set median [measure::median $pulses]
         foreach pulse $pulses {
             if {$pulse < $share * $median} {
                 incr count
@@ -67,4 +91,13 @@ proc start::runts {rises falls share} {
         }
     }
     return $count
+}
+
+# The shortest pulse of either kind, as a share of its kind's median.
+proc start::shortest {rises falls {least 3}} {
+    set shares {}
+    foreach pulses [pulses $rises $falls $least] {
+        lappend shares [expr {[tcl::mathfunc::min {*}$pulses] / [measure::median $pulses]}]
+    }
+    return [tcl::mathfunc::min {*}$shares]
 }

@@ -840,3 +840,65 @@ oscillator's first half period never reaches CLK, and the slow-ramp case
 runs at several phases of the start. Until then the sign-off options keep
 the default solver, with which the row's run meets it; the fault is on the
 pending list as slowramp_first_pulse.
+
+Sequencer latches flipped when the comparator switched
+------------------------------------------------------
+
+The first version of the three-stage gate (next note) used NAND latches
+like the gate latch before it, each with its set cut by its own output. A
+30 us transient of the trim bench's deck at tt, -40 C, 1.98 V and code 19
+(3 ns step limit, default truncation tolerance) lost three CLK pulses.
+Each time ARM, PRIME and GL fell to 0 V in the same 0.9 ns step in which
+COUT rose from 0.6 uV to 1.9 V, while their set and reset inputs did not
+change. The comparator's own latch regenerates within that one step, and
+the solver then lands on the other state of every latch that no input
+holds at that moment, whatever the strength of its feedback. The same
+transient with trtol = 1 lost no pulse, and without KLU it still lost
+pulses. With 200 fF added on each latch node it lost none.
+
+Fix: each latch keeps its state on one node (ARMB, PRIMEB, GLB) that only
+a weak keeper drives while set and reset are off (PMOS 0.42/4 um and NMOS
+0.42/16 um, at most 5 and 7 uA at ff, -40 C, 1.98 V), with about 90 fF of
+MOS capacitance on it. One solver step of 5 ns then moves a held node by
+0.4 V at most, so no step can flip it. Set and reset are strong devices
+driven only by C1, C1N, OK, ARM, PRIME and BG, and are never on together.
+The same transient then ran 100 us (202 periods) without a lost pulse, at
+2.0665 MHz and a duty of 50.38%, and a netlist copy of the circuit ran
+60 us at step limits of 5 and 10 ns without one.
+
+Gate waits for a whole COUT high phase
+--------------------------------------
+
+This is the fix for the short first half period on a slow ramp (note
+before the last). The gate is now a chain of three latches. ARM is set
+while COUT is low with BG and ENL high (OK), PRIME while COUT is high with
+ARM, and GL while COUT is low with PRIME, so the first CLK pulse is the
+COUT high phase after a whole one seen with OK, wherever the oscillator
+starts. OK low clears ARM at once and ARM low clears PRIME. GL is reset
+only while COUT is low, so EN low never cuts a pulse, or at once by BG
+low. On the 1 ms ramp at ss_cold the oscillator's first high phase (816.92
+to 817.24 us, 324 ns) primed the gate, and the first CLK pulse was the
+next one, 344.7 ns long.
+
+The slow-ramp bench now halts 26 us after the first CLK edge and runs at a
+5 ns step limit, which keeps pulse widths within 0.7% of a 3 ns run (tt,
+1 ms), where 10 ns scattered them by up to 2.2%. Its row runs three ramp
+times at every corner (`signoff sim`, extracted core):
+
+======== ===== ================ ============= ======== =====
+corner   ramp  first edge (us)  first high    shortest runts
+======== ===== ================ ============= ======== =====
+tt       0.9   587.68           469.3 ns      89.6%    0
+tt       1.0   653.85           466.4 ns      90.2%    0
+tt       1.1   719.93           459.6 ns      90.3%    0
+ss_cold  0.9   736.61           339.5 ns      96.6%    0
+ss_cold  1.0   817.57           344.7 ns      96.6%    0
+ss_cold  1.1   898.11           342.4 ns      96.9%    0
+ff_hot   0.9   476.14           681.9 ns      85.8%    0
+ff_hot   1.0   527.19           688.9 ns      85.8%    0
+ff_hot   1.1   578.08           689.6 ns      86.9%    0
+======== ===== ================ ============= ======== =====
+
+The shortest pulse is the last of the window, not a cut one: the clock
+starts at about 1.05 V of supply at ff_hot and speeds up while the supply
+rises (high pulses from 689 to 489 ns within the window at 1 ms).

@@ -429,7 +429,9 @@ C {devices/lab_pin.sym} 1700 270 0 1 {name=l231 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1790 240 0 1 {name=l232 sig_type=std_logic lab=VSS}
 N 1700 240 1790 240 {lab=VSS}
 T {minimum} 1640 320 0 0 0.2 0.2 {}
-T {Each latch holds its state on its B node, through a weak keeper and about 90 fF of gate capacitance, while its set and reset devices are off. A solver step of 5 ns can then move a held node by 0.4 V at most, and no step can flip a latch when COUT switches. Set and reset are strong, never on together, and driven by C1, C1N, OK, ARM, PRIME and BG only.} 0 480 0 0 0.3 0.3 {}
+T {Each latch holds its state on its B node through a weak keeper and about 90 fF of gate capacitance,
+so a solver step of 5 ns moves a held node by 0.4 V at most and cannot flip it when COUT switches.
+Set and reset are strong, never on together, and driven by C1, C1N, OK, ARM, PRIME and BG only.} 0 470 0 0 0.3 0.3 {}
 T {ARM LATCH, ARMB pulled low while C1 is low with OK, high at once by OK low; ARM = not ARMB} 0 660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 790 0 0 {name=ASN1
 W=0.84
@@ -486,7 +488,8 @@ C {devices/lab_pin.sym} 1060 760 0 1 {name=l246 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 820 0 1 {name=l247 sig_type=std_logic lab=ARMB}
 C {devices/lab_pin.sym} 1150 790 0 1 {name=l248 sig_type=std_logic lab=VDD}
 N 1060 790 1150 790 {lab=VDD}
-T {weak keeper, 5 uA at most (ff, -40 C, 1.98 V)} 1000 870 0 0 0.2 0.2 {}
+T {weak keeper, 5 uA at most
+(ff, -40 C, 1.98 V)} 1000 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 790 0 0 {name=AKN
 W=0.42
 L=16
@@ -500,7 +503,8 @@ C {devices/lab_pin.sym} 1380 760 0 1 {name=l250 sig_type=std_logic lab=ARMB}
 C {devices/lab_pin.sym} 1380 820 0 1 {name=l251 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1470 790 0 1 {name=l252 sig_type=std_logic lab=VSS}
 N 1380 790 1470 790 {lab=VSS}
-T {weak keeper, 7 uA at most (ff, -40 C, 1.98 V)} 1320 870 0 0 0.2 0.2 {}
+T {weak keeper, 7 uA at most
+(ff, -40 C, 1.98 V)} 1320 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 790 0 0 {name=AIP
 W=0.84
 L=0.15
@@ -542,7 +546,7 @@ C {devices/lab_pin.sym} 2340 760 0 1 {name=l262 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2340 820 0 1 {name=l263 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2430 790 0 1 {name=l264 sig_type=std_logic lab=VSS}
 N 2340 790 2430 790 {lab=VSS}
-T {with ACP about 90 fF at either rail, so a 5 ns step of the keeper moves ARMB by 0.4 V at most} 2280 870 0 0 0.2 0.2 {}
+T {with ACP, 90 fF at either rail} 2280 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1010 0 0 {name=ACP
 W=3
 L=3
@@ -613,7 +617,8 @@ C {devices/lab_pin.sym} 1060 1240 0 1 {name=l282 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l283 sig_type=std_logic lab=PRIMEB}
 C {devices/lab_pin.sym} 1150 1270 0 1 {name=l284 sig_type=std_logic lab=VDD}
 N 1060 1270 1150 1270 {lab=VDD}
-T {weak keeper, 5 uA at most (ff, -40 C, 1.98 V)} 1000 1350 0 0 0.2 0.2 {}
+T {weak keeper, 5 uA at most
+(ff, -40 C, 1.98 V)} 1000 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1270 0 0 {name=PKN
 W=0.42
 L=16
@@ -627,7 +632,8 @@ C {devices/lab_pin.sym} 1380 1240 0 1 {name=l286 sig_type=std_logic lab=PRIMEB}
 C {devices/lab_pin.sym} 1380 1300 0 1 {name=l287 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1470 1270 0 1 {name=l288 sig_type=std_logic lab=VSS}
 N 1380 1270 1470 1270 {lab=VSS}
-T {weak keeper, 7 uA at most (ff, -40 C, 1.98 V)} 1320 1350 0 0 0.2 0.2 {}
+T {weak keeper, 7 uA at most
+(ff, -40 C, 1.98 V)} 1320 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1270 0 0 {name=PIP
 W=0.84
 L=0.15
@@ -669,7 +675,7 @@ C {devices/lab_pin.sym} 2340 1240 0 1 {name=l298 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2340 1300 0 1 {name=l299 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2430 1270 0 1 {name=l300 sig_type=std_logic lab=VSS}
 N 2340 1270 2430 1270 {lab=VSS}
-T {with PCP about 90 fF at either rail, so a 5 ns step of the keeper moves PRIMEB by 0.4 V at most} 2280 1350 0 0 0.2 0.2 {}
+T {with PCP, 90 fF at either rail} 2280 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1490 0 0 {name=PCP
 W=3
 L=3
@@ -698,7 +704,8 @@ C {devices/lab_pin.sym} 100 1720 0 1 {name=l306 sig_type=std_logic lab=GLB}
 C {devices/lab_pin.sym} 100 1780 0 1 {name=l307 sig_type=std_logic lab=GSX1}
 C {devices/lab_pin.sym} 190 1750 0 1 {name=l308 sig_type=std_logic lab=VSS}
 N 100 1750 190 1750 {lab=VSS}
-T {C1N, not C1B, so GL opens only after C1 has fallen} 40 1830 0 0 0.2 0.2 {}
+T {C1N, not C1B, so GL opens
+only after C1 has fallen} 40 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1750 0 0 {name=GSN2
 W=0.84
 L=0.15
@@ -726,7 +733,8 @@ C {devices/lab_pin.sym} 740 1720 0 1 {name=l314 sig_type=std_logic lab=GSX2}
 C {devices/lab_pin.sym} 740 1780 0 1 {name=l315 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 1750 0 1 {name=l316 sig_type=std_logic lab=VSS}
 N 740 1750 830 1750 {lab=VSS}
-T {BG in the set, so it never meets the BG clear} 680 1830 0 0 0.2 0.2 {}
+T {BG in the set, so it never
+meets the BG clear} 680 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1750 0 0 {name=GRP1
 W=0.84
 L=0.15
@@ -740,7 +748,8 @@ C {devices/lab_pin.sym} 1060 1720 0 1 {name=l318 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 1780 0 1 {name=l319 sig_type=std_logic lab=GRX}
 C {devices/lab_pin.sym} 1150 1750 0 1 {name=l320 sig_type=std_logic lab=VDD}
 N 1060 1750 1150 1750 {lab=VDD}
-T {reset only while C1 is low, so EN low never cuts a CLK pulse} 1000 1830 0 0 0.2 0.2 {}
+T {reset only while C1 is low,
+so EN low never cuts a CLK pulse} 1000 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1750 0 0 {name=GRP2
 W=0.84
 L=0.15
@@ -782,7 +791,8 @@ C {devices/lab_pin.sym} 2020 1720 0 1 {name=l330 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 1780 0 1 {name=l331 sig_type=std_logic lab=GLB}
 C {devices/lab_pin.sym} 2110 1750 0 1 {name=l332 sig_type=std_logic lab=VDD}
 N 2020 1750 2110 1750 {lab=VDD}
-T {weak keeper, 5 uA at most (ff, -40 C, 1.98 V)} 1960 1830 0 0 0.2 0.2 {}
+T {weak keeper, 5 uA at most
+(ff, -40 C, 1.98 V)} 1960 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 1750 0 0 {name=GKN
 W=0.42
 L=16
@@ -796,7 +806,8 @@ C {devices/lab_pin.sym} 2340 1720 0 1 {name=l334 sig_type=std_logic lab=GLB}
 C {devices/lab_pin.sym} 2340 1780 0 1 {name=l335 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2430 1750 0 1 {name=l336 sig_type=std_logic lab=VSS}
 N 2340 1750 2430 1750 {lab=VSS}
-T {weak keeper, 7 uA at most (ff, -40 C, 1.98 V)} 2280 1830 0 0 0.2 0.2 {}
+T {weak keeper, 7 uA at most
+(ff, -40 C, 1.98 V)} 2280 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1970 0 0 {name=GIP
 W=0.84
 L=0.15
@@ -838,7 +849,7 @@ C {devices/lab_pin.sym} 740 1940 0 1 {name=l346 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 2000 0 1 {name=l347 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 1970 0 1 {name=l348 sig_type=std_logic lab=VSS}
 N 740 1970 830 1970 {lab=VSS}
-T {with GCP about 90 fF at either rail, so a 5 ns step of the keeper moves GLB by 0.4 V at most} 680 2050 0 0 0.2 0.2 {}
+T {with GCP, 90 fF at either rail} 680 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1970 0 0 {name=GCP
 W=3
 L=3

@@ -885,19 +885,19 @@ The slow-ramp bench now halts 26 us after the first CLK edge and runs at a
 1 ms), where 10 ns scattered them by up to 2.2%. Its row runs three ramp
 times at every corner (`signoff sim`, extracted core):
 
-======== ===== ================ ============= ======== =====
-corner   ramp  first edge (us)  first high    shortest runts
-======== ===== ================ ============= ======== =====
-tt       0.9   587.68           469.3 ns      89.6%    0
-tt       1.0   653.85           466.4 ns      90.2%    0
-tt       1.1   719.93           459.6 ns      90.3%    0
-ss_cold  0.9   736.61           339.5 ns      96.6%    0
-ss_cold  1.0   817.57           344.7 ns      96.6%    0
-ss_cold  1.1   898.11           342.4 ns      96.9%    0
-ff_hot   0.9   476.14           681.9 ns      85.8%    0
-ff_hot   1.0   527.19           688.9 ns      85.8%    0
-ff_hot   1.1   578.08           689.6 ns      86.9%    0
-======== ===== ================ ============= ======== =====
+======== ========= ================ ============= ======== =====
+corner   ramp (ms) first edge (us)  first high    shortest runts
+======== ========= ================ ============= ======== =====
+tt       0.9       587.68           469.3 ns      89.6%    0
+tt       1.0       653.85           466.4 ns      90.2%    0
+tt       1.1       719.93           459.6 ns      90.3%    0
+ss_cold  0.9       736.61           339.5 ns      96.6%    0
+ss_cold  1.0       817.57           344.7 ns      96.6%    0
+ss_cold  1.1       898.11           342.4 ns      96.9%    0
+ff_hot   0.9       476.14           681.9 ns      85.8%    0
+ff_hot   1.0       527.19           688.9 ns      85.8%    0
+ff_hot   1.1       578.08           689.6 ns      86.9%    0
+======== ========= ================ ============= ======== =====
 
 The shortest pulse is the last of the window, not a cut one: the clock
 starts at about 1.05 V of supply at ff_hot and speeds up while the supply

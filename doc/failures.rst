@@ -899,6 +899,8 @@ ff_hot   1.0       527.19           688.9 ns      85.8%    0
 ff_hot   1.1       578.08           689.6 ns      86.9%    0
 ======== ========= ================ ============= ======== =====
 
-The shortest pulse is the last of the window, not a cut one: the clock
-starts at about 1.05 V of supply at ff_hot and speeds up while the supply
-rises (high pulses from 689 to 489 ns within the window at 1 ms).
+In every run the shortest pulse comes within the last four of its kind,
+not at the start. The clock speeds up while the supply rises, most at
+ff_hot, where it starts at about 1.05 V (high pulses from 689 to 489 ns
+within the window at 1 ms), so the window holds 22 to 24 pulses of a kind
+there against 40 at ss_cold.

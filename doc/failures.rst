@@ -834,12 +834,10 @@ high from 815.5 us at the latest, while COUT stayed low; COUT first rose
 at 816.90 us and fell 226 ns later. So the gate did what the design review
 asked of it (finding D7: CLK starts only at the start of a whole high
 phase of COUT), but the oscillator started after the gate had opened, and
-its own first half period is short. Fix, not made yet: the gate opens only
-after a whole COUT high phase has passed with the bias good, so that the
-oscillator's first half period never reaches CLK, and the slow-ramp case
-runs at several phases of the start. Until then the sign-off options keep
-the default solver, with which the row's run meets it; the fault is on the
-pending list as slowramp_first_pulse.
+its own first half period is short. Fix: the gate opens only after a
+whole COUT high phase has passed with the bias good, and the slow-ramp row
+runs three ramp times at every corner (note "Gate waits for a whole COUT
+high phase").
 
 Sequencer latches flipped when the comparator switched
 ------------------------------------------------------

@@ -209,3 +209,30 @@ The verdict is SIGNOFF FAIL, from the pending check alone: the pending
 rows of signoff/dauclockref.toml, which has the same name, have no row to
 stand under in this configuration. The lock check had nothing to compare in
 that run's folder.
+
+Fourth run, gated start and solver settings
+-------------------------------------------
+
+After the buffer's gate became a chain of three latches that waits for a
+whole COUT high phase, the 32 K units of the beta multiplier became one
+instance with m = mult = 32, and the transients moved to the default
+truncation tolerance with the KLU solver, ``make crossings`` was run again,
+whole, on 2026-12-26 at commit 8f2d7e9 (schematic, 2 min 28 s of wall time
+on two cores, with no other run on the machine; the benches took 289 s).
+Every row was met at every crossing:
+
+=================  ==============  ===============  ===================  =================
+row                limit           worst            where                range over the four
+=================  ==============  ===============  ===================  =================
+function_swing     at least 90%    99.993%          ff_hot_lowv          99.993 to 99.998%
+duty               45 to 55%       50.16%           ff_hot_lowv          49.94 to 50.16%
+comparator_skew    at most 10 ns   4.80 ns          ss_cold_lowv         0.61 to 4.80 ns
+replica_stability  at least 45     63.3 deg         ff_rc_high           63.3 to 80.9 deg
+startup_bias       at most 50 us   17.2 us          ss_cold_lowv         13.7 to 17.2 us
+startup_clock      at most 50 us   15.7 us          ss_cold_lowv         11.2 to 15.7 us
+startup_runts      0               0                every crossing       0
+=================  ==============  ===============  ===================  =================
+
+The verdict is SIGNOFF FAIL, from the lock check, which fails as in the
+first two runs (pending row crossings_lock), and the pending check, whose
+rows of the same name have no row to stand under here.

@@ -127,8 +127,9 @@ not judged). In its extraction (`make extract` on 534211e, C0 of 44 cells)
 the drains DA and DB carry 7.96 and 7.98 fF and the source nodes SA and SB
 62.9 and 64.6 fF, against an aim of about 49 fF. The trim search takes
 555 cells and 5,301 um2 of cell area besides fill and taps in the stock
-flow (flow bench, same run). The crossings (`make crossings`, outside CI,
-schematic) met every row at every crossing; see doc/crossings.rst. Records
+flow (flow bench, same run). The crossings (`make crossings` on commit 8f2d7e9,
+outside CI, schematic) met every row at every crossing; see
+doc/crossings.rst. Records
 kept outside CI (`make records`) are in doc/calibration.rst and the
 datasheet.
 

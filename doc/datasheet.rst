@@ -75,8 +75,9 @@ Electrical characteristics
 --------------------------
 
 All figures are from one run: the clean-clone run of ``.ci/run`` on commit
-289ce68 (2026-12-25), whose signoff/dauclockref.toml verdict is
-SIGNOFF OPEN (every failure on the pending list). The last column says
+de1af2f (2026-12-26), in which every row of signoff/dauclockref.toml was
+met (its verdict was SIGNOFF FAIL only because the pending list still held
+trimmed_drift_mismatch, which that run met). The last column says
 where each figure comes from: the extracted core (the drawn core's
 extraction, the other blocks as schematics), the schematic alone, or the
 real-number model. Rows marked missed are not met yet (see Limitations).
@@ -101,33 +102,32 @@ ss_cold and 46 at ff_hot.
      - extracted core
    * - frequency after trim, mismatch
      - 27 C, 1.8 V; 20 samples at tt
-     - -0.43 to +0.43% (sigma 0.26%); codes 8 to 35
+     - -0.39 to +0.44% (sigma 0.29%); codes 10 to 25
      - ±1%
      - extracted core
    * - frequency over temperature and supply
      - -40, 27, 85 C; 1.62 and 1.98 V; every corner, code kept
-     - -4.28% (ff_hot, 85 C, 1.98 V) to +3.61% (ff_hot, -40 C, 1.62 V)
+     - -4.27% (ff_hot, 85 C, 1.98 V) to +3.59% (ff_hot, -40 C, 1.62 V)
      - ±5%
      - extracted core
    * - frequency over temperature, mismatch
      - -40 and 85 C, 1.8 V; 20 samples at tt
-     - +1.65 to +5.62% at -40 C (sigma 0.98%), -4.34 to -2.96% at 85 C;
-       one sample outside: missed
+     - +1.52 to +4.23% at -40 C (sigma 0.65%), -4.15 to -2.68% at 85 C
      - ±5%
      - extracted core
    * - supply current
      - tt, 27 C, 1.8 V, code 19
-     - 5.12 uA (8.37 uA at ff_hot, 85 C, 1.98 V)
+     - 5.11 uA (8.34 uA at ff_hot, 85 C, 1.98 V)
      - at most 12 uA
      - extracted core
    * - duty cycle
      - every corner, temperature and supply above
-     - 50.05 to 50.16%
+     - 50.05 to 50.15%
      - 45 to 55%
      - extracted core
    * - duty cycle, mismatch
      - 27 C, 1.8 V, 20 samples at tt; -40 C, 1.62 V, 20 samples at ss_cold
-     - 48.94 to 52.18%; 48.68 to 53.59%
+     - 48.81 to 50.98%; 46.37 to 52.48%
      - 45 to 55%
      - extracted core
    * - frequency at code 32, untrimmed
@@ -147,7 +147,7 @@ ss_cold and 46 at ff_hot.
      - schematic
    * - trim span, largest step
      - every corner
-     - span 28.13, 29.71, 27.24%; step 1.32, 1.30, 1.32% (code 0)
+     - span 28.14, 29.71, 27.25%; step 1.35, 1.30, 1.32% (code 0)
        at tt, ss_cold, ff_hot
      - at least 25%, at most 1.5%
      - schematic
@@ -163,18 +163,20 @@ ss_cold and 46 at ff_hot.
      - extracted core
    * - restart after a supply dip
      - dip to 0.4 V for 1 ms with EN high
-     - 14.8 us worst (ss_cold; tt 11.0, ff_hot 10.4)
+     - 14.7 us worst (ss_cold; tt 11.4, ff_hot 10.4)
      - at most 50 us
      - extracted core
    * - supply current, EN low
      - tt, ss_cold, ff_hot; last microsecond of the enable bench's run
        with EN low
-     - 0.019, 0.002, 0.897 uA
+     - 0.019, 0.002, 0.858 uA
      - none
      - extracted core
    * - runt pulses
-     - start-up, EN toggled, 1 ms supply ramp; every corner
-     - 0 at every corner
+     - start-up, EN toggled, supply ramps of 0.9, 1 and 1.1 ms; every
+       corner
+     - 0 at every corner; shortest pulse in the first 26 us after a
+       ramp's first edge 85.6% of its kind's median (ff_hot, 0.9 ms)
      - 0
      - extracted core
    * - replica loop phase margin
@@ -193,11 +195,12 @@ ss_cold and 46 at ff_hot.
      - at most 5 ns (stretch)
      - schematic
    * - model error, 64 codes
-     - 27 C, 1.8 V (each corner's own point); worst, and at the sweep's best
-       code
-     - worst 0.34, 0.33, 0.38% (code 7) at 27 C, 1.8 V at tt, ss_cold,
-       ff_hot; 0.59% (code 15) at ss_cold, -40 C, 1.62 V and 0.37% at
-       ff_hot, 85 C, 1.98 V; at the best code +0.15, +0.03, -0.19%
+     - each corner's own point (64 codes); at 27 C, 1.8 V, the sweep's
+       best code
+     - worst 0.34% (code 7) at tt, 0.59% (code 15) at ss_cold, -40 C,
+       1.62 V and 0.38% (code 7) at ff_hot, 85 C, 1.98 V; at the best
+       code at 27 C, 1.8 V (codes around 2 MHz only) +0.15, +0.03,
+       -0.19%
      - at most 1%
      - model against the extracted core
    * - search on the model
@@ -295,7 +298,7 @@ whole area is not known yet.
 
 The trim search is production-test logic and not part of the macro. In the
 kit's stock OpenROAD flow on sky130hd it takes 555 cells and
-5,301 um2 of cell area besides fill and taps (flow bench, same run).
+5,305 um2 of cell area besides fill and taps (flow bench, same run).
 
 Curves
 ------
@@ -337,21 +340,24 @@ The drawn core (multivibrator and trim array).
 Limitations
 -----------
 
-Rows of the specification not met yet, from the same run (the list the
-project keeps is signoff/pending):
+Every row of the specification was met in the run above. The aims that
+the project sets beyond it, and the parts not built yet, are listed with
+their figures in signoff/pending. Those a user of the macro meets:
 
-- Drift over mismatch: over 20 mismatch samples at tt, trimmed at 27 C and
-  1.8 V, the error at -40 C and 1.8 V is +1.65 to +5.62% (sigma 0.98%),
-  with sample 3 outside ±5% (trimmed_drift_mismatch, extracted core). The
-  spread comes from the loads and the pair.
-- Untrimmed mismatch: the trim codes of the 20 samples at tt run from 8 to
-  35 around the nominal 19 (sigma 6.8 codes, about 6.7% of the untrimmed
-  frequency through the tt sweep), and the nominal ss_cold part already
-  trims at code 0: of 20 mismatch samples at ss_cold, 13 stay below
-  1.98 MHz at code 0 (worst 1.832 MHz, trim bench at 27 C and 1.8 V). On
-  the model, 37.5% of ss_cold parts with a 5.5% sigma
-  end outside ±1%, and the search raises fail on each of them (Calibration
-  record).
+- Untrimmed mismatch: the trim codes of the 20 samples at tt run from 10
+  to 25 around the nominal 19, and the nominal ss_cold part already trims
+  at code 0: of the 20 mismatch samples at ss_cold, 10 stay below
+  1.98 MHz at code 0 (worst 1.865 MHz, trim bench at 27 C and 1.8 V). Such
+  parts cannot be trimmed to ±1%, and the search raises fail on them. On
+  the model, 37.5% of ss_cold parts with a 5.5% sigma end outside ±1%
+  (Calibration record).
+- Drift over mismatch: the trimmed error at -40 C of the 20 samples at tt
+  has a sigma of 0.65% on a mean of +3.09% (extracted core). That run's
+  samples all lie within ±5%, but the sigma expected from the devices is
+  near 1%, so a part beyond +5% at -40 C is possible until the drift is
+  centred and the spread narrowed.
+- Cold duty over mismatch: at ss, -40 C, 1.62 V the 20 samples span 46.37
+  to 52.48%, and one sample of 50 in a run outside CI gave 44.09%.
 - Code range of the extracted core: span 21.9 to 24.1% and largest step up
   to 1.51% at tt, ss_cold and ff_hot (single sweep runs with the core's
   extraction listed, on the netlists of commit 534211e) against 25% and
@@ -360,10 +366,19 @@ project keeps is signoff/pending):
   49 fF (`make extract` on 534211e, extracted), and the intercept beyond
   C0 is about 60 units at tt on the extracted core (the same single sweep
   runs), which narrows the range.
-- With EN low the macro still draws 0.90 uA at ff_hot (0.02 uA at tt).
+- Supply ripple of 20 mV at 100 kHz moves single periods by up to 1.5%
+  (tt, code 19, extracted core, a run outside CI).
+- After EN returns from a short low the bias overshoots and CLK runs slow
+  for several microseconds (start-up plot).
+- With EN low the macro still draws 0.86 uA at ff_hot (0.02 uA at tt).
   The current flows through the comparator's NOR latch: with NB at 0 V its
   set and reset inputs lose their pull-downs and float, and at 85 C
   leakage holds one near 0.5 V, so the latch conducts from rail to rail
   (failure note "Disabled comparator still leaks at ff_hot"). The inputs
   are not yet held while the macro is off. The specification sets no limit
   on this current.
+- The trim search fails a part when READY falls during a settle or a
+  count. A code change stretches the next period (up to 628 ns against
+  550 ns settled at tt, codestep record), and READY can fall after a
+  period above 687.5 ns, so a slow part's search step may yet fail a good
+  part; no bench runs the search's own code steps on the transistors.

@@ -64,56 +64,63 @@ READY (clock qualified) comes from the trim search, not from the macro.
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
-(commit d750f5f, 5263 s wall on 8 cores, two of them held by another run
-for most of it; the same figures to the digits shown as the run of 289ce68
-that the datasheet names): signoff/dauclockref.toml gave
-SIGNOFF OPEN (every failure on the pending list) and
-signoff/dauclockref_core.toml SIGNOFF PASS. The last column says whether a
-figure comes from the extracted core (the drawn core's extraction, with the
-other blocks as schematics), the schematic alone or the real-number model;
-the specification asks for the trimmed rows and duty with the core
-extracted, and for the rest on transistors. Rows marked missed are on
-`signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss devices,
--40 C, 1.62 V, res and cap high) and ff_hot (ff devices, 85 C, 1.98 V, res
-and cap low); trimmed rows find the code at 27 C and 1.8 V, which was 19,
-0 and 46 at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.rst) gives
-the same run's figures with their conditions.
+The figures below are from the clean-clone run of `.ci/run` on 2026-12-26
+(commit de1af2f, 1009 s wall on 8 cores with no other run on the
+machine): every row of signoff/dauclockref.toml was met, and its verdict
+was SIGNOFF FAIL only because the pending list still held
+trimmed_drift_mismatch, which that run met (the next commit took the row
+off); signoff/dauclockref_core.toml gave SIGNOFF PASS. The last column says
+whether a figure comes from the extracted core (the drawn core's
+extraction, with the other blocks as schematics), the schematic alone or
+the real-number model; the specification asks for the trimmed rows and
+duty with the core extracted, and for the rest on transistors. The corners
+are tt (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, res and cap high)
+and ff_hot (ff devices, 85 C, 1.98 V, res and cap low); trimmed rows find
+the code at 27 C and 1.8 V, which was 19, 0 and 46 at tt, ss_cold and
+ff_hot. The datasheet (doc/datasheet.rst) gives the same run's figures with
+their conditions.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | trimmed_frequency | ±1% | -0.02%, +0.18%, -0.26% | tt, ss_cold, ff_hot | met, extracted core |
-| trimmed_frequency_mismatch | ±1% | -0.43 to +0.43% over 20 samples (codes 8 to 35) | tt | met, extracted core |
-| trimmed_drift | ±5% | -4.28% (ff_hot, 85 C, 1.98 V); +3.61% (ff_hot, -40 C, 1.62 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, extracted core |
-| trimmed_drift_mismatch | ±5% | +1.65 to +5.62% at -40 C (sigma 0.98%), -4.34 to -2.96% at 85 C, over 20 samples; sample 3 outside | tt | missed, extracted core |
-| duty_cycle | 45 to 55% | 50.05 to 50.16% | every corner and point | met, extracted core |
-| duty_cycle_mismatch | 45 to 55% | 48.94 to 52.18% | tt | met, extracted core |
-| duty_cycle_mismatch_cold (project) | 45 to 55% | 48.68 to 53.59% | ss_cold, -40 C, 1.62 V | met, extracted core |
-| supply_current | at most 12 uA | 5.12 uA | tt, code 19 | met, extracted core |
+| trimmed_frequency_mismatch | ±1% | -0.39 to +0.44% over 20 samples (codes 10 to 25) | tt | met, extracted core |
+| trimmed_drift | ±5% | -4.27% (ff_hot, 85 C, 1.98 V); +3.59% (ff_hot, -40 C, 1.62 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, extracted core |
+| trimmed_drift_mismatch | ±5% | +1.52 to +4.23% at -40 C (sigma 0.65%), -4.15 to -2.68% at 85 C, over 20 samples | tt | met, extracted core (see drift_sigma on the pending list) |
+| duty_cycle | 45 to 55% | 50.05 to 50.15% | every corner and point | met, extracted core |
+| duty_cycle_mismatch | 45 to 55% | 48.81 to 50.98% | tt | met, extracted core |
+| duty_cycle_mismatch_cold (project) | 45 to 55% | 46.37 to 52.48% | ss_cold, -40 C, 1.62 V | met, extracted core |
+| supply_current | at most 12 uA | 5.11 uA | tt, code 19 | met, extracted core |
 | function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.812 MHz (ss_cold 1.583, ff_hot 2.114) | tt | met, extracted core |
 | function_swing | at least 90% | 99.992% (worst) | ff_hot | met, extracted core |
 | core_function (signoff/dauclockref_core.toml) | at least 90% | 99.992% | every corner | met, extracted core |
-| range_span | at least 25% | 27.24% (tt 28.13%, ss_cold 29.71%) | ff_hot | met, schematic |
-| step_size | at most 1.5% | 1.32% at code 0 (ss_cold 1.30%, ff_hot 1.32%) | tt | met, schematic |
+| range_span | at least 25% | 27.25% (tt 28.14%, ss_cold 29.71%) | ff_hot | met, schematic |
+| step_size | at most 1.5% | 1.35% at code 0 (ss_cold 1.30%, ff_hot 1.32%) | tt | met, schematic |
 | monotonic | 0 reversals | 0 | every corner | met, schematic |
-| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.629 and 1.474 MHz | tt | met, schematic |
+| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.630 and 1.474 MHz | tt | met, schematic |
 | replica_stability | at least 45 deg | 68.1 deg (tt 73.9, ss_cold 79.6) | ff_hot | met, schematic |
 | startup_bias, startup_clock | at most 50 us | 17.1 us, 16.4 us | ss_cold | met, extracted core |
 | startup_runts, startup_clk_low (project) | 0 | 0 | every corner | met, extracted core |
-| slowramp_runts (project) | 0 | 0 | every corner | met, extracted core |
-| restart_after_dip (project) | at most 50 us | 14.8 us (tt 11.0, ff_hot 10.4) | ss_cold | met, extracted core |
+| slowramp_runts (project) | 0 | 0; shortest pulse 85.6% of its kind's median (ff_hot, 0.9 ms) | every corner, ramps of 0.9, 1 and 1.1 ms | met, extracted core |
+| restart_after_dip (project) | at most 50 us | 14.7 us (tt 11.4, ff_hot 10.4) | ss_cold | met, extracted core |
 | enable_runts, enable_clk_low (project) | 0 | 0 | every corner | met, extracted core |
-| comparator_skew (project) | at most 10 ns | 4.80 ns (tt 1.24, ff_hot 0.56) | ss_cold | met, schematic |
+| comparator_skew (project) | at most 10 ns | 4.80 ns (tt 1.23, ff_hot 0.55) | ss_cold | met, schematic |
 | cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 4.01 ns (tt 3.08, ff_hot 2.49) | ss_cold | met, schematic |
-| model_agreement | at most 1% | 0.59% (code 15) at ss_cold, -40 C, 1.62 V; 0.34, 0.37% at tt and ff_hot | every corner | met, model against the extracted core |
+| model_agreement | at most 1% | 0.59% (code 15) at ss_cold, -40 C, 1.62 V; 0.34, 0.38% at tt and ff_hot | every corner | met, model against the extracted core |
 | search_result | at most 1 code | 0, 0, 1 (45 against the sweep's 46 at ff_hot) | tt, ss_cold, ff_hot at 27 C, 1.8 V | met, model |
 | model_check (project) | ±1% | -0.15, +0.10, -0.14% | code 47; tt, ss_cold, ff_hot at their own points | met, model against the extracted core |
-| logic_bench, logic_checks, logic_reset | 0 failures, at least 64 checks, 0 unknown bits | 0 failures in 81 checks, 0 unknown output bits after reset | Icarus, on the model at tt | met, model and RTL |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 64 checks, 0 unknown bits | 0 failures in 86 checks, 0 unknown output bits after reset | Icarus, on the model at tt | met, model and RTL |
 | flow_routing, flow_derate | 0 violations, 5% | 0, 5.00% | stock OpenROAD flow, sky130hd | met |
-| flow setup and hold slack | at least 0 | setup 4.386 ns slow, 4.807 ns fast; hold 0.360 ns slow, 0.141 ns fast | slow and fast | met |
+| flow setup and hold slack | at least 0 | setup 4.392 ns slow, 4.810 ns fast; hold 0.285 ns slow, 0.102 ns fast | slow and fast | met |
+
+trimmed_drift_mismatch was missed in every earlier run (sample 3 at
++5.62% and a sigma of 0.98% at -40 C in the run of d750f5f). In de1af2f
+the 32 K units of the beta multiplier became one instance with m = mult =
+32, which keeps the statistics but changes every later device's draw, so
+the 20 samples are new parts, not a better design; the expected sigma is
+still near 1% (pending row drift_sigma).
 
 The model error at the sweep's best code is +0.15, +0.03 and -0.19% at
-tt, ss_cold and ff_hot (27 C, 1.8 V). The sweep (schematic) gives an
+tt, ss_cold and ff_hot (27 C, 1.8 V, codes around 2 MHz only). The sweep (schematic) gives an
 intercept beyond C0 of 37.4, 30.6 and 41.6 units (87.8, 92.6 and 76.4 ns)
 at tt, ss_cold and ff_hot, and a slope of 2.35, 3.03 and 1.84 ns a unit.
 On the extracted core the code range is narrower: span 23.6, 21.9 and
@@ -126,7 +133,7 @@ The drawn core (layout/dauclockref_core.tcl) measures 20,233 um2
 not judged). In its extraction (`make extract` on 534211e, C0 of 44 cells)
 the drains DA and DB carry 7.96 and 7.98 fF and the source nodes SA and SB
 62.9 and 64.6 fF, against an aim of about 49 fF. The trim search takes
-555 cells and 5,301 um2 of cell area besides fill and taps in the stock
+555 cells and 5,305 um2 of cell area besides fill and taps in the stock
 flow (flow bench, same run). The crossings (`make crossings` on commit 8f2d7e9,
 outside CI, schematic) met every row at every crossing; see
 doc/crossings.rst. Records
@@ -175,15 +182,14 @@ the cases found since are in `doc/design_review.rst`, the design failures
 met so far in `doc/failures.rst`, the drift sensitivities and budget in
 `doc/drift.rst`, and the crossings in `doc/crossings.rst`.
 
-Still open on the analog side: the drift over mismatch samples at -40 C
-(one sample of 20 at +5.62%, sigma 0.98%), the untrimmed mismatch (trim
-codes 8 to 35 over 20 samples at tt, and ss_cold at code 0 already), the intercept beyond C0 (37.4
-units at tt on the schematic, about 60 on the extracted core, against 10%
-of the code-0 half period), the code range of the extracted core (span 21.9
-to 24.1% against 25%), the source nodes of the drawn core (62.9 and
-64.6 fF against about 49 fF), the first CLK pulse of a slow ramp where
-the oscillator starts after the gate has opened (cut to 72% at ss_cold,
-extracted core, in the clean-clone run of 80635c7 with the KLU solver; the
-row is met in the run of d750f5f), and the CI run's wall time (5263 s on 8
-cores against an aim of 30 minutes in the run of d750f5f, and more than
-120 minutes on 2 cores in the pinned run of 80635c7).
+Still open on the analog side: the spread of the trimmed error at -40 C
+over mismatch (sigma 0.65% in the run of de1af2f, about 1% expected,
+against an aim of 0.5%) and the drift that is not centred (+3.3% at
+-40 C, -3.7 to -4.3% at 85 C), the untrimmed mismatch (trim codes 10 to
+25 over 20 samples at tt, and half of the ss_cold samples below 1.98 MHz
+at code 0), the intercept beyond C0 (37.3 units at tt on the schematic,
+about 60 on the extracted core, against 10% of the code-0 half period),
+the code range of the extracted core (span 21.9 to 24.1% against 25%),
+the source nodes of the drawn core (62.9 and 64.6 fF against about
+49 fF), supply ripple, the settling after a re-enable, and the current
+with EN low.

@@ -902,3 +902,24 @@ not at the start. The clock speeds up while the supply rises, most at
 ff_hot, where it starts at about 1.05 V (high pulses from 689 to 489 ns
 within the window at 1 ms), so the window holds 22 to 24 pulses of a kind
 there against 40 at ss_cold.
+
+Stepped reads never settled at the default truncation tolerance
+---------------------------------------------------------------
+
+With trtol = 1 dropped from the sign-off options (default tolerance, KLU),
+the trim bench at tt, 27 C stopped with "code 18 did not settle within 16
+periods": successive periods scattered by about ±0.1%, against the 0.02%
+at which a code counts as settled. Scratch runs of the clock bench's deck
+at tt, code 32 (35 us, last 30 periods) traced it. With no halt, the
+periods agree to 0.005% rms at a 2 ns step limit with or without KLU, and
+at 4 ns, but scatter by 0.1% rms at 3 ns and by 0.22% at 5 ns. With a halt
+and resume every 250 ns or every 2 us (`stop when time > T`, as the
+stepped benches halt to alter the code and read edges) they scatter by
+0.06 to 0.08% at 2 ns, 0.12% with trtol = 3, 0.008% with trtol = 2 and
+0.005% with trtol = 1. One or two halts alone left no scatter.
+
+Fix: every transient keeps the 2 ns step limit. The decks of the stepped
+benches (trim, sweep, model, code step) carry `.option klu trtol=1` of
+their own, and the plain decks (clock, start-up, restart, slow ramp,
+enable) run at the default tolerance. A trim run at tt took 25.5 s with
+trtol = 1 and 23.9 s with trtol = 2, and both found code 19 at -0.02%.

@@ -205,9 +205,10 @@ which.
        loads and the pair, not in the replica amplifier; larger loads did
        not narrow it and 100 um2 replica devices made the loop ring or start
        slowly. On the extracted core the sigma at -40 C over the 20 samples
-       is 1.00% against 0.5%, and one sample drifts +5.64% (clean-clone run
-       of 534211e).
-     - trimmed_drift_mismatch (pending)
+       was 1.00% against 0.5%, with one sample at +5.64% (clean-clone run
+       of 534211e), and 0.65% on the new draw of de1af2f (pending row
+       drift_sigma).
+     - trimmed_drift_mismatch
    * - D4
      - C0 plates and unit cells moved apart across cap corners, and
        switches of different widths fell into different model bins.
@@ -248,11 +249,10 @@ which.
      - Fixed. BG and ENL reach the CLK gate through a latch of static gates
        that is set or reset only while the internal clock is low, and BG low
        clears it at once, so CLK starts and stops with whole high phases.
-       Open again: where the oscillator starts after the latch is set, its
-       own first half period, 72% of the median in one slow ramp at
-       ss_cold, reaches CLK (failure note "The oscillator's first half
-       period can open CLK short on a slow ramp"; pending as
-       slowramp_first_pulse).
+       Where the oscillator started after the latch was set, its own
+       first half period, 72% of the median in one slow ramp at ss_cold,
+       reached CLK; the gate now waits for a whole COUT high phase first
+       (F6).
      - slowramp_runts, startup_runts, enable_runts
    * - D8
      - The swing figure counts overshoot.
@@ -289,14 +289,17 @@ covered by rows still missed.
      - Mismatch moves the untrimmed frequency with a sigma of about 5.5%,
        and slow parts cannot trim.
      - blocks
-     - Open. The calibration record on the model gives the share of parts
-       that end outside 1% at this sigma and at 1.5%.
+     - Open (pending row untrimmed_mismatch). The calibration record on
+       the model gives the share of parts that end outside 1% at this
+       sigma and at 1.5%.
      - trimmed_frequency_mismatch; calibration record
    * - E3
      - The same offsets change with temperature: sigma 1.0% at -40 C.
      - blocks
-     - Open.
-     - trimmed_drift_mismatch (pending)
+     - Open (pending row drift_sigma). The row was met in the clean-clone
+       run of de1af2f on a new draw of samples (sigma 0.65%), not by a
+       design change.
+     - trimmed_drift_mismatch
    * - E4
      - The drawn core's code range misses 25%, and the slow corner trims at
        code 0.
@@ -306,12 +309,12 @@ covered by rows still missed.
    * - E5
      - Duty at ss, -40 C, 1.62 V leaves 45% in one sample of 50.
      - margin
-     - Open. The project row samples 20.
+     - Open (pending row duty_cold_margin). The project row samples 20.
      - duty_cycle_mismatch_cold
    * - E6
      - Supply ripple moves single periods by 1.5%.
      - margin
-     - Open.
+     - Open (pending row supply_ripple).
      - none yet
    * - E7
      - The stepped sweep reads settling, not steps.
@@ -319,9 +322,9 @@ covered by rows still missed.
      - Partly fixed. The sweep, trim and model benches step the code in a
        running transient and read each code once two successive periods
        agree within 0.02% (0.05% in the model bench), with a bound of 16
-       periods (24 from the operating point). VBP is not shielded from the
-       code lines yet, and no row compares stepped and separate
-       transients.
+       periods (40 from the operating point), and VBP is kept clear of the
+       code lines in the drawn core. No row compares stepped and separate
+       transients yet (pending row stepped_agreement).
      - step_size, monotonic, range_span; trimmed rows
 
 Review of the model, logic and datasheet

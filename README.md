@@ -64,12 +64,18 @@ READY (clock qualified) comes from the trim search, not from the macro.
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` on 2026-12-26
-(commit de1af2f, 1009 s wall on 8 cores with no other run on the
-machine): every row of signoff/dauclockref.toml was met, and its verdict
-was SIGNOFF FAIL only because the pending list still held
-trimmed_drift_mismatch, which that run met (the next commit took the row
-off); signoff/dauclockref_core.toml gave SIGNOFF PASS. The last column says
+The figures below are from two clean-clone runs of `.ci/run` on
+2026-12-26, each alone on the machine, which gave the same figures to every
+digit. The run of commit de1af2f took 1009 s of wall time on 8 cores
+(7,495 s user and 90 s system CPU); every row of signoff/dauclockref.toml
+was met, and its verdict was SIGNOFF FAIL only because the pending list
+still held trimmed_drift_mismatch, which that run met. The next commit,
+7e95d37, took the row off, and its run pinned to two cores (`taskset -c
+0,1`) took 3416 s (6,669 s user and 75 s system CPU) and gave SIGNOFF PASS
+for signoff/dauclockref.toml and signoff/dauclockref_core.toml. CI prints
+each bench's run time; in the 8-core run they added up to 7,566 s for the
+macro (trim 3,151, slow ramp 1,292, model 1,226, sweep 663, jitter 375 s)
+and 423 s for the core. The last column says
 whether a figure comes from the extracted core (the drawn core's
 extraction, with the other blocks as schematics), the schematic alone or
 the real-number model; the specification asks for the trimmed rows and

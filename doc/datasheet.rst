@@ -379,7 +379,8 @@ their figures in signoff/pending. Those a user of the macro meets:
   are not yet held while the macro is off. The specification sets no limit
   on this current.
 - The trim search fails a part when READY falls during a settle or a
-  count. A code change stretches the next period (up to 628 ns against
-  550 ns settled at tt, codestep record), and READY can fall after a
-  period above 687.5 ns, so a slow part's search step may yet fail a good
-  part; no bench runs the search's own code steps on the transistors.
+  count, and READY can fall after a single period above 687.5 ns. With the
+  search's own code steps at 27 C and 1.8 V the longest period was
+  657.7 ns at ss_cold (at code 32, where the search starts) and 552.0 ns
+  at tt (code-step bench run outside CI, extracted core), so a slow part
+  that can still be trimmed runs within about 3% of that limit.

@@ -53,7 +53,9 @@ macro enabled, at 1 MHz, with the code pins low (switches off, the lower
 figure) and high (switches on, the higher figure). EN and the off-state
 figures are from `make records` of 2026-12-25, the on-state figures from a
 `signoff sim` of the pincap bench of the records configuration on
-2026-12-26; both on the extracted core. The code pins drive the array's
+2026-12-26, on the bench and netlists of commit b754ad7 (before the
+buffer's gate and the merged K units, which the code pins do not reach);
+both on the extracted core. The code pins drive the array's
 switch gates and their wiring directly, so the driver of CODE must be
 sized for the on-state figure.
 

@@ -125,10 +125,12 @@ the 32 K units of the beta multiplier became one instance with m = mult =
 the 20 samples are new parts, not a better design; the expected sigma is
 still near 1% (pending row drift_sigma).
 
-The model error at the sweep's best code is +0.15, +0.03 and -0.19% at
-tt, ss_cold and ff_hot (27 C, 1.8 V, codes around 2 MHz only). The sweep (schematic) gives an
-intercept beyond C0 of 37.4, 30.6 and 41.6 units (87.8, 92.6 and 76.4 ns)
-at tt, ss_cold and ff_hot, and a slope of 2.35, 3.03 and 1.84 ns a unit.
+In the same runs, the model error at the sweep's best code is +0.15,
++0.03 and -0.19% at tt, ss_cold and ff_hot (27 C, 1.8 V, codes around
+2 MHz only; model against the extracted core). The sweep (core's
+schematic) gives an intercept beyond C0 of 37.3, 30.6 and 41.6 units
+(87.8, 92.6 and 76.4 ns) at tt, ss_cold and ff_hot, and a slope of 2.35,
+3.03 and 1.84 ns a unit.
 On the extracted core the code range is narrower: span 23.6, 21.9 and
 24.1% (extracted core; single `signoff sim` sweep runs on the netlists of
 534211e, with the extraction listed in place of the core's schematic; see

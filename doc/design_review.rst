@@ -213,12 +213,11 @@ which.
      - C0 plates and unit cells moved apart across cap corners, and
        switches of different widths fell into different model bins.
      - blocks
-     - Fixed. C0 is 44 unit cells and bit k is 2^k cells, every cell with
-       its own low-Vt switch finger, the fingers of a bit one device binned
-       per finger (wnflag = 1). 40 and 42 fingers fall outside every bin in
-       the simulator's HSPICE mode, so the count is noted beside C0. C0 went
-       from 46 to 44 cells so that the extracted core still reaches 2 MHz at
-       ss (Extracted core did not trim at ss note).
+     - Fixed. C0 is 42 unit cells and bit k is 2^k cells, every cell with
+       its own low-Vt switch finger, the fingers of a column one device
+       binned per finger (wnflag = 1). A half is split evenly over its
+       columns (C0 as 7, 7 and 7), because 5, 10, 40 and 42 fingers fall
+       outside every bin in the simulator's HSPICE mode.
      - range_span, step_size, monotonic
    * - D5
      - Every bottom plate sat on the SB side.
@@ -326,6 +325,13 @@ covered by rows still missed.
        code lines in the drawn core. No row compares stepped and separate
        transients yet (pending row stepped_agreement).
      - step_size, monotonic, range_span; trimmed rows
+   * - E8
+     - At ff with res and cap high, code 0 gives 1.973 MHz on the drawn
+       core, so no code trims within 1%.
+     - blocks
+     - Fixed. Drain and source-node strips on li, top-plate straps over
+       the cells' top contacts, C0 from 44 to 42 cells.
+     - trimmed_frequency_reach (signoff/dauclockref_reach.toml)
 
 Review of the model, logic and datasheet
 ----------------------------------------

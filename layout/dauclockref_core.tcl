@@ -20,7 +20,7 @@ set invL 0.15
 set switchW 0.42         ;# per finger, one finger a unit cell
 set switchL 0.35
 set unit 1.85            ;# MIM side
-set fixed 44             ;# C0 units
+set fixed 42             ;# C0 units
 set bits 6
 set arrayRows 8          ;# active rows of the MIM matrix, cells in a full column
 
@@ -93,15 +93,16 @@ if {$fixed % 2} {
 # column (D) with its band above. Cells fill a column from its band, so a
 # plate's straps end at its last cell. Bit 0 has its one cell in the centre
 # column and no mirror.
+# A half is split evenly over its columns (C0's 21 cells as 7, 7 and 7),
+# because a switch of five 0.42 um fingers has no model bin in sign-off's
+# scaled netlists. tools/cmarray_sch.tcl splits the same way.
 set groups {}
 foreach tag $tags {
-    set left [expr {$count($tag) / 2}]
-    set index 0
-    while {$left > 0} {
-        set cells [expr {min($left, $arrayRows)}]
+    set half [expr {$count($tag) / 2}]
+    set parts [expr {($half + $arrayRows - 1) / $arrayRows}]
+    for {set index 0} {$index < $parts} {incr index} {
+        set cells [expr {$half / $parts + ($index < $half % $parts)}]
         lappend groups [list $tag $index $cells]
-        incr left -$cells
-        incr index
     }
 }
 set columns [expr {2 * [llength $groups] + 3}]
@@ -220,8 +221,12 @@ set local(DB) 0
 
 # MIM MATRIX
 # A column's straps run from its last cell to its band: the top plate on
-# metal4 beside the cells' top contacts, the bottom plate on metal2 under
+# metal4 over the cells' top contacts, the bottom plate on metal2 under
 # the cells, which jogs left below the array and steps up to metal4. The
+# top strap keeps off the bottom plates' metal3 inside the array and turns
+# to its landing in the gap before the dummy row: beside the top contacts
+# it coupled about 0.8 fF a cell between the plates, which on C0 is fixed
+# capacitance. The
 # dummies tie to a metal4 track in the gap and a metal2 strap under each
 # column, which leave the array on the side away from the column's band.
 set arrayLeft 2.5
@@ -231,6 +236,7 @@ set arrayTopY [expr {$bottomY + ($rowsTotal - 1) * $cellPitchY}]
 # Metal3 keeps 1.34 um from the MIM plates.
 set jog(U) [expr {$bottomY - 2.725}]
 set jog(D) [expr {$arrayTopY + 2.725}]
+set topStrap -0.73       ;# top plate strap in the array, over the top contacts
 set landTop 0.65         ;# plate straps in the band, from the column centre
 set landBottom -0.63
 
@@ -262,7 +268,6 @@ for {set c 0} {$c < $columns} {incr c} {
             rect metal4 [expr {$vssX - 0.2}] [expr {$cy - 0.5}] [expr {$cx - 1.4}] [expr {$cy + 0.5}]
             dot via2 [expr {$cx + 1.1}] $cy 0.37
         } else {
-            rect metal4 [expr {$cx - 0.1}] [expr {$cy - 0.5}] [expr {$cx + 0.5}] [expr {$cy + 0.5}]
             dot via2 [expr {$cx + 0.55}] $cy 0.37
             lappend cellY($c) $cy
         }
@@ -270,8 +275,12 @@ for {set c 0} {$c < $columns} {incr c} {
     if {$group ne ""} {
         set far [expr {$side eq "U" ? [::tcl::mathfunc::max {*}$cellY($c)] : [::tcl::mathfunc::min {*}$cellY($c)]}]
         set sign [expr {$side eq "U" ? 1 : -1}]
-        rect metal4 [expr {$cx + $landTop - 0.15}] [expr {$far + 0.5 * $sign}] \
-            [expr {$cx + $landTop + 0.15}] $jog($side)
+        set turn [expr {$side eq "U" ? $bottomY + 1.725 : $arrayTopY - 1.725}]
+        rect metal4 [expr {$cx + $topStrap - 0.15}] [expr {$far + 0.5 * $sign}] \
+            [expr {$cx + $topStrap + 0.15}] $turn
+        rect metal4 [expr {$cx + $topStrap - 0.15}] [expr {$turn - 0.15}] \
+            [expr {$cx + $landTop + 0.15}] [expr {$turn + 0.15}]
+        rect metal4 [expr {$cx + $landTop - 0.15}] $turn [expr {$cx + $landTop + 0.15}] $jog($side)
         rect metal2 [expr {$cx + 0.48}] [expr {$far + 0.2 * $sign}] [expr {$cx + 0.62}] $jog($side)
         rect metal2 [expr {$cx + $landBottom - 0.07}] [expr {$jog($side) - 0.07}] \
             [expr {$cx + 0.62}] [expr {$jog($side) + 0.07}]
@@ -492,8 +501,10 @@ set rowTop [expr {$bandBottom - 3.0}]
 # listed in drainsUp leaves from the top of its strip for the gate tracks,
 # and even strips on the row's rail run down into it.
 proc mos {d x dT} {
-    global jumpUp jumpDown drainsUp rail railY
+    global jumpUp jumpDown drainsUp rail railY lean
     lassign $d model name w l nf gate odd even
+    set leanOdd [expr {$odd in $lean}]
+    set leanEven [expr {$even in $lean}]
     set pitch [expr {$l + 0.29}]
     set dB [expr {$dT - $w}]
     set mid [expr {$dB + $w / 2.0}]
@@ -505,7 +516,7 @@ proc mos {d x dT} {
     }
     set want [box values]
     magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 topc 1 botc 0 \
-        viasrc 100 viadrn 100
+        viasrc [expr {$leanOdd ? 0 : 100}] viadrn [expr {$leanEven ? 0 : 100}]
     place $name $want
     for {set i 0} {$i <= $nf} {incr i} {
         set xs($i) [expr {$x + 0.145 + $i * $pitch}]
@@ -530,7 +541,12 @@ proc mos {d x dT} {
     # even strips
     set low [expr {$onRail ? $railY - 0.2 : $dB - 0.6}]
     for {set i 0} {$i <= $nf} {incr i 2} {
-        rect metal1 [expr {$xs($i) - 0.115}] $low [expr {$xs($i) + 0.115}] $dB
+        if {$leanEven} {
+            dot viali $xs($i) [expr {$dB + 0.1}] 0.17
+            rect metal1 [expr {$xs($i) - 0.145}] $low [expr {$xs($i) + 0.145}] [expr {$dB + 0.245}]
+        } else {
+            rect metal1 [expr {$xs($i) - 0.115}] $low [expr {$xs($i) + 0.115}] $dB
+        }
     }
     rect metal1 [expr {$xs(0) - 0.115}] [expr {$dB - 0.6}] [expr {$xs($lastEven) + 0.115}] [expr {$dB - 0.3}]
     if {!$onRail || $odd eq $even} {
@@ -544,6 +560,7 @@ proc mos {d x dT} {
         set viaY [expr {$dT - 0.3}]
         set jx [expr {$end + 0.5}]
         for {set i 1} {$i <= $nf} {incr i 2} {
+            if {$leanOdd} {dot viali $xs($i) $viaY 0.17}
             dot via1 $xs($i) $viaY 0.32
         }
         rect metal2 [expr {$xs(1) - 0.16}] [expr {$viaY - 0.16}] [expr {$jx + 0.15}] [expr {$viaY + 0.16}]
@@ -552,6 +569,7 @@ proc mos {d x dT} {
         return $end
     }
     for {set i 1} {$i <= $nf} {incr i 2} {
+        if {$leanOdd} {dot viali $xs($i) $mid 0.17}
         dot via1 $xs($i) $mid 0.32
     }
     if {$odd eq $even} {
@@ -572,6 +590,12 @@ proc mos {d x dT} {
     }
     return $end
 }
+
+# The drains and source nodes keep their strips on li alone, with metal1
+# only where a strip is tapped, since the full metal1 strips beside the
+# pair's gates put about 1 fF on each drain, and a drain's every femtofarad
+# costs about 1% of the frequency at code 0.
+set lean {DA DB SA SB}
 
 # Nets of the jumpers, the ones in first leading.
 proc netsOf {jumpers first} {

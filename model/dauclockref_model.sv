@@ -5,7 +5,7 @@ module dauclockref_model #(
     parameter real SLOPE_NS = 2.35,        // half period per unit cell of Cs
     parameter real BEND_NS = 0.0,          // per unit squared: each added unit counts a little less
     parameter real INTERCEPT_NS = 87.8,    // half period the oscillator adds beyond the array
-    parameter real C0_UNITS = 44.0,        // fixed part of the array
+    parameter real C0_UNITS = 42.0,        // fixed part of the array
     parameter real LEAK_PER_UNIT = 0.0,    // relative stretch of a half period per off unit cell
     parameter real DUTY = 0.5,
     parameter real STARTUP_US = 17.0,      // supply or EN good to the first CLK edge

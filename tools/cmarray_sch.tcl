@@ -7,7 +7,7 @@ set unit 1.85            ;# um, MIM side, about 8 fF
 set switchW 0.42         ;# um, both devices of each plate's transmission gate, low Vt
                          ;# since SA sits near 0.8 V at ss, -40 C, 1.62 V
 set switchL 0.35
-set fixed 44             ;# units of C0, always on
+set fixed 42             ;# units of C0, always on
 set bits 6
 set arrayRows 8          ;# cells in a full array column
 
@@ -60,13 +60,16 @@ proc group {py tag count on off} {
     }
 }
 
-# Column counts of one half: full columns of arrayRows cells, then the rest.
+# Column counts of one half, split evenly over as few columns of at most
+# arrayRows cells as hold it, as the layout draws them. A greedy split left
+# C0's last column with five cells, and a switch of five 0.42 um fingers
+# has no model bin in sign-off's scaled netlists.
 proc columns {cells} {
     global arrayRows
+    set parts [expr {($cells + $arrayRows - 1) / $arrayRows}]
     set out {}
-    while {$cells > 0} {
-        lappend out [expr {min($cells, $arrayRows)}]
-        incr cells -$arrayRows
+    for {set index 0} {$index < $parts} {incr index} {
+        lappend out [expr {$cells / $parts + ($index < $cells % $parts)}]
     }
     return $out
 }

@@ -16,8 +16,8 @@ namespace eval bench {
     variable stepped 2            ;# periods skipped after a code step
     variable running 2e-3         ;# end of a stepped transient, never reached
     variable target 2e6
-    variable fixed 44             ;# C0 in unit cells
-    variable offset 105           ;# C0 and the drawn core's own capacitance (60.5 units at tt), in units of one code
+    variable fixed 42             ;# C0 in unit cells
+    variable offset 102           ;# C0 and the drawn core's own capacitance (59.7 units at tt), in units of one code
     variable bias "@m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8\[id\]"   ;# diode current, the tails copy it
     variable biasLimit 0.5        ;# %, start against end of a window
     variable agree 2e-4           ;# successive periods that count as settled

@@ -38,7 +38,7 @@ rows are not met yet (see Status).
 | dauclockref_bias | xschem/dauclockref_bias.sch | beta multiplier, K = 32 as separate units with a cascode, Rm of 10 plain-poly units, sensing start-up with a MIM hold capacitor, EN shutdown, bias-good flag, cascode bias NC |
 | dauclockref_replica | xschem/dauclockref_replica.sch | replica load at I_B, R_sw of 18 res_high_po units, followers and OTA driving VBP, cascoded sinks |
 | dauclockref_osc | xschem/dauclockref_osc.sch | cross-coupled pair (W = 12, L = 0.3), symmetrical loads, cascoded tails of I_B/2, start switch on SA with its dummy on SB |
-| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 of 44 and bit k of 2^k unit cells (1.85 um MIM), half of each group turned over, one low-Vt switch finger a cell on each plate; typed out by tools/cmarray_sch.tcl |
+| dauclockref_cmarray | xschem/dauclockref_cmarray.sch | C0 of 42 and bit k of 2^k unit cells (1.85 um MIM), half of each group turned over, one low-Vt switch finger a cell on each plate; typed out by tools/cmarray_sch.tcl |
 | dauclockref_comp | xschem/dauclockref_comp.sch | NMOS followers (W = 2, L = 1, for offset), two equal halves (DA above DB, DB above DA) setting and resetting a NOR latch |
 | dauclockref_buf | xschem/dauclockref_buf.sch | squaring inverters, gate latch of static gates on BG and ENL, set or reset only while the internal clock is low, CLK gate, EN hold (ENL = EN + ENL·CLK) |
 | dauclockref_core | spice/dauclockref_core.spice, layout/dauclockref_core.tcl | osc and cmarray; drawn in Magic (`make layout`), extracted with its fingers merged (`make extract`) |

@@ -169,9 +169,11 @@ while running, pin capacitance, and the model's block runs over
 temperature and supply) and writes the calibration record on the model,
 doc/calibration.rst. `make plots` draws the datasheet's plots from a
 sign-off run folder into doc/plots. `bash .ci/run` is what CI
-runs: netlists, the layout and its extraction, the tests, both
-configurations whole, each bench's run time (tools/runtimes.tcl), and the
-pending list, then its wall and CPU time. Every run of the trim bench
+runs: netlists, the layout and its extraction, the tests, the three
+configurations whole (the macro, the drawn core, and the trim reach at the
+crossings of process and passives, signoff/dauclockref_reach.toml), each
+bench's run time (tools/runtimes.tcl), and the pending list, then its wall
+and CPU time. Every run of the trim bench
 searches its own part (a corner and mismatch sample) at 27 C and 1.8 V in
 its own transient and then measures at its own point, so no run reads
 what another wrote.

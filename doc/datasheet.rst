@@ -7,7 +7,7 @@ source-coupled multivibrator with symmetrical loads sets the period from
 a MIM timing capacitance and a tail current that follows VT/Rm, and a
 replica loop holds the load swing at a resistor ratio times n VT. A 6-bit
 binary MIM array trims the frequency once, at 27 C and 1.8 V, and the
-code is fused. It draws about 5 uA (5.12 uA at tt, extracted core; see
+code is fused. It draws about 5 uA (5.11 uA at tt, extracted core; see
 Electrical characteristics).
 
 Block diagram
@@ -77,17 +77,16 @@ Electrical characteristics
 --------------------------
 
 All figures are from one run: the clean-clone run of ``.ci/run`` on commit
-7e95d37 (2026-12-26, pinned to two cores), whose verdicts were
-SIGNOFF PASS for signoff/dauclockref.toml and for
-signoff/dauclockref_core.toml. The run of de1af2f on eight cores gave the
-same figures to every digit. The last column says
+c63fc3a (2026-12-26, eight cores), whose verdicts were SIGNOFF PASS for
+signoff/dauclockref.toml, signoff/dauclockref_core.toml and
+signoff/dauclockref_reach.toml. The last column says
 where each figure comes from: the extracted core (the drawn core's
 extraction, the other blocks as schematics), the schematic alone, or the
 real-number model. Rows marked missed are not met yet (see Limitations).
 Corners: tt (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, resistors
 and MIM high) and ff_hot (ff devices, 85 C, 1.98 V, resistors and MIM
-low). Trimmed figures use the code found at 27 C and 1.8 V: 19 at tt, 0 at
-ss_cold and 46 at ff_hot.
+low). Trimmed figures use the code found at 27 C and 1.8 V: 24 at tt, 4 at
+ss_cold and 52 at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -100,42 +99,48 @@ ss_cold and 46 at ff_hot.
      - from
    * - frequency after trim
      - 27 C, 1.8 V; tt, ss_cold, ff_hot
-     - 1.9995, 2.0037, 1.9948 MHz (-0.02, +0.18, -0.26%)
+     - 2.0009, 2.0050, 1.9993 MHz (+0.04, +0.25, -0.04%)
      - 2.000 MHz ±1%
      - extracted core
    * - frequency after trim, mismatch
      - 27 C, 1.8 V; 20 samples at tt
-     - -0.39 to +0.44% (sigma 0.29%); codes 10 to 25
+     - -0.29 to +0.40% (sigma 0.20%); codes 13 to 30
      - ±1%
+     - extracted core
+   * - frequency after trim, crossings
+     - 27 C, 1.8 V; ff and tt devices with resistors and MIM high, ss
+       devices with them low
+     - +0.59, -0.27, -0.01% (codes 2, 4 and 60)
+     - 2.000 MHz ±1%
      - extracted core
    * - frequency over temperature and supply
      - -40, 27, 85 C; 1.62 and 1.98 V; every corner, code kept
-     - -4.27% (ff_hot, 85 C, 1.98 V) to +3.59% (ff_hot, -40 C, 1.62 V)
+     - -4.10% (ff_hot, 85 C, 1.98 V) to +3.90% (ff_hot, -40 C, 1.62 V)
      - ±5%
      - extracted core
    * - frequency over temperature, mismatch
      - -40 and 85 C, 1.8 V; 20 samples at tt
-     - +1.52 to +4.23% at -40 C (sigma 0.65%), -4.15 to -2.68% at 85 C
+     - +1.87 to +4.26% at -40 C (sigma 0.64%), -3.97 to -2.76% at 85 C
      - ±5%
      - extracted core
    * - supply current
-     - tt, 27 C, 1.8 V, code 19
-     - 5.11 uA (8.34 uA at ff_hot, 85 C, 1.98 V)
+     - tt, 27 C, 1.8 V, code 24
+     - 5.11 uA (8.31 uA at ff_hot, 85 C, 1.98 V)
      - at most 12 uA
      - extracted core
    * - duty cycle
      - every corner, temperature and supply above
-     - 50.05 to 50.15%
+     - 50.03 to 50.14%
      - 45 to 55%
      - extracted core
    * - duty cycle, mismatch
      - 27 C, 1.8 V, 20 samples at tt; -40 C, 1.62 V, 20 samples at ss_cold
-     - 48.81 to 50.98%; 46.37 to 52.48%
+     - 48.25 to 51.91%; 45.65 to 53.39%
      - 45 to 55%
      - extracted core
    * - frequency at code 32, untrimmed
      - tt (ss_cold, ff_hot)
-     - 1.812 MHz (1.583, 2.114 MHz)
+     - 1.883 MHz (1.642, 2.202 MHz)
      - 1.5 to 2.5 MHz at tt
      - extracted core
    * - CLK swing
@@ -145,12 +150,12 @@ ss_cold and 46 at ff_hot.
      - extracted core
    * - frequency at code 0 and 63
      - tt
-     - 2.629 and 1.474 MHz
+     - 2.701 and 1.495 MHz
      - at least 2.5, at most 1.5 MHz
      - schematic
    * - trim span, largest step
      - every corner
-     - span 28.14, 29.71, 27.25%; step 1.35, 1.30, 1.32% (code 0)
+     - span 28.74, 30.18, 27.89%; step 1.37, 1.35, 1.38% (code 0)
        at tt, ss_cold, ff_hot
      - at least 25%, at most 1.5%
      - schematic
@@ -161,25 +166,25 @@ ss_cold and 46 at ff_hot.
      - schematic
    * - start-up: bias good, first CLK edge
      - supply ramp with EN high; tt, ss_cold, ff_hot
-     - 13.9, 17.1, 12.3 us; 11.9, 16.4, 10.0 us
+     - 14.0, 17.1, 12.2 us; 11.9, 16.1, 10.0 us
      - at most 50 us
      - extracted core
    * - restart after a supply dip
      - dip to 0.4 V for 1 ms with EN high
-     - 14.7 us worst (ss_cold; tt 11.4, ff_hot 10.4)
+     - 14.6 us worst (ss_cold; tt 10.8, ff_hot 10.3)
      - at most 50 us
      - extracted core
    * - supply current, EN low
      - tt, ss_cold, ff_hot; last microsecond of the enable bench's run
        with EN low
-     - 0.019, 0.002, 0.858 uA
+     - 0.019, 0.002, 0.873 uA
      - none
      - extracted core
    * - runt pulses
      - start-up, EN toggled, supply ramps of 0.9, 1 and 1.1 ms; every
        corner
      - 0 at every corner; shortest pulse in the first 26 us after a
-       ramp's first edge 85.6% of its kind's median (ff_hot, 0.9 ms)
+       ramp's first edge 85.5% of its kind's median (ff_hot, 0.9 ms)
      - 0
      - extracted core
    * - replica loop phase margin
@@ -194,21 +199,21 @@ ss_cold and 46 at ff_hot.
      - schematic
    * - cycle jitter, estimate from noise
      - every corner
-     - 4.01 ns worst (ss_cold)
+     - 3.95 ns worst (ss_cold)
      - at most 5 ns (stretch)
      - schematic
    * - model error, 64 codes
      - each corner's own point (64 codes); at 27 C, 1.8 V, the sweep's
        best code
-     - worst 0.34% (code 7) at tt, 0.59% (code 15) at ss_cold, -40 C,
-       1.62 V and 0.38% (code 7) at ff_hot, 85 C, 1.98 V; at the best
-       code at 27 C, 1.8 V (codes around 2 MHz only) +0.15, +0.03,
-       -0.19%
+     - worst 0.40% (code 7) at tt, 0.42% (code 7) at ss_cold, -40 C,
+       1.62 V and 0.45% (code 7) at ff_hot, 85 C, 1.98 V; at the best
+       code at 27 C, 1.8 V (codes around 2 MHz only) -0.08, +0.19,
+       -0.32%
      - at most 1%
      - model against the extracted core
    * - search on the model
      - 27 C, 1.8 V; codes from the sweep's best code
-     - 0, 0, 1 codes (19, 0, 45 against 19, 0, 46)
+     - 0, 0, 1 codes (24, 4, 51 against 24, 4, 52)
      - at most 1 code
      - model
 
@@ -308,7 +313,7 @@ Curves
 
 The plots are generated by tools/plots.tcl (``make plots RUN=...``) from
 the run named under Electrical characteristics (the clean-clone run of
-7e95d37; each caption gives its verdict and date), and the layout picture
+c63fc3a; each caption gives its verdict and date), and the layout picture
 from the drawn core's GDS as `make layout` draws it. Curves of the trim
 bench and the start-up bench are on the extracted core, the sweep on the
 core's schematic.
@@ -320,16 +325,16 @@ Untrimmed frequency against code at each corner (core's schematic).
 .. image:: plots/trim_temp.png
 
 Trimmed frequency against temperature at both supply ends for each
-corner, trimmed at 27 C and 1.8 V (codes 19, 0 and 46).
+corner, trimmed at 27 C and 1.8 V (codes 24, 4 and 52).
 
 .. image:: plots/startup.png
 
 Start-up at tt: supply ramp over 10 us with EN rising at 5 us, bias
 current and CLK; then EN low at 40 us, high for 0.5 us at 43 us, low for
 1.5 us and high again at 45 us. After that
-re-enable the bias current overshoots to about 5.0 uA (4.3 uA at the
-first start), and CLK runs whole but slow phases of 1.1 to 2.1 us
-(settled: 276 ns) from 48.9 to 54.9 us before it settles; the first start
+re-enable the bias current overshoots to about 5.0 uA (4.4 uA at the
+first start), and CLK runs whole but slow phases of 1.0 to 2.1 us
+(settled: 265 ns) from 48.8 to 54.6 us before it settles; the first start
 from the supply ramp shows no such phases.
 
 .. image:: plots/duty_temp.png
@@ -347,33 +352,36 @@ Every row of the specification was met in the run above. The aims that
 the project sets beyond it, and the parts not built yet, are listed with
 their figures in signoff/pending. Those a user of the macro meets:
 
-- Untrimmed mismatch: the trim codes of the 20 samples at tt run from 10
-  to 25 around the nominal 19, and the nominal ss_cold part already trims
-  at code 0: of the 20 mismatch samples at ss_cold, 10 stay below
-  1.98 MHz at code 0 (worst 1.865 MHz, trim bench at 27 C and 1.8 V). Such
+- Untrimmed mismatch: the trim codes of the 20 samples at tt run from 13
+  to 30 around the nominal 24, and the nominal ss_cold part trims at
+  code 4: of the 20 mismatch samples at ss_cold, one stays below
+  1.98 MHz at code 0 (1.929 MHz, trim bench at 27 C and 1.8 V). Such
   parts cannot be trimmed to ±1%, and the search raises fail on them. On
-  the model, 37.5% of ss_cold parts with a 5.5% sigma end outside ±1%
-  (Calibration record).
+  the model, 37.5% of ss_cold parts with a 5.5% sigma ended outside ±1%
+  when the nominal part trimmed at code 0 (Calibration record, before C0
+  went from 44 to 42 cells).
 - Drift over mismatch: the trimmed error at -40 C of the 20 samples at tt
-  has a sigma of 0.65% on a mean of +3.09% (extracted core). That run's
+  has a sigma of 0.64% on a mean of +3.34% (extracted core). That run's
   samples all lie within ±5%, but the sigma expected from the devices is
   near 1%, so a part beyond +5% at -40 C is possible until the drift is
   centred and the spread narrowed.
-- Cold duty over mismatch: at ss, -40 C, 1.62 V the 20 samples span 46.37
-  to 52.48%, and one sample of 50 in a run outside CI gave 44.09%.
-- Code range of the extracted core: span 21.9 to 24.1% and largest step up
-  to 1.51% at tt, ss_cold and ff_hot (single sweep runs with the core's
-  extraction listed, on the netlists of commit 534211e) against 25% and
-  1.5%; the range rows above are judged on the core's schematic.
-- The source nodes of the drawn core carry 62.9 and 64.6 fF against about
-  49 fF (`make extract` on 534211e, extracted), and the intercept beyond
-  C0 is about 60 units at tt on the extracted core (the same single sweep
+- Cold duty over mismatch: at ss, -40 C, 1.62 V the 20 samples span 45.65
+  to 53.39%, and one sample of 50 in a run outside CI, before the drawn
+  core's drains were lightened, gave 44.09%.
+- Code range of the extracted core: span 24.2, 22.5 and 24.7% at tt,
+  ss_cold and ff_hot against 25%, and f(63) at tt 1.539 MHz against
+  1.5 MHz (single sweep runs with the core's extraction listed, on
+  commit 0596818); the range rows above are judged on the core's
+  schematic.
+- The source nodes of the drawn core carry 61.3 and 62.8 fF against about
+  49 fF (`make extract` on 0596818, extracted), and the intercept beyond
+  C0 is 59.7 units at tt on the extracted core (the same single sweep
   runs), which narrows the range.
 - Supply ripple of 20 mV at 100 kHz moves single periods by up to 1.5%
   (tt, code 19, extracted core, a run outside CI).
 - After EN returns from a short low the bias overshoots and CLK runs slow
   for several microseconds (start-up plot).
-- With EN low the macro still draws 0.86 uA at ff_hot (0.02 uA at tt).
+- With EN low the macro still draws 0.87 uA at ff_hot (0.02 uA at tt).
   The current flows through the comparator's NOR latch: with NB at 0 V its
   set and reset inputs lose their pull-downs and float, and at 85 C
   leakage holds one near 0.5 V, so the latch conducts from rail to rail

@@ -64,83 +64,93 @@ READY (clock qualified) comes from the trim search, not from the macro.
 
 ## Results
 
-The figures below are from two clean-clone runs of `.ci/run` on
-2026-12-26, each alone on the machine, which gave the same figures to every
-digit. The run of commit de1af2f took 1009 s of wall time on 8 cores
-(7,495 s user and 90 s system CPU); every row of signoff/dauclockref.toml
-was met, and its verdict was SIGNOFF FAIL only because the pending list
-still held trimmed_drift_mismatch, which that run met. The next commit,
-7e95d37, took the row off, and its run pinned to two cores (`taskset -c
-0,1`) took 3416 s (6,669 s user and 75 s system CPU) and gave SIGNOFF PASS
-for signoff/dauclockref.toml and signoff/dauclockref_core.toml. CI prints
-each bench's run time; in the 8-core run they added up to 7,566 s for the
-macro (trim 3,151, slow ramp 1,292, model 1,226, sweep 663, jitter 375 s)
-and 423 s for the core. The last column says
+The figures below are from the clean-clone run of `.ci/run` on commit
+c63fc3a (2026-12-26, 8 cores, nothing else running), which gave SIGNOFF
+PASS for signoff/dauclockref.toml, signoff/dauclockref_core.toml and
+signoff/dauclockref_reach.toml and took 1264 s of wall time (9,384 s user
+and 100 s system CPU). CI prints each bench's run time; they added up to
+9,335 s for the macro (trim 4,067, slow ramp 1,590, model 1,458, sweep
+757, jitter 345 s), 522 s for the core and 247 s for the trim reach. That
+commit was not run pinned to two cores; the last such run, of 7e95d37,
+took 3416 s (6,669 s user CPU). The last column says
 whether a figure comes from the extracted core (the drawn core's
 extraction, with the other blocks as schematics), the schematic alone or
 the real-number model; the specification asks for the trimmed rows and
 duty with the core extracted, and for the rest on transistors. The corners
 are tt (27 C, 1.8 V), ss_cold (ss devices, -40 C, 1.62 V, res and cap high)
 and ff_hot (ff devices, 85 C, 1.98 V, res and cap low); trimmed rows find
-the code at 27 C and 1.8 V, which was 19, 0 and 46 at tt, ss_cold and
+the code at 27 C and 1.8 V, which was 24, 4 and 52 at tt, ss_cold and
 ff_hot. The datasheet (doc/datasheet.rst) gives the same run's figures with
 their conditions.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| trimmed_frequency | ±1% | -0.02%, +0.18%, -0.26% | tt, ss_cold, ff_hot | met, extracted core |
-| trimmed_frequency_mismatch | ±1% | -0.39 to +0.44% over 20 samples (codes 10 to 25) | tt | met, extracted core |
-| trimmed_drift | ±5% | -4.27% (ff_hot, 85 C, 1.98 V); +3.59% (ff_hot, -40 C, 1.62 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, extracted core |
-| trimmed_drift_mismatch | ±5% | +1.52 to +4.23% at -40 C (sigma 0.65%), -4.15 to -2.68% at 85 C, over 20 samples | tt | met, extracted core (see drift_sigma on the pending list) |
-| duty_cycle | 45 to 55% | 50.05 to 50.15% | every corner and point | met, extracted core |
-| duty_cycle_mismatch | 45 to 55% | 48.81 to 50.98% | tt | met, extracted core |
-| duty_cycle_mismatch_cold (project) | 45 to 55% | 46.37 to 52.48% | ss_cold, -40 C, 1.62 V | met, extracted core |
-| supply_current | at most 12 uA | 5.11 uA | tt, code 19 | met, extracted core |
-| function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.812 MHz (ss_cold 1.583, ff_hot 2.114) | tt | met, extracted core |
+| trimmed_frequency | ±1% | +0.04%, +0.25%, -0.04% | tt, ss_cold, ff_hot | met, extracted core |
+| trimmed_frequency_mismatch | ±1% | -0.29 to +0.40% over 20 samples (codes 13 to 30) | tt | met, extracted core |
+| trimmed_drift | ±5% | -4.10% (ff_hot, 85 C, 1.98 V); +3.90% (ff_hot, -40 C, 1.62 V) | every corner, -40 to 85 C, 1.62 and 1.98 V | met, extracted core |
+| trimmed_drift_mismatch | ±5% | +1.87 to +4.26% at -40 C (sigma 0.64%), -3.97 to -2.76% at 85 C, over 20 samples | tt | met, extracted core (see drift_sigma on the pending list) |
+| duty_cycle | 45 to 55% | 50.03 to 50.14% | every corner and point | met, extracted core |
+| duty_cycle_mismatch | 45 to 55% | 48.25 to 51.91% | tt | met, extracted core |
+| duty_cycle_mismatch_cold (project) | 45 to 55% | 45.65 to 53.39% | ss_cold, -40 C, 1.62 V | met, extracted core |
+| supply_current | at most 12 uA | 5.11 uA | tt, code 24 | met, extracted core |
+| function_typical, f at code 32 | 1.5 to 2.5 MHz | 1.883 MHz (ss_cold 1.642, ff_hot 2.202) | tt | met, extracted core |
 | function_swing | at least 90% | 99.992% (worst) | ff_hot | met, extracted core |
 | core_function (signoff/dauclockref_core.toml) | at least 90% | 99.992% | every corner | met, extracted core |
-| range_span | at least 25% | 27.25% (tt 28.14%, ss_cold 29.71%) | ff_hot | met, schematic |
-| step_size | at most 1.5% | 1.35% at code 0 (ss_cold 1.30%, ff_hot 1.32%) | tt | met, schematic |
+| trimmed_frequency_reach (signoff/dauclockref_reach.toml) | ±1% | +0.59% (code 2), -0.27% (code 4), -0.01% (code 60) | ff and tt with res and cap high, ss with res and cap low; 27 C, 1.8 V | met, extracted core |
+| range_span | at least 25% | 27.89% (tt 28.74%, ss_cold 30.18%) | ff_hot | met, schematic |
+| step_size | at most 1.5% | 1.38% at code 0 (tt 1.37%, ss_cold 1.35%) | ff_hot | met, schematic |
 | monotonic | 0 reversals | 0 | every corner | met, schematic |
-| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.630 and 1.474 MHz | tt | met, schematic |
+| range_high, range_low | at least 2.5 MHz, at most 1.5 MHz | 2.701 and 1.4950 MHz | tt | met, schematic |
 | replica_stability | at least 45 deg | 68.1 deg (tt 73.9, ss_cold 79.6) | ff_hot | met, schematic |
-| startup_bias, startup_clock | at most 50 us | 17.1 us, 16.4 us | ss_cold | met, extracted core |
+| startup_bias, startup_clock | at most 50 us | 17.1 us, 16.1 us | ss_cold | met, extracted core |
 | startup_runts, startup_clk_low (project) | 0 | 0 | every corner | met, extracted core |
-| slowramp_runts (project) | 0 | 0; shortest pulse 85.6% of its kind's median (ff_hot, 0.9 ms) | every corner, ramps of 0.9, 1 and 1.1 ms | met, extracted core |
-| restart_after_dip (project) | at most 50 us | 14.7 us (tt 11.4, ff_hot 10.4) | ss_cold | met, extracted core |
+| slowramp_runts (project) | 0 | 0; shortest pulse 85.5% of its kind's median (ff_hot, 0.9 ms) | every corner, ramps of 0.9, 1 and 1.1 ms | met, extracted core |
+| restart_after_dip (project) | at most 50 us | 14.6 us (tt 10.8, ff_hot 10.3) | ss_cold | met, extracted core |
 | enable_runts, enable_clk_low (project) | 0 | 0 | every corner | met, extracted core |
 | comparator_skew (project) | at most 10 ns | 4.80 ns (tt 1.23, ff_hot 0.55) | ss_cold | met, schematic |
-| cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 4.01 ns (tt 3.08, ff_hot 2.49) | ss_cold | met, schematic |
-| model_agreement | at most 1% | 0.59% (code 15) at ss_cold, -40 C, 1.62 V; 0.34, 0.38% at tt and ff_hot | every corner | met, model against the extracted core |
-| search_result | at most 1 code | 0, 0, 1 (45 against the sweep's 46 at ff_hot) | tt, ss_cold, ff_hot at 27 C, 1.8 V | met, model |
-| model_check (project) | ±1% | -0.15, +0.10, -0.14% | code 47; tt, ss_cold, ff_hot at their own points | met, model against the extracted core |
+| cycle_jitter (stretch, estimate from .noise) | at most 5 ns | 3.95 ns (tt 3.05, ff_hot 2.46) | ss_cold | met, schematic |
+| model_agreement | at most 1% | 0.45% (code 7) at ff_hot, 85 C, 1.98 V; 0.40, 0.42% at tt and ss_cold (code 7) | every corner | met, model against the extracted core |
+| search_result | at most 1 code | 0, 0, 1 (51 against the sweep's 52 at ff_hot) | tt, ss_cold, ff_hot at 27 C, 1.8 V | met, model |
+| model_check (project) | ±1% | -0.16, -0.15, -0.16% | code 47; tt, ss_cold, ff_hot at their own points | met, model against the extracted core |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 64 checks, 0 unknown bits | 0 failures in 86 checks, 0 unknown output bits after reset | Icarus, on the model at tt | met, model and RTL |
 | flow_routing, flow_derate | 0 violations, 5% | 0, 5.00% | stock OpenROAD flow, sky130hd | met |
 | flow setup and hold slack | at least 0 | setup 4.392 ns slow, 4.810 ns fast; hold 0.285 ns slow, 0.102 ns fast | slow and fast | met |
 
-trimmed_drift_mismatch was missed in every earlier run (sample 3 at
-+5.62% and a sigma of 0.98% at -40 C in the run of d750f5f). In de1af2f
+trimmed_drift_mismatch was missed in every run before de1af2f (sample 3
+at +5.62% and a sigma of 0.98% at -40 C in the run of d750f5f). In de1af2f
 the 32 K units of the beta multiplier became one instance with m = mult =
 32, which keeps the statistics but changes every later device's draw, so
 the 20 samples are new parts, not a better design; the expected sigma is
 still near 1% (pending row drift_sigma).
 
-In the same runs, the model error at the sweep's best code is +0.15,
-+0.03 and -0.19% at tt, ss_cold and ff_hot (27 C, 1.8 V, codes around
+trimmed_frequency_reach trims the macro at the crossings of device and
+passive corners that the sign-off corners leave out. Before the drawn
+core's drains and plate straps were lightened and C0 went from 44 to 42
+cells, ff devices with high passives reached only 1.9703 MHz at code 0
+(-1.48%, the run of that configuration on 48a162a), so no code trimmed
+them. In scratch runs of the clock deck at code 0, 27 C and 1.8 V (on
+0596818, extracted core, outside signoff), high passives now give 2.0656,
+2.0909 and 2.0985 MHz at ff, tt and ss, and code 63 with low passives gives
+1.8699 and 1.9655 MHz at ff and ss (Fast devices with high passives could
+not trim note in doc/failures.rst).
+
+In the same CI run, the model error at the sweep's best code is -0.08,
++0.19 and -0.32% at tt, ss_cold and ff_hot (27 C, 1.8 V, codes around
 2 MHz only; model against the extracted core). The sweep (core's
-schematic) gives an intercept beyond C0 of 37.3, 30.6 and 41.6 units
-(87.8, 92.6 and 76.4 ns) at tt, ss_cold and ff_hot, and a slope of 2.35,
-3.03 and 1.84 ns a unit.
-On the extracted core the code range is narrower: span 23.6, 21.9 and
-24.1% (extracted core; single `signoff sim` sweep runs on the netlists of
-534211e, with the extraction listed in place of the core's schematic; see
-the Extracted code range note in doc/failures.rst and `signoff/pending`).
+schematic) gives an intercept beyond C0 of 37.1, 31.1 and 41.0 units
+(87.4, 93.6 and 75.6 ns) at tt, ss_cold and ff_hot, and a slope of 2.36,
+3.01 and 1.85 ns a unit.
+On the extracted core the code range is narrower: span 24.2, 22.5 and
+24.7% and an intercept beyond C0 of 59.7, 70.4 and 57.0 units (single
+`signoff sim` sweep runs on 0596818, with the extraction listed in place
+of the core's schematic; see `signoff/pending`).
 
 The drawn core (layout/dauclockref_core.tcl) measures 20,233 um2
 (dauclockref_core.area_um2 in the same run; the area goal is reported,
-not judged). In its extraction (`make extract` on 534211e, C0 of 44 cells)
-the drains DA and DB carry 7.96 and 7.98 fF and the source nodes SA and SB
-62.9 and 64.6 fF, against an aim of about 49 fF. The trim search takes
+not judged). In its extraction (`make extract` on 0596818, C0 of 42 cells)
+the drains DA and DB carry 6.32 fF each, 1.80 fF of it between them, and
+the source nodes SA and SB 61.3 and 62.8 fF, against an aim of about
+49 fF. The trim search takes
 555 cells and 5,305 um2 of cell area besides fill and taps in the stock
 flow (flow bench, same run). The crossings (`make crossings` on commit 8f2d7e9,
 outside CI, schematic) met every row at every crossing; see
@@ -193,13 +203,13 @@ met so far in `doc/failures.rst`, the drift sensitivities and budget in
 `doc/drift.rst`, and the crossings in `doc/crossings.rst`.
 
 Still open on the analog side: the spread of the trimmed error at -40 C
-over mismatch (sigma 0.65% in the run of de1af2f, about 1% expected,
-against an aim of 0.5%) and the drift that is not centred (+3.3% at
--40 C, -3.7 to -4.3% at 85 C), the untrimmed mismatch (trim codes 10 to
-25 over 20 samples at tt, and half of the ss_cold samples below 1.98 MHz
-at code 0), the intercept beyond C0 (37.3 units at tt on the schematic,
-about 60 on the extracted core, against 10% of the code-0 half period),
-the code range of the extracted core (span 21.9 to 24.1% against 25%),
-the source nodes of the drawn core (62.9 and 64.6 fF against about
+over mismatch (sigma 0.64% in the run of c63fc3a, about 1% expected,
+against an aim of 0.5%) and the drift that is not centred (+3.3 to
++3.9% at -40 C, -2.7 to -4.1% at 85 C), the untrimmed mismatch (trim codes 13 to
+30 over 20 samples at tt, and one of the 20 ss_cold samples below
+1.98 MHz at code 0), the intercept beyond C0 (37.1 units at tt on the
+schematic, 59.7 on the extracted core, against 10% of the code-0 half
+period), the code range of the extracted core (span 22.5 to 24.7% against
+25%), the source nodes of the drawn core (61.3 and 62.8 fF against about
 49 fF), supply ripple, the settling after a re-enable, and the current
 with EN low.

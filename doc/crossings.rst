@@ -236,3 +236,30 @@ startup_runts      0               0                every crossing       0
 The verdict is SIGNOFF FAIL, from the lock check, which fails as in the
 first two runs (pending row crossings_lock), and the pending check, whose
 rows of the same name have no row to stand under here.
+
+Fifth run, lighter drawn core and C0 of 42 cells
+------------------------------------------------
+
+After the drawn core's drain and source-node strips moved to li, its
+top-plate straps moved over the cells' top contacts and C0 went from 44 to
+42 cells (split 7, 7 and 7 a half), ``make crossings`` was run again,
+whole, on 2026-12-26 at commit 24447c3 (schematic, 207 s of wall time on
+two cores, with no other run on the machine). Every row was met at every
+crossing:
+
+=================  ==============  ===============  ===================  =================
+row                limit           worst            where                range over the four
+=================  ==============  ===============  ===================  =================
+function_swing     at least 90%    99.993%          ff_hot_lowv          99.993 to 99.998%
+duty               45 to 55%       49.93%           ss_rc_low            49.93 to 50.12%
+comparator_skew    at most 10 ns   4.80 ns          ss_cold_lowv         0.61 to 4.80 ns
+replica_stability  at least 45     63.3 deg         ff_rc_high           63.3 to 80.9 deg
+startup_bias       at most 50 us   17.2 us          ss_cold_lowv         13.7 to 17.2 us
+startup_clock      at most 50 us   15.6 us          ss_cold_lowv         11.1 to 15.6 us
+startup_runts      0               0                every crossing       0
+=================  ==============  ===============  ===================  =================
+
+The verdict is SIGNOFF FAIL, from the lock check alone (pending row
+crossings_lock). These benches run on the core's schematic; the trimmed
+frequency at the crossings of devices and passives runs on the extracted
+core in signoff/dauclockref_reach.toml, in CI.

@@ -152,7 +152,7 @@ the drains DA and DB carry 6.32 fF each, 1.80 fF of it between them, and
 the source nodes SA and SB 61.3 and 62.8 fF, against an aim of about
 49 fF. The trim search takes
 555 cells and 5,305 um2 of cell area besides fill and taps in the stock
-flow (flow bench, same run). The crossings (`make crossings` on commit 8f2d7e9,
+flow (flow bench, same run). The crossings (`make crossings` on commit 24447c3,
 outside CI, schematic) met every row at every crossing; see
 doc/crossings.rst. Records
 kept outside CI (`make records`) are in doc/calibration.rst and the

@@ -251,7 +251,7 @@ crossing:
 row                limit           worst            where                range over the four
 =================  ==============  ===============  ===================  =================
 function_swing     at least 90%    99.993%          ff_hot_lowv          99.993 to 99.998%
-duty               45 to 55%       49.93%           ss_rc_low            49.93 to 50.12%
+duty               45 to 55%       50.12%           ss_cold_lowv         49.93 to 50.12%
 comparator_skew    at most 10 ns   4.80 ns          ss_cold_lowv         0.61 to 4.80 ns
 replica_stability  at least 45     63.3 deg         ff_rc_high           63.3 to 80.9 deg
 startup_bias       at most 50 us   17.2 us          ss_cold_lowv         13.7 to 17.2 us

@@ -223,12 +223,12 @@ set local(DB) 0
 # A column's straps run from its last cell to its band: the top plate on
 # metal4 over the cells' top contacts, the bottom plate on metal2 under
 # the cells, which jogs left below the array and steps up to metal4. The
-# top strap keeps off the bottom plates' metal3 inside the array and turns
-# to its landing in the gap before the dummy row: beside the top contacts
-# it coupled about 0.8 fF a cell between the plates, which on C0 is fixed
-# capacitance. The
 # dummies tie to a metal4 track in the gap and a metal2 strap under each
 # column, which leave the array on the side away from the column's band.
+# The top strap keeps off the bottom plates' metal3 inside the array and
+# turns to its landing in the gap before the dummy row: beside the top
+# contacts it coupled about 0.8 fF a cell between the plates, which on C0
+# is fixed capacitance.
 set arrayLeft 2.5
 set bottomY 1.125
 set gapTrack [expr {($cellPitchX - 3.295) / 2.0 + 1.46}]   ;# pad to VSS track
@@ -503,6 +503,8 @@ set rowTop [expr {$bandBottom - 3.0}]
 proc mos {d x dT} {
     global jumpUp jumpDown drainsUp rail railY lean
     lassign $d model name w l nf gate odd even
+    # The generator's source strips are the odd ones here, its drain strips
+    # the even ones.
     set leanOdd [expr {$odd in $lean}]
     set leanEven [expr {$even in $lean}]
     set pitch [expr {$l + 0.29}]

@@ -70,9 +70,12 @@ PASS for signoff/dauclockref.toml, signoff/dauclockref_core.toml and
 signoff/dauclockref_reach.toml and took 1264 s of wall time (9,384 s user
 and 100 s system CPU). CI prints each bench's run time; they added up to
 9,335 s for the macro (trim 4,067, slow ramp 1,590, model 1,458, sweep
-757, jitter 345 s), 522 s for the core and 247 s for the trim reach. That
-commit was not run pinned to two cores; the last such run, of 7e95d37,
-took 3416 s (6,669 s user CPU). The last column says
+757, jitter 345 s), 522 s for the core and 247 s for the trim reach. A
+clean-clone run of 004eb45, which changes only comments and documents
+after c63fc3a, pinned to two cores (`taskset -c 0,1`, nothing else
+running) gave the same figures to every digit and SIGNOFF PASS for all
+three configurations in 4356 s of wall time (8,535 s user and 83 s system
+CPU). The last column says
 whether a figure comes from the extracted core (the drawn core's
 extraction, with the other blocks as schematics), the schematic alone or
 the real-number model; the specification asks for the trimmed rows and

@@ -348,9 +348,12 @@ The drawn core (multivibrator and trim array).
 Limitations
 -----------
 
-Every row of the specification was met in the run above. The aims that
-the project sets beyond it, and the parts not built yet, are listed with
-their figures in signoff/pending. Those a user of the macro meets:
+Every locked row was met in the run above. The rows of the specification
+listed below (the code range on the drawn core, and trimming at ss_cold
+over mismatch) are not met by the drawn core or by every part. They, the
+aims that the project sets beyond the specification, and the parts not
+built yet are listed with their figures in signoff/pending. Those a user
+of the macro meets:
 
 - Untrimmed mismatch: the trim codes of the 20 samples at tt run from 13
   to 30 around the nominal 24, and the nominal ss_cold part trims at
@@ -379,8 +382,10 @@ their figures in signoff/pending. Those a user of the macro meets:
   runs), which narrows the range.
 - Supply ripple of 20 mV at 100 kHz moves single periods by up to 1.5%
   (tt, code 19, extracted core, a run outside CI).
-- After EN returns from a short low the bias overshoots and CLK runs slow
-  for several microseconds (start-up plot).
+- After EN returns from a 1.5 us low, at tt the bias overshoots and CLK
+  runs slow phases until its settled period 9.6 us later (start-up plot;
+  5.2 us at ff_hot). At ss_cold CLK stays low for 21.3 us, longer than the
+  16.1 us of the first start (start-up bench, same run, extracted core).
 - With EN low the macro still draws 0.87 uA at ff_hot (0.02 uA at tt).
   The current flows through the comparator's NOR latch: with NB at 0 V its
   set and reset inputs lose their pull-downs and float, and at 85 C

@@ -430,3 +430,10 @@ sign-off figures are in the README.
        inputs. R2 and R7 describe the current circuit, and every open
        finding has a pending row.
      - signoff/pending; datasheet run
+   * - F11
+     - README and datasheet claimed more than the runs held: crossings,
+       every row met, a stepped step, re-enable.
+     - record
+     - Fixed. Each sentence says what ran; the step is gone; CLK stays low
+       21.3 us at ss_cold.
+     - datasheet run

@@ -697,9 +697,9 @@ Fix: the load row starts 3 um below the band, and the spines of VBP, NB
 and NC lie nearest the rows, with VDD and VSS between them and the code
 lines. VBP to CB0 is now 1.23 fF (1.10 fF of it stays with the band track
 removed, so its path is elsewhere and was not found). The same sweep gives
-no reversal and a largest step of 1.51% (code 1 to 2); the first period
-after a step of bit 0 is still about 8% short, and the rest settle within
-1% in three periods. The search's figure for code 0 at ss_cold is now
+no reversal and a largest step of 1.51% (code 1 to 2, a stepped read;
+Design review, E7); the first period after a step of bit 0 is still about
+8% short, and the rest settle within 1% in three periods. The search's figure for code 0 at ss_cold is now
 0.07% from the final run's. The sweep rows are judged on the core's
 schematic, where the step at ss_cold is 1.34%.
 
@@ -722,6 +722,9 @@ tt         23.62%    1.21%      2.406         1.486
 ss_cold    21.93%    1.51%      2.064         1.322
 ff_hot     24.14%    1.24%      2.825         1.726
 =========  ========  =========  ============  ============
+
+The steps are the sweep's stepped reads, which can hold the settling after
+a code step (Design review, E7); no separate transients were run here.
 
 A span of 25% at ss_cold on the extracted core needs C0 + a of at most
 about 94.5 units, so C0 of about 23 cells. That puts f(63) at tt near

@@ -93,16 +93,15 @@ if {$fixed % 2} {
 # column (D) with its band above. Cells fill a column from its band, so a
 # plate's straps end at its last cell. Bit 0 has its one cell in the centre
 # column and no mirror.
-# A half is split evenly over its columns (C0's 21 cells as 7, 7 and 7),
-# because a switch of five 0.42 um fingers has no model bin in sign-off's
-# scaled netlists. tools/cmarray_sch.tcl splits the same way.
+# A half is split over its columns as in the schematic's generator
+# (tools/array_split.tcl).
+source [file join [file dirname [info script]] .. tools array_split.tcl]
 set groups {}
 foreach tag $tags {
-    set half [expr {$count($tag) / 2}]
-    set parts [expr {($half + $arrayRows - 1) / $arrayRows}]
-    for {set index 0} {$index < $parts} {incr index} {
-        set cells [expr {$half / $parts + ($index < $half % $parts)}]
+    set index 0
+    foreach cells [splitColumns [expr {$count($tag) / 2}] $arrayRows] {
         lappend groups [list $tag $index $cells]
+        incr index
     }
 }
 set columns [expr {2 * [llength $groups] + 3}]

@@ -11,6 +11,8 @@ set fixed 42             ;# units of C0, always on
 set bits 6
 set arrayRows 8          ;# cells in a full array column
 
+source [file join [file dirname [info script]] array_split.tcl]
+
 set label 0
 set lines {}
 
@@ -60,20 +62,6 @@ proc group {py tag count on off} {
     }
 }
 
-# Column counts of one half, split evenly over as few columns of at most
-# arrayRows cells as hold it, as the layout draws them. A greedy split left
-# C0's last column with five cells, and a switch of five 0.42 um fingers
-# has no model bin in sign-off's scaled netlists.
-proc columns {cells} {
-    global arrayRows
-    set parts [expr {($cells + $arrayRows - 1) / $arrayRows}]
-    set out {}
-    for {set index 0} {$index < $parts} {incr index} {
-        lappend out [expr {$cells / $parts + ($index < $cells % $parts)}]
-    }
-    return $out
-}
-
 # HEADER AND PORTS
 out "v {xschem version=3.4.7 file_version=1.2}"
 foreach key {G K V S E} {
@@ -110,7 +98,7 @@ foreach tag [list F 5 4 3 2 1 0] {
     set halves [expr {$cells == 1 ? "U" : "U D"}]
     foreach half $halves {
         set index 0
-        foreach count [columns [expr {$cells == 1 ? 1 : $cells / 2}]] {
+        foreach count [splitColumns [expr {$cells == 1 ? 1 : $cells / 2}] $arrayRows] {
             group $py $tag$half$index $count $on $off
             incr index
             incr py 240

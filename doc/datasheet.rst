@@ -369,8 +369,9 @@ of the macro meets:
   near 1%, so a part beyond +5% at -40 C is possible until the drift is
   centred and the spread narrowed.
 - Cold duty over mismatch: at ss, -40 C, 1.62 V the 20 samples span 45.65
-  to 53.39%, and one sample of 50 in a run outside CI, before the drawn
-  core's drains were lightened, gave 44.09%.
+  to 53.39%. The design review (E5) reports 44.09% for one sample of 50,
+  before the drawn core's drains were lightened; no run of 50 samples was
+  made here.
 - Code range of the extracted core: span 24.2, 22.5 and 24.7% at tt,
   ss_cold and ff_hot against 25%, and f(63) at tt 1.539 MHz against
   1.5 MHz (single sweep runs with the core's extraction listed, on
@@ -381,7 +382,8 @@ of the macro meets:
   C0 is 59.7 units at tt on the extracted core (the same single sweep
   runs), which narrows the range.
 - Supply ripple of 20 mV at 100 kHz moves single periods by up to 1.5%
-  (tt, code 19, extracted core, a run outside CI).
+  (the design review's run, E6: tt, code 19, extracted core, before C0
+  went from 44 to 42 cells); no ripple bench was run here.
 - After EN returns from a 1.5 us low, at tt the bias overshoots and CLK
   runs slow phases until its settled period 9.6 us later (start-up plot;
   5.2 us at ff_hot). At ss_cold CLK stays low for 21.3 us, longer than the

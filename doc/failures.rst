@@ -693,15 +693,15 @@ slowest at ss and -40 C, pulled it back over microseconds. The trim
 search's figure for code 0 at ss_cold, 27 C, was 0.23% below that of the
 final run at the same code.
 
-Fix: the load row starts 3 um below the band, and the spines of VBP, NB
-and NC lie nearest the rows, with VDD and VSS between them and the code
-lines. VBP to CB0 is now 1.23 fF (1.10 fF of it stays with the band track
-removed, so its path is elsewhere and was not found). The same sweep gives
-no reversal and a largest step of 1.51% (code 1 to 2, a stepped read;
-Design review, E7); the first period after a step of bit 0 is still about
-8% short, and the rest settle within 1% in three periods. The search's figure for code 0 at ss_cold is now
-0.07% from the final run's. The sweep rows are judged on the core's
-schematic, where the step at ss_cold is 1.34%.
+Fix: the load row starts 3 um below the band, and the spines of VBP, NB and
+NC lie nearest the rows, with VDD and VSS between them and the code lines.
+VBP to CB0 is now 1.23 fF (1.10 fF of it stays with the band track removed,
+so its path is elsewhere and was not found). The same sweep gives no
+reversal and a largest step of 1.51% (code 1 to 2, a stepped read; Design
+review, E7); the first period after a step of bit 0 is still about 8%
+short, and the rest settle within 1% in three periods. The search's figure
+for code 0 at ss_cold is now 0.07% from the final run's. The sweep rows are
+judged on the core's schematic, where the step at ss_cold is 1.34%.
 
 Extracted code range
 --------------------
@@ -940,46 +940,46 @@ every device corner, and the sign-off corners never showed it, since
 ss_cold, the one corner with high passives, still reached +0.18%.
 
 Scratch runs of the clock deck at code 0, ff with high passives (the
-extraction of 48a162a with groups of its wiring capacitors deleted,
-outside signoff), split the drawn core's share. With every wiring capacitor gone the core
-ran at 2.329 MHz against 1.972 MHz. Deleting those on DA and DB gave
-+9.9%, those on SA and SB +3.8%. On the extraction after the strip change
-below (a scratch layout, not committed), the wiring between the top and bottom plates of the C0 groups alone
-gave +1.0%, and the 1.80 fF between the two drains alone +3.6%, since the
-drains swing in opposite directions.
+extraction of 48a162a with groups of its wiring capacitors deleted, outside
+signoff), split the drawn core's share. With every wiring capacitor gone
+the core ran at 2.329 MHz against 1.972 MHz. Deleting those on DA and DB
+gave +9.9%, those on SA and SB +3.8%. On the extraction after the strip
+change below (a scratch layout, not committed), the wiring between the top
+and bottom plates of the C0 groups alone gave +1.0%, and the 1.80 fF
+between the two drains alone +3.6%, since the drains swing in opposite
+directions.
 
 Fix: the multivibrator's strips on DA, DB, SA and SB are drawn on li alone,
 with metal1 only where a strip is tapped, and each column's top-plate strap
 runs over the cells' top contacts instead of over the bottom plates'
-metal3, turning to its landing before the dummy row. In `make extract`
-of 48a162a against 0596818, DA fell from 7.96 to 6.32 fF, the coupling between the drains from 1.96 to 1.80 fF, and the
-plate-to-plate wiring of an 8-cell group from 6.67 to 5.03 fF. These two
-changes sped up code 0 and code 63 alike, by about 2.3% at ff with high
-passives and 2.6% at ss with low passives, so the extracted span stayed at
-23.6% at tt (scratch clock-deck and sweep runs on that layout with C0 of
-44 cells, not committed). C0 then came down from 44 to 42 cells, which raises code 0
-more than code 63. The greedy split of its 21 cells a half into columns of
-8, 8 and 5 gave a switch of five fingers, which has no model bin in
-sign-off's netlists ("could not find a valid modelname", as for 40 and 42
-fingers before), so both generators now split a half evenly over its
-columns (7, 7 and 7).
+metal3, turning to its landing before the dummy row. In `make extract` of
+48a162a against 0596818, DA fell from 7.96 to 6.32 fF, the coupling between
+the drains from 1.96 to 1.80 fF, and the plate-to-plate wiring of an 8-cell
+group from 6.67 to 5.03 fF. These two changes sped up code 0 and code 63
+alike, by about 2.3% at ff with high passives and 2.6% at ss with low
+passives, so the extracted span stayed at 23.6% at tt (scratch clock-deck
+and sweep runs on that layout with C0 of 44 cells, not committed). C0 then
+came down from 44 to 42 cells, which raises code 0 more than code 63. The
+greedy split of its 21 cells a half into columns of 8, 8 and 5 gave a
+switch of five fingers, which has no model bin in sign-off's netlists
+("could not find a valid modelname", as for 40 and 42 fingers before), so
+both generators now split a half evenly over its columns (7, 7 and 7), by
+one procedure that both source (tools/array_split.tcl).
 
-In scratch clock-deck runs on the extraction of 0596818 code 0 with high
-passives runs at 2.0656,
-2.0909 and 2.0985 MHz at ff, tt and ss (1.9715, 1.9968 and 2.0048 MHz
-before), and code 63 with low passives at 1.8699 and 1.9655 MHz at ff and
-ss (1.8022 and 1.8957 MHz before). In the clean-clone CI run of c63fc3a
-(extracted core) the trim reach configuration trims ff with high passives
-to code 2 (+0.59%), tt with high passives to code 4 and ss with low
-passives to code 60. On the core's schematic, in the same run, f(63) at tt
-is 1.4950 MHz, 0.33% inside range_low (1.474 MHz in the run of de1af2f),
-and the largest step at tt 1.37% at code 0 (1.35% before).
+In scratch clock-deck runs on the extraction of 0596818, code 0 with high
+passives runs at 2.0656, 2.0909 and 2.0985 MHz at ff, tt and ss (1.9715,
+1.9968 and 2.0048 MHz before), and code 63 with low passives at 1.8699 and
+1.9655 MHz at ff and ss (1.8022 and 1.8957 MHz before). In the clean-clone
+CI run of c63fc3a (extracted core) the trim reach configuration trims ff
+with high passives to code 2 (+0.59%), tt with high passives to code 4 and
+ss with low passives to code 60. On the core's schematic, in the same run,
+f(63) at tt is 1.4950 MHz, 0.33% inside range_low (1.474 MHz in the run of
+de1af2f), and the largest step at tt 1.37% at code 0 (1.35% before).
 
-Tried and dropped, by the drains' extracted capacitance in scratch
-layouts that were not committed: 2 um between the
-pair's devices in place of 1 um (DA to DB 1.83 fF, DA 6.75 fF), 3 um of
-clearance between the drain tracks (1.75 and 6.57 fF), 3 um between the
-two clamps (1.77 and 6.43 fF), and the pair's drain taps 1 um lower (1.85
-and 6.45 fF). Most of what is left on DA and DB lies at the top of the pair
-row, where the drain straps, gate contacts and jumpers of the two nets
-meet, and in the devices themselves.
+Tried and dropped, by the drains' extracted capacitance in scratch layouts
+that were not committed: 2 um between the pair's devices in place of 1 um
+(DA to DB 1.83 fF, DA 6.75 fF), 3 um of clearance between the drain tracks
+(1.75 and 6.57 fF), 3 um between the two clamps (1.77 and 6.43 fF), and the
+pair's drain taps 1 um lower (1.85 and 6.45 fF). Most of what is left on DA
+and DB lies at the top of the pair row, where the drain straps, gate
+contacts and jumpers of the two nets meet, and in the devices themselves.

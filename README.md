@@ -153,17 +153,16 @@ The drawn core (layout/dauclockref_core.tcl) measures 20,233 um2
 not judged). In its extraction (`make extract` on 0596818, C0 of 42 cells)
 the drains DA and DB carry 6.32 fF each, 1.80 fF of it between them, and
 the source nodes SA and SB 61.3 and 62.8 fF, against an aim of about
-49 fF. The trim search takes
-555 cells and 5,305 um2 of cell area besides fill and taps in the stock
-flow (flow bench, same run). The crossings (`make crossings` on commit 24447c3,
-outside CI, schematic) run only each block's shortest bench, and met the
-rows those judge (swing, untrimmed duty, comparator skew, replica
-stability, start-up) at every crossing; no trimmed row runs there. The
-trimmed frequency at the crossings of devices and passives (27 C, 1.8 V)
-is judged on the extracted core by trimmed_frequency_reach, met in the table above; see
-doc/crossings.rst. Records
-kept outside CI (`make records`) are in doc/calibration.rst and the
-datasheet.
+49 fF. The trim search takes 555 cells and 5,305 um2 of cell area besides
+fill and taps in the stock flow (flow bench, same run). The crossings
+(`make crossings` on commit 24447c3, outside CI, schematic) run only each
+block's shortest bench, and met the rows those judge (swing, untrimmed
+duty, comparator skew, replica stability, start-up) at every crossing; no
+trimmed row runs there. The trimmed frequency at the crossings of devices
+and passives (27 C, 1.8 V) is judged on the extracted core by
+trimmed_frequency_reach, met in the table above; see doc/crossings.rst.
+Records kept outside CI (`make records`) are in doc/calibration.rst and
+the datasheet.
 
 ## Commands
 
